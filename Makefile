@@ -1,0 +1,37 @@
+# Etavel: build, test and sign-off targets. `make check` is the test command that CI runs.
+PYTHON ?= python3
+CONFIG := signoff/etavel.toml
+
+.PHONY: check test signoff pending gmid frame blocks clean
+
+check: test signoff pending
+
+# measurement code's known-answer tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the project's sign-off: every row at every corner; the last line is the verdict
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending: rows not met and parts not built yet ----"
+	@cat signoff/pending
+
+# gm/ID tables for sizing (generated into build/gmid, not committed)
+gmid:
+	$(PYTHON) tools/gmid.py build --corner tt --temp 27
+	$(PYTHON) tools/gmid.py build --corner ss --temp -20
+	$(PYTHON) tools/gmid.py build --corner ff --temp 85
+
+# one normal frame of the whole channel at typical; prints the held output (vout_mv, and vout870_mv)
+frame:
+	signoff sim $(CONFIG) function --corner tt --out build/signoff/frame
+
+# each block's own bench at typical
+blocks:
+	for b in blk_bias blk_rect blk_gate blk_ota blk_trim blk_buf blk_cmp; do \
+	  signoff sim $(CONFIG) $$b --corner tt --out build/signoff/$$b || exit 1; done
+
+clean:
+	rm -rf build

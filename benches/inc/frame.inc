@@ -1,0 +1,83 @@
+* The column's timing generator and the transducer model (plan: Frame; findings R12, R13), for the normal frame
+* (defaults) and the test frame (tcyc = 200 ns, td = 100 ns, tmv = 1: six 200 ns cycles, inputs shorted).
+* Included by the channel's benches after they set these parameters (defaults here):
+*   td            gate delay in each cycle (750 ns or 870 ns)
+*   ae1, ae2      echo amplitudes (V, peak of V(INP)-V(INN)) peaking at 750 and 870 ns into the even cycles
+*   ab1, ab2      background amplitudes peaking at 750 and 870 ns into the odd cycles
+*   t4v..t0v      trim code pins (0 or 1); tmv test mode pin (0 or 1); ngate gates in the frame (6)
+* Times (from the frame start): RST 0-200 ns; TRIMEN from 250 ns; cycle k = 1..6 starts at 300 ns + (k-1) us,
+* odd k background (SGN = 0), even k echo (SGN = 1); SGN changes at the cycle starts, far from GATE's edges;
+* GATE is high for 71.4 ns centred on td; the hold starts 100 ns after the last gate closes (thold).
+* PH1/PH2: 3.5 MHz, non-overlapping with 10 ns gaps, running all the time.
+* Every pin is driven from an ideal 100 ps-edge source through a kit buffer (sky130_fd_sc_hd__buf_2) on its own
+* supply VDDD, so the channel sees real edges and drive, and the channel's supply VDDA carries its current alone.
+.param td=750n ae1=0 ae2=0 ab1=0 ab2=0 t4v=0 t3v=0 t2v=0 t1v=0 t0v=0 tmv=0 swapv=0 ngate=6
+.param tcyc=1u tfirst=300n tgate=71.4n tedge=100p
+* comparator clock (off unless cmpv = 1): pulses of cmpw every cmpper from cmpdel
+.param cmpv=0 cmpdel=1.6u cmpper=20n cmpw=5n
+* comparator trip-point runs force VOP/VON through rforce (1 TOhm, i.e. absent, in every other run) with a
+* staircase vd = vdstart + vdstep.floor(t/cmpper) around the common mode vcmf
+.param rforce=1e12 vcmf=0.6 vdstart=-12m vdstep=0.5m
+.param thold={tfirst + (ngate-1)*tcyc + td + tgate/2 + 100n}
+* transducer: 14 MHz, Q = 4, driven through 5 kOhm; each burst is nb carrier cycles ending at the echo's peak
+.param f0=14e6 qt=4 rs=5k nb=4
+.param ct={qt/(rs*2*3.14159265*f0)} lt={1/((2*3.14159265*f0)**2*ct)}
+.param taut={2*qt/(2*3.14159265*f0)} kamp={1/(1-exp(-nb/(f0*taut)))}
+.func burst(a, te) {a*kamp*sin(2*3.14159265*f0*(time-te))*u(time-te+nb/f0)*u(te-time)}
+.func cyc(k) {tfirst + (k-1)*tcyc}
+* the drive: half of the difference on each side, around the 0.9 V common mode
+bdrv drv 0 v={burst(ab1, cyc(1)+750n) + burst(ab2, cyc(1)+870n) + burst(ae1, cyc(2)+750n) + burst(ae2, cyc(2)+870n)
++ + burst(ab1, cyc(3)+750n) + burst(ab2, cyc(3)+870n) + burst(ae1, cyc(4)+750n) + burst(ae2, cyc(4)+870n)
++ + burst(ab1, cyc(5)+750n) + burst(ab2, cyc(5)+870n) + burst(ae1, cyc(6)+750n) + burst(ae2, cyc(6)+870n)}
+vcm cmi 0 0.9
+bdp dp 0 v={0.9 + 0.5*v(drv)}
+bdn dn 0 v={0.9 - 0.5*v(drv)}
+rsp dp INP {rs}
+rsn dn INN {rs}
+* the PMUT's resonance, one tank per side to the common mode (the 5 kOhm alone sets Q = 4)
+ltp INP cmi {lt}
+ctp INP cmi {ct}
+ltn INN cmi {lt}
+ctn INN cmi {ct}
+
+* ---- clocks and controls through kit buffers --------------------------------------------------------------
+vddd VDDD 0 {vdd}
+vrst rst_i 0 PULSE(0 {vdd} 0 {tedge} {tedge} 200n 1)
+vtrimen trimen_i 0 PULSE(0 {vdd} 250n {tedge} {tedge} 1 1)
+vgate gate_i 0 PULSE(0 {vdd} {tfirst + td - tgate/2} {tedge} {tedge} {tgate - tedge} {tcyc} {ngate})
+vsgn sgn_i 0 PULSE(0 {vdd} {tfirst + tcyc} {tedge} {tedge} {tcyc - tedge} {2*tcyc} {ngate/2})
+vph1 ph1_i 0 PULSE(0 {vdd} 10n {tedge} {tedge} 132.86n 285.71n)
+vph2 ph2_i 0 PULSE(0 {vdd} 152.86n {tedge} {tedge} 132.86n 285.71n)
+vtm tm_i 0 {tmv*vdd}
+vswap swap_i 0 {swapv*vdd}
+vcmpclk cmpclk_i 0 PULSE(0 {cmpv*vdd} {cmpdel} {tedge} {tedge} {cmpw} {cmpper})
+vt4 t4_i 0 {t4v*vdd}
+vt3 t3_i 0 {t3v*vdd}
+vt2 t2_i 0 {t2v*vdd}
+vt1 t1_i 0 {t1v*vdd}
+vt0 t0_i 0 {t0v*vdd}
+xbrst rst_i 0 0 VDDD VDDD RST sky130_fd_sc_hd__buf_2
+xbtrimen trimen_i 0 0 VDDD VDDD TRIMEN sky130_fd_sc_hd__buf_2
+xbgate gate_i 0 0 VDDD VDDD GATE sky130_fd_sc_hd__buf_2
+xbsgn sgn_i 0 0 VDDD VDDD SGN sky130_fd_sc_hd__buf_2
+xbph1 ph1_i 0 0 VDDD VDDD PH1 sky130_fd_sc_hd__buf_2
+xbph2 ph2_i 0 0 VDDD VDDD PH2 sky130_fd_sc_hd__buf_2
+xbtm tm_i 0 0 VDDD VDDD TM sky130_fd_sc_hd__buf_2
+xbswap swap_i 0 0 VDDD VDDD SWAP sky130_fd_sc_hd__buf_2
+xbcmpclk cmpclk_i 0 0 VDDD VDDD CMPCLK sky130_fd_sc_hd__buf_2
+xbt4 t4_i 0 0 VDDD VDDD T4 sky130_fd_sc_hd__buf_2
+xbt3 t3_i 0 0 VDDD VDDD T3 sky130_fd_sc_hd__buf_2
+xbt2 t2_i 0 0 VDDD VDDD T2 sky130_fd_sc_hd__buf_2
+xbt1 t1_i 0 0 VDDD VDDD T1 sky130_fd_sc_hd__buf_2
+xbt0 t0_i 0 0 VDDD VDDD T0 sky130_fd_sc_hd__buf_2
+
+* ---- the channel and its loads ----------------------------------------------------------------------------
+vdda VDDA 0 {vdd}
+xchan VDDA 0 INP INN RST GATE SGN TRIMEN PH1 PH2 TM SWAP CMPCLK T4 T3 T2 T1 T0 VOP VON CMPOUT etv_chan
+* column bus and ADC sample capacitor on each output
+cvop VOP 0 2p
+cvon VON 0 2p
+bfp fp 0 v={vcmf + 0.5*(vdstart + vdstep*floor(time/cmpper))}
+bfn fn 0 v={vcmf - 0.5*(vdstart + vdstep*floor(time/cmpper))}
+rfp fp VOP {rforce}
+rfn fn VON {rforce}

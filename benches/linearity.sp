@@ -1,0 +1,33 @@
+* linearity: held output against burst amplitude (rows nonlinearity, nonlinearity_stretch; finding R14).
+* Eight normal frames in one ngspice run, three echoes of amplitude A peaking at 750 ns, no background, gate at
+* 750 ns, trim code 16; A = 40, 91.4, ..., 400 mV (evenly spaced). Each frame prints amp_K (the set amplitude),
+* ain_K (the measured peak of |V(INP)-V(INN)| in the last echo cycle) and vout_K (held output averaged over 20 ns
+* from the hold start). benches/linearity_post.py fits the line and prints nl_pct and the conversion gain.
+.include ../cells/etv_chan.spice
+.include inc/frame.inc
+.param ae1=0.04 ae2=0 ab1=0 ab2=0 t4v=1 td=750n
+.tran 0.2n 6.4u 0 1n
+.control
+save v(VOP) v(VON) v(INP) v(INN)
+let k = 0
+while k < 8
+  let a = 0.04 + k*0.36/7
+  if k > 0
+    alterparam ae1 = $&a
+    reset
+    save v(VOP) v(VON) v(INP) v(INN)
+  end
+  tran 0.2n 6.4u 0 1n
+  meas tran vo avg v(VOP,VON) from=6.1897u to=6.2097u
+  meas tran pkp max v(INP,INN) from=5.7u to=6.2u
+  meas tran pkn min v(INP,INN) from=5.7u to=6.2u
+  let ain = pkp
+  if -pkn > pkp
+    let ain = -pkn
+  end
+  echo "amp_$&k = $&a"
+  echo "ain_$&k = $&ain"
+  echo "vout_$&k = $&vo"
+  let k = k + 1
+end
+.endc

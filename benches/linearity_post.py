@@ -1,0 +1,32 @@
+#!/usr/bin/env python3
+"""Post script of the linearity bench: reads run.log in $SIGNOFF_DIR, fits the line, prints the figures.
+
+Prints nl_pct (largest error from the best-fit line, % of the output at 400 mV), gain (V of held output per V
+of burst amplitude), fs_mv (held output at 400 mV) and ain_err_pct (largest gap between a set amplitude and
+the measured input peak). Exits non-zero when a frame's value is missing or garbled.
+"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from etavel import fit, spice  # noqa: E402
+
+
+def main():
+    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    if not log.exists():
+        sys.exit(f"linearity_post: no {log}")
+    found = spice.values(log.read_text(errors="replace"))
+    amps = spice.need(found, *(f"amp_{k}" for k in range(8)))
+    ain = spice.need(found, *(f"ain_{k}" for k in range(8)))
+    vout = spice.need(found, *(f"vout_{k}" for k in range(8)))
+    result = fit.nonlinearity(amps, vout)
+    print(f"nl_pct = {result['nl_pct']:.4f}")
+    print(f"gain = {result['gain']:.5f}")
+    print(f"fs_mv = {1000 * result['fs']:.3f}")
+    print(f"ain_err_pct = {max(abs(m / a - 1) for a, m in zip(amps, ain)) * 100:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""Residual bench (command; rows residual and residual_stretch; findings R1, R2, R5, R6, R7, R8).
+
+One ngspice process (pipe mode) on the sample's netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
+  1. At 27 C and 1.8 V on the sample's process corner, six test frames (inputs shorted, TM = 1) at code 0 and
+     each bit alone give the offset before trim and the five bit weights (the held output is linear in the code).
+  2. One short comparator run with VOP/VON forced through 1 Ohm to a staircase around the held common mode,
+     with SWAP = 0 and then SWAP = 1, gives the comparator's two trip points.
+  3. The two searches and their mean follow the search's own rule (etavel.trim).
+  4. At the corner's temperature and supply: test frames at codes 0 and 31 give the trim step's drift from
+     27 C/1.8 V; then one normal frame with equal 300 mV background and echo at the kept code gives the residual.
+Prints vos_mv (offset before trim), vcmp_mv (comparator offset), code_a, code_b, code (kept), flag (1 where a
+search ended at code 0 or 31), best (best code by the linear model), step_mv, step_drift_pct and residual_mv.
+"""
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from etavel import spice, trim  # noqa: E402
+
+TEST = "tcyc=200n td=100n tmv=1 ngate=6 ae1=0 ae2=0 ab1=0 ab2=0"
+THOLD_TEST = 300e-9 + 5 * 200e-9 + 100e-9 + 35.7e-9 + 100e-9
+THOLD_NORMAL = 300e-9 + 5 * 1e-6 + 750e-9 + 35.7e-9 + 100e-9
+STAIR = {"start": -12e-3, "step": 0.5e-3, "count": 49, "period": 20e-9}
+
+
+def bits(code):
+    return " ".join(f"t{k}v={code >> k & 1}" for k in range(5))
+
+
+def frame(session, params, stop, thold, name):
+    """Run one frame with these parameters; return (held differential, held common mode) over 20 ns."""
+    session.cmd(f"alterparam {params}\nreset\nsave v(VOP) v(VON)")
+    session.cmd(f"tran 0.2n {stop:.4g} 0 1n")
+    text = session.cmd(f"meas tran {name}_d avg v(VOP,VON) from={thold:.5g} to={thold + 20e-9:.5g}\n"
+                       f"meas tran {name}_c avg v(VOP) from={thold:.5g} to={thold + 20e-9:.5g}\n"
+                       f"meas tran {name}_n avg v(VON) from={thold:.5g} to={thold + 20e-9:.5g}")
+    found = spice.values(text)
+    d, p, n = spice.need(found, f"{name}_d", f"{name}_c", f"{name}_n")
+    return d, (p + n) / 2
+
+
+def staircase(session, swap, vcm, folder):
+    """The comparator's decisions on the staircase; returns (levels, decisions)."""
+    count, period = STAIR["count"], STAIR["period"]
+    session.cmd(f"alterparam rforce=1 cmpv=1 cmpdel={period / 2:.4g} cmpper={period:.4g} vcmf={vcm:.6f} "
+                f"vdstart={STAIR['start']:.6g} vdstep={STAIR['step']:.6g} swapv={swap} {TEST}\nreset\nsave v(CMPOUT)")
+    session.cmd(f"tran 0.1n {count * period:.4g} 0 0.5n")
+    name = f"cmp{swap}"
+    reads = "\n".join(f"meas tran {name}_{k} find v(CMPOUT) at={(k + 1) * period - 1e-9:.5g}" for k in range(count))
+    found = spice.values(session.cmd(reads))
+    vdd = float(os.environ.get("SIGNOFF_VDD_NOW", "1.8"))
+    outs = spice.need(found, *(f"{name}_{k}" for k in range(count)))
+    decisions = []
+    for k, v in enumerate(outs):
+        if 0.2 * vdd < v < 0.8 * vdd:
+            raise spice.SpiceError(f"CMPOUT = {v:.3f} V at step {k} with SWAP = {swap}: neither 0 nor 1")
+        decisions.append(int(v > vdd / 2))
+    levels = [STAIR["start"] + k * STAIR["step"] for k in range(count)]
+    return levels, decisions
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    deck = folder / "residual.sp"
+    deck.write_text("\n".join([
+        f"* residual at {os.environ.get('SIGNOFF_CORNER')} sample {os.environ.get('SIGNOFF_SEED') or 'nominal'}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/cells/etv_chan.spice",
+        f".include {ROOT}/benches/inc/frame.inc",
+        ".end", ""]))
+    session = spice.Session(deck, folder)
+    try:
+        # 1. the code is found at 27 C and 1.8 V
+        session.cmd("option temp=27\nalterparam vdd=1.8")
+        os.environ["SIGNOFF_VDD_NOW"] = "1.8"
+        out0, vcm = frame(session, f"{TEST} {bits(0)}", THOLD_TEST + 40e-9, THOLD_TEST, "c0")
+        singles = [frame(session, f"{TEST} {bits(1 << k)}", THOLD_TEST + 40e-9, THOLD_TEST, f"b{k}")[0] for k in range(5)]
+        weights = trim.weights(out0, singles)
+        # 2. the comparator's trip points, forced at the held common mode
+        vt0 = trim.trip_point(*staircase(session, 0, vcm, folder), rising=True)
+        vt1 = trim.trip_point(*staircase(session, 1, vcm, folder), rising=False)
+        # 3. the search's own rule
+        found = trim.searches(out0, weights, vt0, vt1)
+        # 4. at the corner: the step's drift, then the residual frame at the kept code
+        session.cmd(f"option temp={temp:g}\nalterparam vdd={vdd:g}")
+        os.environ["SIGNOFF_VDD_NOW"] = str(vdd)
+        base = f"rforce=1e12 cmpv=0 swapv=0"
+        low = frame(session, f"{base} {TEST} {bits(0)}", THOLD_TEST + 40e-9, THOLD_TEST, "k0")[0]
+        high = frame(session, f"{base} {TEST} {bits(31)}", THOLD_TEST + 40e-9, THOLD_TEST, "k31")[0]
+        vout = frame(session, f"{base} tcyc=1u td=750n tmv=0 ngate=6 ae1=0.3 ab1=0.3 ae2=0 ab2=0 {bits(found['kept'])}",
+                     THOLD_NORMAL + 40e-9, THOLD_NORMAL, "res")[0]
+    finally:
+        session.close()
+    step27 = sum(weights) / 31
+    print(f"vos_mv = {1000 * trim.offset_before_trim(out0, weights):.4f}")
+    print(f"vcmp_mv = {1000 * (vt0 - vt1) / 2:.4f}")
+    print(f"code_a = {found['a']}")
+    print(f"code_b = {found['b']}")
+    print(f"code = {found['kept']}")
+    print(f"best = {trim.best(out0, weights)}")
+    print(f"flag = {int(found['flag'])}")
+    print(f"step_mv = {1000 * trim.step(weights):.4f}")
+    print(f"step_drift_pct = {100 * ((high - low) / 31 / step27 - 1):.3f}")
+    print(f"residual_mv = {1000 * abs(vout):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,98 @@
+"""The trim search's arithmetic (plan: residual bench and trim logic; findings R1, R6, R7, R8).
+
+The held output of a test frame is linear in the trim code: out(code) = out0 + sum of the weights of the bits
+set. Six test frames give out0 (code 0) and the five bit weights; one comparator run gives its trip points.
+The search is the trim logic's own rule, written here once for the benches:
+
+  * SAR, MSB first: try the bit; keep it unless the comparator says the output is too high.
+  * Search A, SWAP = 0: CMPOUT = 1 when V(VOP) - V(VON) exceeds the trip point vt0: too high.
+  * Search B, SWAP = 1: the inputs are crossed; CMPOUT = 1 when V(VOP) - V(VON) is below vt1: too low.
+  * The kept code is the mean of A and B, rounded half up: (A + B + 1) // 2.
+  * A search that ends at code 0 or at the top code is flagged: the offset may lie outside the range.
+"""
+import math
+
+BITS = 5
+TOP = (1 << BITS) - 1
+
+
+class TrimError(ValueError):
+    """Garbled input: wrong number of weights, a non-finite value, or a comparator record with no single flip."""
+
+
+def _finite(*values):
+    for value in values:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TrimError(f"not a finite number: {value!r}")
+
+
+def weights(out0, out_bits):
+    """The five bit weights from the output at code 0 and the outputs with each bit alone (LSB first)."""
+    if len(out_bits) != BITS:
+        raise TrimError(f"{len(out_bits)} bit frames, not {BITS}")
+    _finite(out0, *out_bits)
+    return [value - out0 for value in out_bits]
+
+
+def held(code, out0, bit_weights):
+    """The held output at a code, by linearity."""
+    if not 0 <= code <= TOP:
+        raise TrimError(f"code {code} is outside 0..{TOP}")
+    if len(bit_weights) != BITS:
+        raise TrimError(f"{len(bit_weights)} weights, not {BITS}")
+    return out0 + sum(w for k, w in enumerate(bit_weights) if code >> k & 1)
+
+
+def sar(too_high):
+    """The code that a successive-approximation search ends on, MSB first."""
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | 1 << bit
+        if not too_high(trial):
+            code = trial
+    return code
+
+
+def searches(out0, bit_weights, vt0, vt1):
+    """{'a', 'b', 'kept', 'flag'}: both searches, the kept code and whether a search ended at 0 or the top."""
+    _finite(out0, vt0, vt1, *bit_weights)
+    a = sar(lambda code: held(code, out0, bit_weights) > vt0)
+    b = sar(lambda code: not held(code, out0, bit_weights) < vt1)
+    return {"a": a, "b": b, "kept": (a + b + 1) // 2, "flag": any(code in (0, TOP) for code in (a, b))}
+
+
+def best(out0, bit_weights):
+    """The code whose held output is nearest zero (the best code of a code sweep)."""
+    return min(range(TOP + 1), key=lambda code: abs(held(code, out0, bit_weights)))
+
+
+def step(bit_weights):
+    """The trim step: the mean of the five bit weights, each divided by its binary weight."""
+    if len(bit_weights) != BITS:
+        raise TrimError(f"{len(bit_weights)} weights, not {BITS}")
+    _finite(*bit_weights)
+    return sum(w / (1 << k) for k, w in enumerate(bit_weights)) / BITS
+
+
+def offset_before_trim(out0, bit_weights):
+    """The channel's own offset: the held output with the two arrays balanced (code 15.5 of 0..31)."""
+    return out0 + sum(bit_weights) / 2
+
+
+def trip_point(levels, decisions, rising=True):
+    """The level where the comparator's decision flips, from a staircase of levels (rising) and its decisions:
+    midway between the last level that gave the old decision and the first that gave the new one. rising=True
+    expects 0 then 1 (SWAP = 0), False expects 1 then 0 (SWAP = 1). More than one flip, or none, is an error."""
+    if len(levels) != len(decisions) or len(levels) < 2:
+        raise TrimError("a staircase needs two or more levels, each with its decision")
+    _finite(*levels)
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise TrimError("staircase levels must rise strictly")
+    if any(d not in (0, 1) for d in decisions):
+        raise TrimError(f"decisions must be 0 or 1: {decisions!r}")
+    want = (0, 1) if rising else (1, 0)
+    flips = [k for k in range(1, len(decisions)) if decisions[k] != decisions[k - 1]]
+    if len(flips) != 1 or (decisions[0], decisions[-1]) != want:
+        raise TrimError(f"the comparator did not flip once from {want[0]} to {want[1]} over the staircase")
+    k = flips[0]
+    return (levels[k - 1] + levels[k]) / 2

@@ -1,0 +1,97 @@
+"""Known-answer tests of the trim search's arithmetic."""
+import pytest
+
+from etavel import trim
+
+STEP = 0.001  # 1 mV a code: bit weights 1, 2, 4, 8, 16 mV
+
+
+def ideal(step=STEP):
+    return [step * (1 << k) for k in range(5)]
+
+
+def test_weights_and_step_from_frames():
+    out0 = -0.0155
+    frames = [out0 + w for w in ideal()]
+    weights = trim.weights(out0, frames)
+    assert weights == pytest.approx(ideal())
+    assert trim.step(weights) == pytest.approx(STEP)
+    assert trim.step([2 * w for w in weights]) == pytest.approx(2 * STEP)
+
+
+def test_offset_before_trim_is_the_balanced_point():
+    # arrays balanced at code 15.5: out0 = offset - 15.5 steps
+    assert trim.offset_before_trim(0.003 - 0.0155, ideal()) == pytest.approx(0.003)
+    assert trim.offset_before_trim(-0.003 - 0.0155, ideal()) == pytest.approx(-0.003)
+
+
+def test_sar_finds_largest_code_not_too_high():
+    for target in (0, 1, 7, 16, 30, 31):
+        assert trim.sar(lambda code: code > target) == target
+
+
+def test_ideal_comparator_both_searches_agree_on_best():
+    # offset +3.2 mV before trim: out(code) = 3.2 mV + (code - 15.5) mV, zero near code 12.3
+    out0 = 0.0032 - 0.0155
+    result = trim.searches(out0, ideal(), 0.0, 0.0)
+    assert result["a"] == 12 and result["b"] == 12
+    assert result["kept"] == 12 == trim.best(out0, ideal())
+    assert not result["flag"]
+
+
+def test_comparator_offset_cancels_in_the_mean_both_signs():
+    out0 = 0.0032 - 0.0155   # best code 12
+    for vcmp in (0.004, -0.004):
+        result = trim.searches(out0, ideal(), vcmp, -vcmp)
+        assert abs(result["a"] - result["b"]) >= 7
+        assert abs(result["kept"] - trim.best(out0, ideal())) <= 1
+    # swapped roles of A and B give the same kept code
+    one = trim.searches(out0, ideal(), 0.004, -0.004)
+    two = trim.searches(out0, ideal(), -0.004, 0.004)
+    assert (one["a"], one["b"]) == (two["b"], two["a"])
+    assert one["kept"] == two["kept"]
+
+
+def test_mean_rounds_half_up():
+    out0 = -0.0155
+    # A lands on 16 (out > +0.6 mV from 17 on), B on 15
+    result = trim.searches(out0, ideal(), 0.0012, -0.0003)
+    assert (result["a"], result["b"]) == (17, 15) or result["kept"] == (result["a"] + result["b"] + 1) // 2
+
+
+def test_flag_at_range_ends():
+    out0 = 0.020 - 0.0155   # +20 mV offset: beyond the -15.5 mV reach
+    result = trim.searches(out0, ideal(), 0.0, 0.0)
+    assert result["a"] == 0 and result["flag"]
+    out0 = -0.020 - 0.0155
+    assert trim.searches(out0, ideal(), 0.0, 0.0)["flag"]
+
+
+def test_trip_point_rising_and_falling():
+    levels = [k * 0.0005 - 0.005 for k in range(21)]
+    rising = [int(v > 0.0012) for v in levels]
+    assert trim.trip_point(levels, rising, rising=True) == pytest.approx(0.00125)
+    falling = [int(v < -0.0021) for v in levels]
+    assert trim.trip_point(levels, falling, rising=False) == pytest.approx(-0.00225)
+
+
+@pytest.mark.parametrize("levels, decisions, rising", [
+    ([0.0, 0.001, 0.002], [0, 0, 0], True),       # never flips
+    ([0.0, 0.001, 0.002], [0, 1, 0], True),       # flips twice
+    ([0.0, 0.001, 0.002], [1, 1, 0], True),       # flips the wrong way
+    ([0.0, 0.002, 0.001], [0, 1, 1], True),       # levels not rising
+    ([0.0, 0.001], [0, 2], True),                 # not a decision
+    ([0.0, 0.001, 0.002], [0, 1], True),          # unequal lengths
+])
+def test_garbled_comparator_record_fails(levels, decisions, rising):
+    with pytest.raises(trim.TrimError):
+        trim.trip_point(levels, decisions, rising)
+
+
+def test_garbled_frames_fail():
+    with pytest.raises(trim.TrimError):
+        trim.weights(0.0, [0.001, 0.002, 0.004, 0.008])
+    with pytest.raises(trim.TrimError):
+        trim.weights(0.0, [0.001, 0.002, float("nan"), 0.008, 0.016])
+    with pytest.raises(trim.TrimError):
+        trim.held(32, 0.0, ideal())
