@@ -1,3 +1,122 @@
-* etv_ota: placeholder until the block is designed
+* etv_ota: the integrator's fully differential two-stage Miller OTA, chopped by SGN, with
+* switched-capacitor common-mode feedback.
+*
+* Ports
+*   SUMP SUMN   summing nodes (inputs), common mode = REP, 0.2 to 0.85 V over corners and frame
+*   OUTP OUTN   outputs, VOCM +/- 0.25 V per side; V(OUTP)-V(OUTN) = A.(V(SUMP)-V(SUMN))
+*   SGN         chopper: 1 = straight (echo gate), 0 = crossed (background gate). The input pair's
+*               gates and the first stage's outputs are swapped together, so the signal polarity
+*               stays and the first stage's offset (pair and loads) changes sign with SGN [R1].
+*   RST         1 shorts the first stage's outputs (no amplified offset is stored by reset) [R5]
+*   PH1 PH2     non-overlapping 3.5 MHz CMFB clocks (refresh caps to VOCM/VBC in PH1, onto the
+*               sense node in PH2)
+*   VOCM        output common-mode reference, VDD - 0.5 V
+*   VBC         CMFB reference: the gate voltage of a pfet_01v8 diode W = 10 um, L = 1 um, source
+*               at VDD, carrying 10 uA (the same current density as the second stage's pfet loads,
+*               75 um / 1 um at 75 uA). etv_bias builds it; a bench makes it the same way.
+*   IBO         bias line: 10 uA sourced into this block's own nfet diode
+*   VDD VSS     supply 1.62 to 1.98 V
+*
+* Currents at tt: IBO 10 + pfet bias diode 5 + tail 20 + second stage 2 x 75 = 185 uA
+* (measured 187 uA with IBO at tt, 174 ss_cold, 195 ff_hot).
+* Input common mode: at ss_cold the tail keeps 0.19 V at 0.4 V in and 0.14 V at 0.45 V; above
+* about 0.45 V it leaves saturation and the common-mode loop fails (see doc/notes.rst).
+* Structure: etv_ota_core (both stages, choppers, bias) and etv_ota_cmfb (sense and refresh caps)
+* joined at the CMFB control node VCTL; the stability bench opens the common-mode loop there.
+
 .subckt etv_ota SUMP SUMN OUTP OUTN SGN RST PH1 PH2 VOCM VBC IBO VDD VSS
+xcore SUMP SUMN OUTP OUTN SGN RST VCTL IBO VDD VSS etv_ota_core
+xcmfb OUTP OUTN VCTL PH1 PH2 VOCM VBC VDD VSS etv_ota_cmfb
 .ends etv_ota
+
+* ---------------------------------------------------------------------------------------------
+.subckt etv_ota_core SUMP SUMN OUTP OUTN SGN RST VCTL IBO VDD VSS
+* complementary chopper clock, own inverter
+xi1p sgnb SGN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1n sgnb SGN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* bias: IBO ends in the nfet diode; folded through mb2 into the pfet diode mb3
+xmb1 IBO IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58     ; gm/ID 14, L 1: 10 uA line, matched to mb2
+xmb2 vbp IBO VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; mirror 1:0.5, 5 uA into the pfet diode (current budget)
+xmb3 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58   ; gm/ID 14, L 2: 0.083 uA/um at 5 uA, same density as the tail
+
+* tail: 20 uA, moderate inversion so that it saturates with 0.2 V at ss_cold, input at 0.4 V
+xmt tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; gm/ID 14, L 2, 20 uA: high ro, so the summing nodes' common mode barely moves the tail current
+
+* input chopper: SGN=1 SUMP->g1 SUMN->g2; SGN=0 crossed. nfets, the node is at 0.2-0.85 V
+xc1 SUMP SGN g1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; Ron 1.3 k at ss_cold: pole with the pair's Cgg far above GBW
+xc2 SUMN SGN g2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; matched to xc1
+xc3 SUMP sgnb g2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; matched to xc1
+xc4 SUMN sgnb g1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; matched to xc1
+
+* input pair, n-well tied to the common source (no body effect: |VGS| 1.02 V at ss_cold)
+xmp1 x1 g1 tail tail sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; gm/ID 17 (tt), L 0.5, 60 um2: offset budget 1.17 mV
+xmp2 x2 g2 tail tail sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; matched to xmp1
+
+* first-stage loads; their gates at the common mode of x1, x2 (resistive sense): defines the
+* first stage's common mode at the VGS of a 1 uA/um nfet, about 0.66 V tt, 0.72 V ss_cold
+xmn1 x1 cm1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58      ; gm/ID 16, L 1: gain (gm/gds 150), density ref. for mn3/mn4
+xmn2 x2 cm1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58      ; matched to xmn1
+xrc1 x1 cm1 VSS sky130_fd_pr__res_high_po_0p35 l=900      ; 1.0 MOhm: common-mode sense, costs little first-stage gain
+xrc2 x2 cm1 VSS sky130_fd_pr__res_high_po_0p35 l=900      ; matched to xrc1
+
+* RST shorts the first stage's outputs [R5]
+xrs x1 RST x2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; a few kOhm against 300 kOhm: first-stage gain below 1 in reset
+
+* output chopper between the first stage and the second stage's gates (nodes at 0.6-0.72 V)
+xo1 x1 SGN y1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58     ; Ron 2 k at ss_cold into the Miller node: pole above 500 MHz
+xo2 x2 SGN y2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58     ; matched to xo1
+xo3 x1 sgnb y2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58    ; matched to xo1
+xo4 x2 sgnb y1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58    ; matched to xo1
+
+* second stage: nfet common source at the loads' density (7.5 x 10 uA), pfet loads from the CMFB
+xmn3 OUTP y1 VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58   ; gm/ID 16, L 1, 75 uA: gm2 1.2 mS for the non-dominant pole
+xmn4 OUTN y2 VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58   ; matched to xmn3
+xmp3 OUTP VCTL VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 ; gm/ID 11, L 1, Vdsat 0.17: 0.25 V left at the top of the swing
+xmp4 OUTN VCTL VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 ; matched to xmp3
+
+* Miller compensation with nulling resistors
+xcc1 y1 z1 sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5      ; 0.55 pF: loop crossover 48-77 MHz over corners (need 34), PM 66 deg or more
+xcc2 y2 z2 sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5      ; matched to xcc1
+xrz1 z1 OUTP VSS sky130_fd_pr__res_high_po w=1 l=16        ; about 5.5 k: LHP zero near the output pole; PM 66-82 deg over corners
+xrz2 z2 OUTN VSS sky130_fd_pr__res_high_po w=1 l=16        ; matched to xrz1
+
+* estimated wire loads
+cw_g1 g1 VSS 5f     ; estimated wire load
+cw_g2 g2 VSS 5f     ; estimated wire load
+cw_x1 x1 VSS 5f     ; estimated wire load
+cw_x2 x2 VSS 5f     ; estimated wire load
+cw_y1 y1 VSS 5f     ; estimated wire load
+cw_y2 y2 VSS 5f     ; estimated wire load
+cw_op OUTP VSS 10f  ; estimated wire load
+cw_on OUTN VSS 10f  ; estimated wire load
+.ends etv_ota_core
+
+* ---------------------------------------------------------------------------------------------
+* Switched-capacitor CMFB: Cs senses each output onto VCTL; Cr is charged to VOCM - VBC in PH1
+* and laid beside Cs in PH2. Settled: V(Cs) = VOCM - VBC, so the output CM is VOCM when VCTL
+* equals VBC, which the matched pfet diode makes true at the design current.
+.subckt etv_ota_cmfb OUTP OUTN VCTL PH1 PH2 VOCM VBC VDD VSS
+xi1p ph1b PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1n ph1b PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xi2p ph2b PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2n ph2b PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+xcs1 OUTP VCTL sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4     ; 150 fF sense: CM loop crossover 4-5 MHz, CM PM 57-63 deg
+xcs2 OUTN VCTL sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4     ; matched to xcs1
+xcr1 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8         ; 50 fF refresh: Cr/Cs = 1/3, kicks small
+xcr2 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8         ; matched to xcr1
+
+* PH1: Cr to VOCM (pfet, VOCM = VDD - 0.5 V) and VBC (nfet, about 0.35-0.95 V)
+xs1 t1 ph1b VOCM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; settles 50 fF in a few ns even at ss_cold
+xs2 t2 ph1b VOCM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; matched to xs1
+xs3 b1 PH1 VBC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs4 b2 PH1 VBC VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* PH2: Cr across Cs
+xs5 t1 ph2b OUTP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; matched to xs1
+xs6 t2 ph2b OUTN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    ; matched to xs1
+xs7 b1 PH2 VCTL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs8 b2 PH2 VCTL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+cw_ctl VCTL VSS 5f  ; estimated wire load
+.ends etv_ota_cmfb

@@ -1,0 +1,173 @@
+* blk_ota: the integrator (etv_ota with etv_cf) on its own
+* Ra, Rb = 21 kOhm res_high_po from REP-level sources through gate and commutator nfets (stand-ins
+* for etv_gate), the buffer's gates as load (0.1 pF a side), the trim arrays' capacitance on the
+* summing nodes, PH1/PH2 running. Prints the OTA's DC gain at the output extremes and its GBW (.ac),
+* current and output common mode (op and hold), and a transient: reset, one 71.4 ns gate with
+* RECT - REP = vstep, and the output 50 and 100 ns after the gate closes against its settled value.
+* Operating point: 1 GOhm resistors from bench sources give the summing nodes (.ac only; the
+* transient opens them) and the CMFB node (the SC CMFB's settled relation VCTL - VBC = OUTcm - VOCM,
+* which the circuit has no DC path to reach; 1 nS, under 1/150 of the refresh caps' 0.18 uS, passes
+* a few pA in the transient) their operating point.
+.include ../cells/etv_ota.spice
+.include ../cells/etv_cf.spice
+
+.param rep = {0.4 + (vdd - 1.62) / 0.36 * 0.3}
+.param vstep = 0.3
+.param vset = 0
+.param tp = 285.714n
+.csparam vddc = {vdd}
+
+vdd vdd 0 {vdd}
+vdda vdda 0 {vdd}
+vss vss 0 0
+vocm vocm 0 {vdd - 0.5}
+vrep rep 0 {rep}
+vrect rect 0 {rep + vstep}
+
+* bias line IBO, 10 uA into the OTA's diode; VBC from a pfet diode W = 10 um, L = 1 um at 10 uA
+ibo vdda ibo 10u
+xdbc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+ibc vbc 0 10u
+
+* digital inputs through kit buffers. vrsto: a DC offset, 0 in the transient; the .ac sets it so
+* that RST = 0 at its operating point.
+vrsts rsts rsto pulse({vdd} 0 200n 0.1n 0.1n 10u 20u)
+vrsto rsto 0 0
+xbr rsts vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
+* PH1 high at the start, then non-overlapping 3.5 MHz with 10 ns gaps
+vph1s ph1s 0 pulse({vdd} 0 {tp/2 - 10n} 0.1n 0.1n {tp/2 + 10n - 0.2n} {tp})
+xb1 ph1s vss vss vdd vdd ph1 sky130_fd_sc_hd__buf_2
+vph2s ph2s 0 pulse(0 {vdd} {tp/2} 0.1n 0.1n {tp/2 - 10n - 0.2n} {tp})
+xb2 ph2s vss vss vdd vdd ph2 sky130_fd_sc_hd__buf_2
+* SGN: 0 (background) until 250 ns, then 1 (echo); GATE 300 to 371.4 ns
+vsgns sgns 0 pulse(0 {vdd} 250n 0.1n 0.1n 10u 20u)
+xbs sgns vss vss vdd vdd sgn sky130_fd_sc_hd__buf_2
+xbsb sgns vss vss vdd vdd sgnb sky130_fd_sc_hd__inv_2
+vgts gts 0 pulse(0 {vdd} 300n 0.1n 0.1n 71.3n 20u)
+xbg gts vss vss vdd vdd gate sky130_fd_sc_hd__buf_2
+
+* the device under test
+xota sump sumn oap oan sgn rst ph1 ph2 vocm vbc ibo vdda vss etv_ota
+* 0 V probes between the OTA's outputs and its feedback and load (Tian's injection for the GBW)
+vpp outp oap dc 0 ac 0
+vpn outn oan dc 0 ac 0 180
+ipp 0 outp dc 0 ac 0
+ipn 0 outn dc 0 ac 0 180
+xcf sump sumn outp outn rep rst vdd vss etv_cf
+cldp outp 0 100f
+cldn outn 0 100f
+ctrp sump 0 340f
+ctrn sumn 0 340f
+
+* input path: gate switches, Ra/Rb, commutator (SGN = 1: Ra to SUMP)
+xga rect gate ga vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgb rep gate gb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xra ga ra vss sky130_fd_pr__res_high_po w=1 l=64
+xrb gb rb vss sky130_fd_pr__res_high_po w=1 l=64
+xk1 ra sgn sump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk2 rb sgn sumn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk3 ra sgnb sumn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk4 rb sgnb sump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* operating point for the .ac
+bfp fbp 0 v = v(rep) + 0.5 * ({vset} - v(oap) + v(oan))
+bfn fbn 0 v = v(rep) - 0.5 * ({vset} - v(oap) + v(oan))
+rfp fbp sump 1e9
+rfn fbn sumn 1e9
+bct fct 0 v = v(vbc) + 0.5 * (v(oap) + v(oan)) - v(vocm)
+rct fct xota.vctl 1e9
+* AC stimulus for the open-loop gain: a differential current into the summing nodes (0 in the transient)
+iap 0 sump dc 0 ac 0
+ian 0 sumn dc 0 ac 0 180
+
+.control
+save outp outn oap oan sump sumn vocm i(vdda) i(vpp) i(vpn)
+* ---- .ac: DC gain at the output extremes (VOCM +/- 0.25 V a side); GBW = unity of T/beta in hold
+alterparam vset = 0.5
+reset
+alter vrsto dc = -$&vddc
+alter @iap[acmag] = 0.5u
+alter @ian[acmag] = 0.5u
+op
+let vd = v(oap) - v(oan)
+let vc = (v(oap) + v(oan)) / 2 - v(vocm)
+echo "ac_out_diff = $&vd"
+echo "ac_out_cm_err = $&vc"
+let vsum = v(sump)
+echo "ac_sum = $&vsum"
+ac lin 1 10 10
+let a1 = db((v(oap) - v(oan)) / (v(sump) - v(sumn)))
+set ahi = "$&a1"
+alterparam vset = -0.5
+reset
+alter vrsto dc = -$&vddc
+alter @iap[acmag] = 0.5u
+alter @ian[acmag] = 0.5u
+ac lin 1 10 10
+let a_lo = db((v(oap) - v(oan)) / (v(sump) - v(sumn)))
+let a_db = $ahi
+if a_lo < a_db
+  let a_db = a_lo
+end
+echo "a_hi_db = $ahi"
+echo "a_lo_db = $&a_lo"
+echo "a_db = $&a_db"
+alterparam vset = 0
+reset
+alter vrsto dc = -$&vddc
+alter @vpp[acmag] = 0.5
+alter @vpn[acmag] = 0.5
+ac dec 40 1e3 1e10
+let tv = -(v(oap) - v(oan)) / (v(outp) - v(outn))
+let beta = (v(sump) - v(sumn)) / (v(outp) - v(outn))
+set pv = $curplot
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @ipp[acmag] = 0.5
+alter @ipn[acmag] = 0.5
+ac dec 40 1e3 1e10
+let tv = {$pv}.tv
+let beta = {$pv}.beta
+let ir = i(vpp) - i(vpn)
+let ti = ir / (1 - ir)
+let tt = (tv * ti - 1) / (tv + ti + 2)
+let adb = db(tt / beta)
+meas ac gbw_hz when adb = 0 fall = 1
+let gbw = gbw_hz / 1e6
+echo "gbw_mhz = $&gbw"
+
+* ---- transient: reset, a 71.4 ns gate with RECT - REP = vstep, hold
+alterparam vset = 0
+reset
+alter rfp = 1e15
+alter rfn = 1e15
+tran 0.1n 1.3u
+let vdf = v(outp) - v(outn)
+let vcm = (v(outp) + v(outn)) / 2 - v(vocm)
+meas tran v_rst find vdf at = 199n
+meas tran v50 find vdf at = 421.4n
+meas tran v100 find vdf at = 471.4n
+meas tran vfin avg vdf from = 1.0u to = 1.2857u
+meas tran i_ota avg i(vdda) from = 1.0u to = 1.2857u
+meas tran cm_err avg vcm from = 1.0u to = 1.2857u
+meas tran ripple pp vdf from = 1.0u to = 1.2857u
+meas tran v_end find vdf at = 1.2857u
+meas tran sum_cm find sump at = 1.2u
+let out_mv = vfin * 1000
+let e50 = abs(v50 - vfin) * 1000
+let e100 = abs(v100 - vfin) * 1000
+let iua = -i_ota * 1e6
+let cme = cm_err * 1000
+let rpl = ripple * 1000
+let rstmv = v_rst * 1000
+let drift = (v_end - v100) * 1e6 / 0.8143
+echo "out_rst_mv = $&rstmv"
+echo "out_mv = $&out_mv"
+echo "settle50_mv = $&e50"
+echo "settle100_mv = $&e100"
+echo "ripple_mv = $&rpl"
+echo "hold_drift_uv_per_us = $&drift"
+echo "cm_err_mv = $&cme"
+echo "i_ota_ua = $&iua"
+.endc
+.end

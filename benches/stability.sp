@@ -1,0 +1,216 @@
+* stability: loop gain of the integrator (etv_ota with etv_cf) by Tian's injection at the operating point
+* Differential loop: broken at the OTA's outputs, between etv_ota and its feedback and load (Cf, the
+* buffer's gates); in hold (no input resistors) and in integrate (Ra = Rb = 21 kOhm from REP through
+* the commutator). Common-mode loop: broken at the CMFB control node VCTL, between the sense caps and
+* the second stage's pfet loads, with PH1 and then PH2 high. The OTA's DC gain a_db is taken from
+* the same operating points with the outputs held at VOCM +/- 0.25 V.
+* DC only: large inductors give the summing nodes (REP, unity differential feedback) and VCTL (the
+* SC CMFB's settled relation VCTL - VBC = OUTcm - VOCM) their operating point; they are open above
+* a few Hz, so the loop measured from 1 kHz up is the circuit's own.
+.include ../cells/etv_ota.spice
+.include ../cells/etv_cf.spice
+
+.param rep = {0.4 + (vdd - 1.62) / 0.36 * 0.3}
+.param vset = 0
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vocm vocm 0 {vdd - 0.5}
+vrep rep 0 {rep}
+vrst rst 0 0
+vsgn sgn 0 {vdd}
+vph1 ph1 0 {vdd}
+vph2 ph2 0 0
+vgt gt 0 0
+
+* bias line IBO: 10 uA from VDD into the OTA's diode (etv_bias's role)
+ibo vdd ibo 10u
+* VBC: a pfet diode W = 10 um, L = 1 um carrying 10 uA (as the OTA's header defines it)
+xdbc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+ibc vbc 0 10u
+
+* the OTA as its two halves, joined through the common-mode probe at VCTL
+xcore sump sumn oap oan sgn rst vctl ibo vdd vss etv_ota_core
+xcmfb oap oan vctlr ph1 ph2 vocm vbc vdd vss etv_ota_cmfb
+vpc vctl vctlr dc 0 ac 0
+ipc 0 vctl dc 0 ac 0
+
+* differential probe at the outputs: oa = OTA side, ol = feedback and load side
+vpp olp oap dc 0 ac 0
+vpn oln oan dc 0 ac 0 180
+ipp 0 olp dc 0 ac 0
+ipn 0 oln dc 0 ac 0 180
+
+xcf sump sumn olp oln rep rst vdd vss etv_cf
+* the buffer's follower gates, about 0.1 pF a side
+cldp olp 0 100f
+cldn oln 0 100f
+* the trim arrays (31 units of 10 fF, bottom plates held) and the gate block's commutator junctions
+ctrp sump 0 340f
+ctrn sumn 0 340f
+
+* integrate: Ra, Rb from REP-level sources through commutator nfets (W = 4 um, L = 0.15 um)
+xra rsp ra vss sky130_fd_pr__res_high_po w=1 l=64
+xrb rsn rb vss sky130_fd_pr__res_high_po w=1 l=64
+vra ra 0 {rep}
+vrb rb 0 {rep}
+xgp rsp gt sump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgn rsn gt sumn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* DC-only operating point (open in AC)
+bfp fbp 0 v = v(rep) + 0.5 * ({vset} - v(oap) + v(oan))
+bfn fbn 0 v = v(rep) - 0.5 * ({vset} - v(oap) + v(oan))
+lfp fbp sump 1e9
+lfn fbn sumn 1e9
+bct fct 0 v = v(vbc) + 0.5 * (v(oap) + v(oan)) - v(vocm)
+lct fct vctl 1e9
+
+.csparam vddc = {vdd}
+
+.control
+save oap oan olp oln vctl vctlr sump sumn vocm vdd xcore.tail i(vpp) i(vpn) i(vpc)
+
+* ---- differential loop: hold (gt = 0) and integrate (gt = vdd)
+let k = 0
+while k < 2
+  if k = 0
+    alter vgt dc = 0
+  else
+    alter vgt dc = $&vddc
+  end
+  alter @vpp[acmag] = 0.5
+  alter @vpn[acmag] = 0.5
+  alter @ipp[acmag] = 0
+  alter @ipn[acmag] = 0
+  ac dec 40 1e3 1e10
+  let tv = -(v(oap) - v(oan)) / (v(olp) - v(oln))
+  let beta = (v(sump) - v(sumn)) / (v(olp) - v(oln))
+  set pv = $curplot
+  alter @vpp[acmag] = 0
+  alter @vpn[acmag] = 0
+  alter @ipp[acmag] = 0.5
+  alter @ipn[acmag] = 0.5
+  ac dec 40 1e3 1e10
+  let tv = {$pv}.tv
+  let beta = {$pv}.beta
+  let ir = i(vpp) - i(vpn)
+  let ti = ir / (1 - ir)
+  let tt = (tv * ti - 1) / (tv + ti + 2)
+  let tdb = db(tt)
+  let tph = 180 / pi * cph(tt)
+  let adb = db(tt / beta)
+  let bdb = db(beta)
+  meas ac fu when tdb = 0 fall = 1
+  meas ac phu find tph at = $&fu
+  meas ac gbw when adb = 0 fall = 1
+  let pm = 180 + phu
+  meas ac bfu find bdb at = $&fu
+  let beta_fu = 10^(bfu / 20)
+  let fu_mhz = fu / 1e6
+  let gbw_mhz = gbw / 1e6
+  if k = 0
+    set pmh = "$&pm"
+    echo "hold_fu_mhz = $&fu_mhz"
+    echo "hold_pm_deg = $&pm"
+    echo "hold_beta = $&beta_fu"
+    echo "gbw_mhz = $&gbw_mhz"
+  else
+    set pmi = "$&pm"
+    echo "int_fu_mhz = $&fu_mhz"
+    echo "int_pm_deg = $&pm"
+  end
+  let k = k + 1
+end
+alter vgt dc = 0
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @ipp[acmag] = 0
+alter @ipn[acmag] = 0
+
+* ---- common-mode loop, PH1 high and then PH2 high
+let k = 0
+while k < 2
+  if k = 0
+    alter vph1 dc = $&vddc
+    alter vph2 dc = 0
+  else
+    alter vph1 dc = 0
+    alter vph2 dc = $&vddc
+  end
+  alter @vpc[acmag] = 1
+  alter @ipc[acmag] = 0
+  ac dec 40 1e3 1e10
+  let tvc = -v(vctlr) / v(vctl)
+  set pv = $curplot
+  alter @vpc[acmag] = 0
+  alter @ipc[acmag] = 1
+  ac dec 40 1e3 1e10
+  let tvc = {$pv}.tvc
+  let irc = i(vpc)
+  let tic = irc / (1 - irc)
+  let tc = (tvc * tic - 1) / (tvc + tic + 2)
+  let tcdb = db(tc)
+  let tcph = 180 / pi * cph(tc)
+  meas ac fcu when tcdb = 0 fall = 1
+  meas ac phcu find tcph at = $&fcu
+  let cpm = 180 + phcu
+  let fc_mhz = fcu / 1e6
+  if k = 0
+    set cm1 = "$&cpm"
+    echo "cm_ph1_fu_mhz = $&fc_mhz"
+    echo "cm_ph1_pm_deg = $&cpm"
+  else
+    set cm2 = "$&cpm"
+    echo "cm_ph2_fu_mhz = $&fc_mhz"
+    echo "cm_ph2_pm_deg = $&cpm"
+  end
+  let k = k + 1
+end
+
+* ---- DC gain at the output extremes, VOCM +/- 0.25 V a side (hold, PH1)
+alterparam vset = 0.5
+reset
+alter @vpp[acmag] = 0.5
+alter @vpn[acmag] = 0.5
+op
+let vdhi = v(oap) - v(oan)
+let vchi = (v(oap) + v(oan)) / 2 - v(vocm)
+echo "out_diff_hi = $&vdhi"
+echo "out_cm_err_hi = $&vchi"
+ac lin 1 10 10
+let ahi = db((v(oap) - v(oan)) / (v(sump) - v(sumn)))
+set ahi = "$&ahi"
+alterparam vset = -0.5
+reset
+alter @vpp[acmag] = 0.5
+alter @vpn[acmag] = 0.5
+op
+let vdlo = v(oap) - v(oan)
+echo "out_diff_lo = $&vdlo"
+ac lin 1 10 10
+let alo = db((v(oap) - v(oan)) / (v(sump) - v(sumn)))
+echo "a_hi_db = $ahi"
+echo "a_lo_db = $&alo"
+let a_db = $ahi
+if alo < a_db
+  let a_db = alo
+end
+let pm_deg = $pmh
+if $pmi < pm_deg
+  let pm_deg = $pmi
+end
+let cm_pm_deg = $cm1
+if $cm2 < cm_pm_deg
+  let cm_pm_deg = $cm2
+end
+echo "a_db = $&a_db"
+echo "pm_deg = $&pm_deg"
+echo "cm_pm_deg = $&cm_pm_deg"
+* headroom of the input pair's tail at this corner's REP
+op
+let vsd_tail = v(vdd) - v(xcore.tail)
+let vgs_pair = v(xcore.tail) - v(sump)
+echo "tail_vsd = $&vsd_tail"
+echo "pair_vsg = $&vgs_pair"
+.endc
+.end
