@@ -8,8 +8,9 @@
 .control
 save v(VOP) v(VON)
 run
-meas tran v0 avg v(VOP,VON) from=6.1897u to=6.2097u
-meas tran v5 avg v(VOP,VON) from=11.1897u to=11.2097u
+let vd = v(VOP) - v(VON)
+meas tran v0 avg vd from=6.1897u to=6.2097u
+meas tran v5 avg vd from=11.1897u to=11.2097u
 let droop_mv = abs(v5 - v0)*1000
 let vhold_mv = v0*1000
 echo "droop_mv = $&droop_mv"

@@ -10,14 +10,16 @@
 .control
 save v(VOP) v(VON) i(vdda)
 run
-meas tran vout avg v(VOP,VON) from=6.1897u to=6.2097u
+let vd = v(VOP) - v(VON)
+meas tran vout avg vd from=6.1897u to=6.2097u
 let vout_mv = vout*1000
 echo "vout_mv = $&vout_mv"
 alterparam td=870n
 reset
 save v(VOP) v(VON)
 tran 0.2n 6.52u 0 1n
-meas tran vout870 avg v(VOP,VON) from=6.3097u to=6.3297u
+let vd = v(VOP) - v(VON)
+meas tran vout870 avg vd from=6.3097u to=6.3297u
 let vout870_mv = vout870*1000
 echo "vout870_mv = $&vout870_mv"
 .endc

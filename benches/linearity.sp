@@ -18,9 +18,11 @@ while k < 8
     save v(VOP) v(VON) v(INP) v(INN)
   end
   tran 0.2n 6.4u 0 1n
-  meas tran vo avg v(VOP,VON) from=6.1897u to=6.2097u
-  meas tran pkp max v(INP,INN) from=5.7u to=6.2u
-  meas tran pkn min v(INP,INN) from=5.7u to=6.2u
+  let vd = v(VOP) - v(VON)
+  meas tran vo avg vd from=6.1897u to=6.2097u
+  let vin = v(INP) - v(INN)
+  meas tran pkp max vin from=5.7u to=6.2u
+  meas tran pkn min vin from=5.7u to=6.2u
   let ain = pkp
   if -pkn > pkp
     let ain = -pkn

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Post script of the linearity bench: reads run.log in $SIGNOFF_DIR, fits the line, prints the figures.
 
-Prints nl_pct (largest error from the best-fit line, % of the output at 400 mV), gain (V of held output per V
-of burst amplitude), fs_mv (held output at 400 mV) and ain_err_pct (largest gap between a set amplitude and
-the measured input peak). Exits non-zero when a frame's value is missing or garbled.
+Fits the held output against the measured burst peak at the rectifier input (ain_K) and prints nl_pct (largest
+error from the best-fit line, % of the output at the top amplitude), gain (V of held output per V of burst
+amplitude), fs_mv (held output at the top amplitude) and ain_err_pct (largest gap between a set amplitude and the
+measured input peak). Exits non-zero when a frame's value is missing or garbled.
 """
 import os
 import sys
@@ -21,7 +22,7 @@ def main():
     amps = spice.need(found, *(f"amp_{k}" for k in range(8)))
     ain = spice.need(found, *(f"ain_{k}" for k in range(8)))
     vout = spice.need(found, *(f"vout_{k}" for k in range(8)))
-    result = fit.nonlinearity(amps, vout)
+    result = fit.nonlinearity(ain, vout)
     print(f"nl_pct = {result['nl_pct']:.4f}")
     print(f"gain = {result['gain']:.5f}")
     print(f"fs_mv = {1000 * result['fs']:.3f}")

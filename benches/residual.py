@@ -23,20 +23,26 @@ from etavel import spice, trim  # noqa: E402
 TEST = "tcyc=200n td=100n tmv=1 ngate=6 ae1=0 ae2=0 ab1=0 ab2=0"
 THOLD_TEST = 300e-9 + 5 * 200e-9 + 100e-9 + 35.7e-9 + 100e-9
 THOLD_NORMAL = 300e-9 + 5 * 1e-6 + 750e-9 + 35.7e-9 + 100e-9
-STAIR = {"start": -12e-3, "step": 0.5e-3, "count": 49, "period": 20e-9}
+STAIR = {"start": -10e-3, "step": 0.5e-3, "count": 41, "period": 20e-9}
 
 
 def bits(code):
     return " ".join(f"t{k}v={code >> k & 1}" for k in range(5))
 
 
-def frame(session, params, stop, thold, name):
-    """Run one frame with these parameters; return (held differential, held common mode) over 20 ns."""
-    session.cmd(f"alterparam {params}\nreset\nsave v(VOP) v(VON)")
-    session.cmd(f"tran 0.2n {stop:.4g} 0 1n")
-    text = session.cmd(f"meas tran {name}_d avg v(VOP,VON) from={thold:.5g} to={thold + 20e-9:.5g}\n"
-                       f"meas tran {name}_c avg v(VOP) from={thold:.5g} to={thold + 20e-9:.5g}\n"
-                       f"meas tran {name}_n avg v(VON) from={thold:.5g} to={thold + 20e-9:.5g}")
+def alter(params):
+    """One alterparam command for each NAME=VALUE (ngspice takes one at a time)."""
+    return "\n".join(f"alterparam {pair}" for pair in params.split())
+
+
+def frame(session, params, stop, thold, name, step="1n"):
+    """Run one frame with these parameters; return (held differential, held common mode) over 20 ns. Test frames
+    carry no burst and run with a 5 ns largest step; normal frames, with 14 MHz bursts, with 1 ns."""
+    session.cmd(alter(params) + "\nreset\nsave v(vop) v(von)")
+    session.cmd(f"tran 0.2n {stop:.4g} 0 {step}")
+    text = session.cmd(f"let vdiff = v(vop) - v(von)\nmeas tran {name}_d avg vdiff from={thold:.5g} to={thold + 20e-9:.5g}\n"
+                       f"meas tran {name}_c avg v(vop) from={thold:.5g} to={thold + 20e-9:.5g}\n"
+                       f"meas tran {name}_n avg v(von) from={thold:.5g} to={thold + 20e-9:.5g}")
     found = spice.values(text)
     d, p, n = spice.need(found, f"{name}_d", f"{name}_c", f"{name}_n")
     return d, (p + n) / 2
@@ -45,11 +51,11 @@ def frame(session, params, stop, thold, name):
 def staircase(session, swap, vcm, folder):
     """The comparator's decisions on the staircase; returns (levels, decisions)."""
     count, period = STAIR["count"], STAIR["period"]
-    session.cmd(f"alterparam rforce=1 cmpv=1 cmpdel={period / 2:.4g} cmpper={period:.4g} vcmf={vcm:.6f} "
-                f"vdstart={STAIR['start']:.6g} vdstep={STAIR['step']:.6g} swapv={swap} {TEST}\nreset\nsave v(CMPOUT)")
+    session.cmd(alter(f"rforce=1 cmpv=1 cmpdel={period / 2:.4g} cmpper={period:.4g} vcmf={vcm:.6f} "
+                      f"vdstart={STAIR['start']:.6g} vdstep={STAIR['step']:.6g} swapv={swap} {TEST}") + "\nreset\nsave v(cmpout)")
     session.cmd(f"tran 0.1n {count * period:.4g} 0 0.5n")
     name = f"cmp{swap}"
-    reads = "\n".join(f"meas tran {name}_{k} find v(CMPOUT) at={(k + 1) * period - 1e-9:.5g}" for k in range(count))
+    reads = "\n".join(f"meas tran {name}_{k} find v(cmpout) at={(k + 1) * period - 1e-9:.5g}" for k in range(count))
     found = spice.values(session.cmd(reads))
     vdd = float(os.environ.get("SIGNOFF_VDD_NOW", "1.8"))
     outs = spice.need(found, *(f"{name}_{k}" for k in range(count)))
@@ -76,10 +82,10 @@ def main():
     session = spice.Session(deck, folder)
     try:
         # 1. the code is found at 27 C and 1.8 V
-        session.cmd("option temp=27\nalterparam vdd=1.8")
+        session.cmd("option temp=27\n" + alter("vdd=1.8"))
         os.environ["SIGNOFF_VDD_NOW"] = "1.8"
-        out0, vcm = frame(session, f"{TEST} {bits(0)}", THOLD_TEST + 40e-9, THOLD_TEST, "c0")
-        singles = [frame(session, f"{TEST} {bits(1 << k)}", THOLD_TEST + 40e-9, THOLD_TEST, f"b{k}")[0] for k in range(5)]
+        out0, vcm = frame(session, f"{TEST} {bits(0)}", THOLD_TEST + 40e-9, THOLD_TEST, "c0", "5n")
+        singles = [frame(session, f"{TEST} {bits(1 << k)}", THOLD_TEST + 40e-9, THOLD_TEST, f"b{k}", "5n")[0] for k in range(5)]
         weights = trim.weights(out0, singles)
         # 2. the comparator's trip points, forced at the held common mode
         vt0 = trim.trip_point(*staircase(session, 0, vcm, folder), rising=True)
@@ -87,11 +93,11 @@ def main():
         # 3. the search's own rule
         found = trim.searches(out0, weights, vt0, vt1)
         # 4. at the corner: the step's drift, then the residual frame at the kept code
-        session.cmd(f"option temp={temp:g}\nalterparam vdd={vdd:g}")
+        session.cmd(f"option temp={temp:g}\n" + alter(f"vdd={vdd:g}"))
         os.environ["SIGNOFF_VDD_NOW"] = str(vdd)
         base = f"rforce=1e12 cmpv=0 swapv=0"
-        low = frame(session, f"{base} {TEST} {bits(0)}", THOLD_TEST + 40e-9, THOLD_TEST, "k0")[0]
-        high = frame(session, f"{base} {TEST} {bits(31)}", THOLD_TEST + 40e-9, THOLD_TEST, "k31")[0]
+        low = frame(session, f"{base} {TEST} {bits(0)}", THOLD_TEST + 40e-9, THOLD_TEST, "k0", "5n")[0]
+        high = frame(session, f"{base} {TEST} {bits(31)}", THOLD_TEST + 40e-9, THOLD_TEST, "k31", "5n")[0]
         vout = frame(session, f"{base} tcyc=1u td=750n tmv=0 ngate=6 ae1=0.3 ab1=0.3 ae2=0 ab2=0 {bits(found['kept'])}",
                      THOLD_NORMAL + 40e-9, THOLD_NORMAL, "res")[0]
     finally:

@@ -8,8 +8,9 @@
 .control
 save v(VOP) v(VON)
 run
-meas tran v100 find v(VOP,VON) at=6.1897u
-meas tran vset avg v(VOP,VON) from=6.3897u to=6.4897u
+let vd = v(VOP) - v(VON)
+meas tran v100 find vd at=6.1897u
+meas tran vset avg vd from=6.3897u to=6.4897u
 let settle_mv = abs(v100 - vset)*1000
 let vset_mv = vset*1000
 echo "settle_mv = $&settle_mv"

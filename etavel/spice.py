@@ -10,7 +10,7 @@ import re
 import subprocess
 from pathlib import Path
 
-_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*(?:(?:at|from|to)\s*=.*)?$")
+_VALUE = re.compile(r"^\s*([A-Za-z_][\w.#]*(?:\([\w.,#]*\))?)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*(?:(?:at|from|to)\s*=.*)?$")
 _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|could not find|undefined parameter|failed!", re.I)
 

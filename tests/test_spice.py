@@ -7,6 +7,7 @@ LOG = """
 Circuit: * a deck
 vout                =  2.012345e-01 from=  6.189700e-06 to=  6.209700e-06
 vout_mv = 201.2345
+v(rect1) = 3.8950220086e-01
 Error: measure  late  when(WHEN) : out of interval
 """
 
@@ -15,6 +16,7 @@ def test_values_read_meas_and_echo_lines():
     found = spice.values(LOG)
     assert found["vout"] == pytest.approx(0.2012345)
     assert found["vout_mv"] == pytest.approx(201.2345)
+    assert found["v(rect1)"] == pytest.approx(0.3895022)
 
 
 def test_errors_are_found():

@@ -5,7 +5,7 @@
 *   ae1, ae2      echo amplitudes (V, peak of V(INP)-V(INN)) peaking at 750 and 870 ns into the even cycles
 *   ab1, ab2      background amplitudes peaking at 750 and 870 ns into the odd cycles
 *   t4v..t0v      trim code pins (0 or 1); tmv test mode pin (0 or 1); ngate gates in the frame (6)
-* Times (from the frame start): RST 0-200 ns; TRIMEN from 250 ns; cycle k = 1..6 starts at 300 ns + (k-1) us,
+* Times (from the frame start): RST 0-200 ns (high from the operating point on, as after the previous frame); TRIMEN from 250 ns; cycle k = 1..6 starts at 300 ns + (k-1) us,
 * odd k background (SGN = 0), even k echo (SGN = 1); SGN changes at the cycle starts, far from GATE's edges;
 * GATE is high for 71.4 ns centred on td; the hold starts 100 ns after the last gate closes (thold).
 * PH1/PH2: 3.5 MHz, non-overlapping with 10 ns gaps, running all the time.
@@ -22,7 +22,11 @@
 * transducer: 14 MHz, Q = 4, driven through 5 kOhm; each burst is nb carrier cycles ending at the echo's peak
 .param f0=14e6 qt=4 rs=5k nb=4
 .param ct={qt/(rs*2*3.14159265*f0)} lt={1/((2*3.14159265*f0)**2*ct)}
-.param taut={2*qt/(2*3.14159265*f0)} kamp={1/(1-exp(-nb/(f0*taut)))}
+* kload: the rectifier's input capacitance (coupling MIM caps and gates) detunes the tank and lowers the burst at its
+* input by 2.8% at tt (linearity bench, amp_K against ain_K); the drive is raised by that much so that the stated
+* amplitudes hold at the rectifier input. The linearity bench fits against the measured peaks (ain_K).
+.param kload=1.029
+.param taut={2*qt/(2*3.14159265*f0)} kamp={kload/(1-exp(-nb/(f0*taut)))}
 .func burst(a, te) {a*kamp*sin(2*3.14159265*f0*(time-te))*u(time-te+nb/f0)*u(te-time)}
 .func cyc(k) {tfirst + (k-1)*tcyc}
 * the drive: half of the difference on each side, around the 0.9 V common mode
@@ -42,7 +46,7 @@ ctn INN cmi {ct}
 
 * ---- clocks and controls through kit buffers --------------------------------------------------------------
 vddd VDDD 0 {vdd}
-vrst rst_i 0 PULSE(0 {vdd} 0 {tedge} {tedge} 200n 1)
+vrst rst_i 0 PULSE({vdd} 0 200n {tedge} {tedge} 1 1)
 vtrimen trimen_i 0 PULSE(0 {vdd} 250n {tedge} {tedge} 1 1)
 vgate gate_i 0 PULSE(0 {vdd} {tfirst + td - tgate/2} {tedge} {tedge} {tgate - tedge} {tcyc} {ngate})
 vsgn sgn_i 0 PULSE(0 {vdd} {tfirst + tcyc} {tedge} {tedge} {tcyc - tedge} {2*tcyc} {ngate/2})
@@ -74,6 +78,12 @@ xbt0 t0_i 0 0 VDDD VDDD T0 sky130_fd_sc_hd__buf_2
 * ---- the channel and its loads ----------------------------------------------------------------------------
 vdda VDDA 0 {vdd}
 xchan VDDA 0 INP INN RST GATE SGN TRIMEN PH1 PH2 TM SWAP CMPCLK T4 T3 T2 T1 T0 VOP VON CMPOUT etv_chan
+* The switched-capacitor CMFB has no DC path, so an operating point can't know the charge that earlier frames left
+* on its sense capacitors. Frames repeat, so the bench seeds the settled state: 1 GOhm from a source at the settled
+* value VBC + (output common mode - VOCM) to the CMFB's control node. Its time constant with the sense and refresh
+* capacitors is about 0.3 ms, so it does nothing within a frame.
+binit cinit 0 v={v(xchan.vbc) + 0.5*(v(xchan.outp) + v(xchan.outn)) - v(xchan.vocm)}
+rinit cinit xchan.xota.vctl 1e9
 * column bus and ADC sample capacitor on each output
 cvop VOP 0 2p
 cvon VON 0 2p

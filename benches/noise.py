@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+"""Noise bench (command; row noise; finding R4). An ESTIMATE from .noise at operating points plus kT/C.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so each term of the plan's noise
+budget is computed from a density that .noise gives at a static operating point, weighted by the frame's six signed
+71.4 ns gates (etavel.noise.gated), or from kT/C:
+  resistors_uv  the gate block with GATE high, fed from noiseless sources at the rest levels of RECT and REP: the
+                differential current noise into the two virtual grounds (input resistors, switches, commutator)
+  rect_uv       the rectifier with its bias and the transducer's 5 kOhm source network: the density of RECT - REP,
+                driving R into the integrator in each gate
+  ktc_uv        the reset's kT/C on Cf (Cf measured by .ac on etv_cf), both sides
+  trim_uv       the trim arrays' bottom-plate switches sampled onto the switched capacitance (measured by .ac)
+  hold_uv       the OTA, Cf, trim arrays and buffer in hold, into 2 pF: the output density integrated from
+                150 kHz (once per frame) to 1 GHz
+  vn_uv         the root-sum-square of the terms, at the output V(VOP) - V(VON)
+Integrator terms are carried to the output by the buffer's gain (measured by .ac in the hold circuit).
+One ngspice process; all circuits are disjoint parts of one deck.
+"""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from etavel import noise, spice  # noqa: E402
+
+T_GATE = 71.4e-9
+STARTS = [300e-9 + k * 1e-6 + 750e-9 - T_GATE / 2 for k in range(6)]
+SIGNS = [-1, 1, -1, 1, -1, 1]
+
+DECK = """* noise estimate at {corner}
+.include {header}
+.include {netlist}
+.param rs=5k f0=14e6 qt=4 ct={{qt/(rs*2*3.14159265*f0)}} lt={{1/((2*3.14159265*f0)**2*ct)}}
+vdda VDDA 0 {{vdd}}
+vhi hi 0 {{vdd}}
+vlo lo 0 0
+* ---- 1: bias, rectifier and the transducer's source network; RECT into the gate block, switch on ----
+xb1 VDDA 0 ibr1 ibo1 ibb1 vocm1 vbc1 vtl1 vth1 etv_bias
+vcm1 cmi1 0 0.9 ac 1
+rsp cmi1 INP {{rs}}
+rsn cmi1 INN {{rs}}
+ltp INP cmi1 {{lt}}
+ctp INP cmi1 {{ct}}
+ltn INN cmi1 {{lt}}
+ctn INN cmi1 {{ct}}
+xr1 INP INN lo rect1 rep1 ibr1 VDDA 0 etv_rect
+xg1 rect1 rep1 hi hi sp1 sn1 VDDA 0 etv_gate
+v1p sp1 0 0.4
+v1n sn1 0 0.4
+* ---- 2: the gate block alone from noiseless sources at the rest levels of 1 (set after the op) ----
+v2r rect2 0 0.4
+v2e rep2 0 0.4
+xg2 rect2 rep2 hi hi sp2 sn2 VDDA 0 etv_gate
+v2p sp2 0 0.4
+v2n sn2 0 0.4
+h2a i2a 0 v2p 1
+h2b i2d i2a v2n -1
+* ---- 3: Cf and the trim array's capacitance at a summing node, by .ac ----
+vq3 q3 0 0.4 ac 1
+xcf3 q3 sumn3 outp3 outn3 q3 lo VDDA 0 etv_cf
+vsn3 sumn3 0 0.4
+vop3 outp3 0 1.3
+von3 outn3 0 1.3
+vtp3 tp3 0 0.4 ac 1
+xt3 tp3 tn3 lo lo lo lo lo hi vtl1 vth1 VDDA 0 etv_trim
+vtn3 tn3 0 0.4
+* ---- 4: hold: OTA, Cf, trim arrays and buffer into 2 pF; summing nodes held at REP's level through noiseless
+* 1 GOhm, the SC CMFB seeded at its settled state through noiseless 1 GOhm (both open above a few kHz) ----
+v4r rep4 0 0.4
+rdp4 sp4 rep4 1e9 noisy=0
+rdn4 sn4 rep4 1e9 noisy=0
+xc4 sp4 sn4 op4 on4 rep4 lo VDDA 0 etv_cf
+xt4 sp4 sn4 lo lo lo lo lo hi vtl1 vth1 VDDA 0 etv_trim
+xo4 sp4 sn4 op4 on4 hi lo lo lo vocm1 vbc1 ibo1 VDDA 0 etv_ota
+binit4 ci4 0 v={{v(vbc1) + 0.5*(v(op4) + v(on4)) - v(vocm1)}}
+rinit4 ci4 xo4.vctl 1e9 noisy=0
+xbf4 op4 on4 vop4 von4 ibb1 VDDA 0 etv_buf
+cl4p vop4 0 2p
+cl4n von4 0 2p
+* ---- 5: the buffer's gain, by .ac around the outputs' common mode ----
+e5 vocm5 0 vocm1 0 1
+v5p op5 vocm5 0 ac 0.5
+v5n on5 vocm5 0 ac -0.5
+xbf5 op5 on5 vop5 von5 ibb1 VDDA 0 etv_buf
+cl5p vop5 0 2p
+cl5n von5 0 2p
+.end
+"""
+
+
+def spectrum(session, folder, output, name):
+    """(freqs, densities) of .noise at one output, 1 kHz to 1 GHz, 20 points a decade. A noise analysis leaves two
+    plots, the spectrum and then the integral (the current plot), numbered on from earlier plots."""
+    session.cmd(f"noise {output} vcm1 dec 20 1k 1g")
+    current = re.search(r"Current\s+noise(\d+)", session.cmd("setplot"))
+    if not current:
+        raise spice.SpiceError(f"no noise plot after the noise analysis of {output}")
+    path = folder / f"{name}.txt"
+    session.cmd(f"setplot noise{int(current[1]) - 1}\nwrdata {path.name} onoise_spectrum\nsetplot const")
+    rows = spice.table(path, 2)
+    return [r[0] for r in rows], [r[1] for r in rows]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    deck = folder / "noise.sp"
+    deck.write_text(DECK.format(corner=os.environ.get("SIGNOFF_CORNER"), header=os.environ["SIGNOFF_HEADER"],
+                                netlist=os.environ["SIGNOFF_NETLIST"]))
+    session = spice.Session(deck, folder)
+    try:
+        # rest levels of RECT and REP; the other circuits' fixed sources are set to them
+        rect, rep = spice.need(spice.values(session.cmd("op\nprint v(rect1) v(rep1)")), "v(rect1)", "v(rep1)")
+        session.cmd("\n".join(f"alter {name} dc={rep:.6f}" for name in
+                              ("v1p", "v1n", "v2e", "v2p", "v2n", "v4r", "vq3", "vsn3", "vtp3", "vtn3")))
+        # R: RECT to the virtual ground through switch, resistor and commutator (a 50 mV step at the op)
+        currents = []
+        for level in (rect + 0.05, rect):
+            session.cmd(f"alter v2r dc={level:.6f}")
+            currents.append(spice.need(spice.values(session.cmd("op\nprint i(v2p)")), "i(v2p)")[0])
+        r_in = 0.05 / abs(currents[0] - currents[1])
+        # Cf, the trim array at one node, and the buffer's gain, at 1 MHz
+        session.cmd("ac lin 1 1meg 1meg")
+        found = spice.values(session.cmd("let cfv = mag(i(vq3))/(2*pi*1e6)\nlet ctv = mag(i(vtp3))/(2*pi*1e6)\n"
+                                         "let gbv = mag(v(vop5) - v(von5))\nprint cfv ctv gbv"))
+        cf, ctrim, gain_buf = spice.need(found, "cfv", "ctv", "gbv")
+        # densities
+        f_rect, s_rect = spectrum(session, folder, "v(rect1,rep1)", "rect")
+        f_res, s_res = spectrum(session, folder, "v(i2d)", "gate")
+        f_hold, s_hold = spectrum(session, folder, "v(vop4,von4)", "hold")
+    finally:
+        session.close()
+    kt = noise.K_BOLTZMANN * (temp + 273.15)
+    terms = {
+        "resistors_uv": gain_buf * noise.gated(f_res, [s * r_in for s in s_res], T_GATE, STARTS, SIGNS, r_in, cf),
+        "rect_uv": gain_buf * noise.gated(f_rect, s_rect, T_GATE, STARTS, SIGNS, r_in, cf),
+        "ktc_uv": gain_buf * noise.ktc(temp, cf),
+        "trim_uv": gain_buf * math.sqrt(4 * kt * ctrim) / cf,
+        "hold_uv": noise.integrated(*band(f_hold, s_hold, 150e3, 1e9)),
+    }
+    for name, value in terms.items():
+        print(f"{name} = {value * 1e6:.2f}")
+    print(f"r_in_kohm = {r_in / 1e3:.3f}")
+    print(f"cf_pf = {cf * 1e12:.4f}")
+    print(f"ctrim_ff = {ctrim * 1e15:.2f}")
+    print(f"buffer_gain = {gain_buf:.4f}")
+    print(f"vn_uv = {noise.total(terms) * 1e6:.2f}")
+
+
+def band(freqs, density, low, high):
+    pairs = [(f, s) for f, s in zip(freqs, density) if low <= f <= high]
+    if len(pairs) < 2:
+        raise noise.NoiseError(f"no densities between {low:g} and {high:g} Hz")
+    return [p[0] for p in pairs], [p[1] for p in pairs]
+
+
+if __name__ == "__main__":
+    main()
