@@ -1,3 +1,91 @@
-* etv_gate: placeholder until the block is designed
+* etv_gate: gate switch, input resistors and commutator of one Etavel row.
+*
+* RECT -> bootstrapped NMOS switch -> Ra -> commutator -> SUMP (SGN = 1, echo) or SUMN (SGN = 0)
+* REP  -> bootstrapped NMOS switch -> Rb -> commutator -> SUMN (SGN = 1)        or SUMP (SGN = 0)
+*
+* Bootstrapped switch (one per path, both driven by the same GATE inverter): while GATE is low the
+* boost capacitor Cb is charged to VDD (top plate by a pfet whose gate is the switch gate, bottom
+* plate to VSS) and the switch gate is held at VSS; while GATE is high Cb is put between the input
+* and the switch gate, so VGS = VDD.Cb/(Cb + Cg) whatever the input level, and the switch's Ron
+* and channel charge do not follow RECT. The two pfets that touch the top plate sit in an n-well
+* tied to the top plate, so no junction opens when it rises above VDD.
+* Ron budget: switch Ron varies with RECT by at most R/500 = 42 Ohm over REP..REP+0.45 V; the
+* commutator switches are at most R/100 = 210 Ohm at the summing-node level [R11].
+* Digital inputs GATE and SGN are 0/VDD; their complements are made here by nfet/pfet inverters.
+* MOS junctions: ad = as = 0.29*W, pd = ps = 2*W + 0.58 (single finger).
+*
 .subckt etv_gate RECT REP GATE SGN SUMP SUMN VDD VSS
+
+* ---- GATE inverter: GN = not GATE (drives the bottom-plate and gate pull-downs) ----
+* fan-out about 40 fF; 1/2 um at L = 0.15 gives edges under 0.2 ns, far inside the few-ns budget
+XMGBn GN GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGBp GN GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- path A: RECT -> XA -------------------------------------------------------------------------
+* MSA main switch, VGS about 1.6 V at tt: W/L = 4/0.15 gives Ron about 100 Ohm, and its body-effect
+* swing over 0.45 V of RECT about 10 Ohm (budget 42 Ohm); channel charge about 5 fC, the same on
+* both paths since VGS does not follow the input, so it cancels between Ra and Rb and between
+* echo and background gates.
+XMSA XA GS_A RECT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Cb: 0.25 pF (11 x 11 um MIM) against about 25 fF on GS_A: VGS = 0.9 VDD, and RECT moves VGS by
+* only 10% of its own swing
+XCBA TA BA sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* MCA recharges the top plate to VDD in the 0.9 us between gates (gate = GS_A: on while GS_A is low,
+* off once GS_A has followed the top plate up); 1 um at L = 0.15, nothing critical
+XMCA TA GS_A VDD TA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* M7A puts the top plate on the switch gate while GATE is high; 2 um so GS_A rises in about 1 ns
+XM7A GS_A PA TA TA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* M7A's gate P_A: pulled to VDD while GATE is low (MPPA; M7A off, since TA is at VDD), and to the bottom plate
+* while GATE is high (MNPA), so M7A's gate-source voltage is -VDD, never -(VDD + RECT): no 1.8 V device sees more
+* than VDD across its oxide
+XMPPA PA GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNPA PA GATE BA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* M8A puts the bottom plate on RECT while the switch is on (gate GS_A: bootstrapped too)
+XM8A BA GS_A RECT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* M4A bottom plate to VSS while GATE is low
+XM4A BA GN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* M5A/M6A pull GS_A to VSS while GATE is low; the upper device (gate VDD) keeps each VDS under VDD
+* when GS_A is boosted to VDD + RECT
+XM5A GS_A VDD NA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6A NA GN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Ra: res_high_po, W = 1 um, L = 63 um: about 20.8 kOhm (21.1 kOhm with switch and commutator) (R.Cf about 85 ns with Cf = 4 pF);
+* matching 2.1%.um / sqrt(63 um2) = 0.26% against Rb (cancels between echo and background)
+XRA XA YA VSS sky130_fd_pr__res_high_po w=1 l=63
+
+* ---- path B: REP -> XB (identical to path A) -------------------------------------------------
+XMSB XB GS_B REP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCBB TB BB sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XMCB TB GS_B VDD TB sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM7B GS_B PB TB TB sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPPB PB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNPB PB GATE BB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8B BB GS_B REP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4B BB GN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5B GS_B VDD NB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6B NB GN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRB XB YB VSS sky130_fd_pr__res_high_po w=1 l=63
+
+* ---- SGN inverters: SB = not SGN, S = not SB (equal-strength drives for the two commutator pairs)
+XMSBn SB SGN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSBp SB SGN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSn S SB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSp S SB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- commutator: four matched switches at the virtual ground ----------------------------------
+* W/L = 16/0.15: Ron about 70 Ohm at tt (0.45 V), 100 Ohm at ss_cold (1.62 V, 0.45 V) and at ff_hot (0.75 V), against
+* R/100 = 210 Ohm [R11]; switched only while GATE is low, so their charge meets no signal current.
+XMC1 YA S SUMP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMC2 YA SB SUMN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMC3 YB S SUMN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMC4 YB SB SUMP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ---- estimated wire loads ------------------------------------------------------------------------
+cw_xa XA VSS 5f $ estimated wire load
+cw_xb XB VSS 5f $ estimated wire load
+cw_ya YA VSS 10f $ estimated wire load
+cw_yb YB VSS 10f $ estimated wire load
+cw_gsa GS_A VSS 3f $ estimated wire load
+cw_gsb GS_B VSS 3f $ estimated wire load
+cw_s S VSS 10f $ estimated wire load
+cw_sb SB VSS 10f $ estimated wire load
 .ends etv_gate
