@@ -23,7 +23,7 @@ from etavel import spice, trim  # noqa: E402
 TEST = "tcyc=200n td=100n tmv=1 ngate=6 ae1=0 ae2=0 ab1=0 ab2=0"
 THOLD_TEST = 300e-9 + 5 * 200e-9 + 100e-9 + 35.7e-9 + 100e-9
 THOLD_NORMAL = 300e-9 + 5 * 1e-6 + 750e-9 + 35.7e-9 + 100e-9
-STAIR = {"start": -10e-3, "step": 0.5e-3, "count": 41, "period": 20e-9}
+STAIR = {"start": -8e-3, "step": 0.5e-3, "count": 33, "period": 40e-9}  # +/-8 mV: 4.4 sigma of the budget's 1.8 mV
 
 
 def bits(code):
@@ -51,11 +51,13 @@ def frame(session, params, stop, thold, name, step="1n"):
 def staircase(session, swap, vcm, folder):
     """The comparator's decisions on the staircase; returns (levels, decisions)."""
     count, period = STAIR["count"], STAIR["period"]
-    session.cmd(alter(f"rforce=1 cmpv=1 cmpdel={period / 2:.4g} cmpper={period:.4g} vcmf={vcm:.6f} "
+    # the level changes at k.period; CMPCLK rises 10 ns later and is high for half a period; CMPOUT is read 1 ns
+    # before the next rising edge, long after the decision (the comparator wants 10 ns at the slow corner)
+    session.cmd(alter(f"rforce=1 cmpv=1 cmpdel=10n cmpw={period / 2:.4g} cmpper={period:.4g} vcmf={vcm:.6f} "
                       f"vdstart={STAIR['start']:.6g} vdstep={STAIR['step']:.6g} swapv={swap} {TEST}") + "\nreset\nsave v(cmpout)")
-    session.cmd(f"tran 0.1n {count * period:.4g} 0 0.5n")
+    session.cmd(f"tran 0.1n {count * period + 10e-9:.4g} 0 2n")
     name = f"cmp{swap}"
-    reads = "\n".join(f"meas tran {name}_{k} find v(cmpout) at={(k + 1) * period - 1e-9:.5g}" for k in range(count))
+    reads = "\n".join(f"meas tran {name}_{k} find v(cmpout) at={(k + 1) * period + 9e-9:.5g}" for k in range(count))
     found = spice.values(session.cmd(reads))
     vdd = float(os.environ.get("SIGNOFF_VDD_NOW", "1.8"))
     outs = spice.need(found, *(f"{name}_{k}" for k in range(count)))
@@ -96,8 +98,11 @@ def main():
         session.cmd(f"option temp={temp:g}\n" + alter(f"vdd={vdd:g}"))
         os.environ["SIGNOFF_VDD_NOW"] = str(vdd)
         base = f"rforce=1e12 cmpv=0 swapv=0"
-        low = frame(session, f"{base} {TEST} {bits(0)}", THOLD_TEST + 40e-9, THOLD_TEST, "k0", "5n")[0]
-        high = frame(session, f"{base} {TEST} {bits(31)}", THOLD_TEST + 40e-9, THOLD_TEST, "k31", "5n")[0]
+        if abs(temp - 27) < 0.01 and abs(vdd - 1.8) < 1e-6:
+            low, high = out0, out0 + sum(weights)  # the corner is 27 C and 1.8 V itself: no drift to measure
+        else:
+            low = frame(session, f"{base} {TEST} {bits(0)}", THOLD_TEST + 40e-9, THOLD_TEST, "k0", "5n")[0]
+            high = frame(session, f"{base} {TEST} {bits(31)}", THOLD_TEST + 40e-9, THOLD_TEST, "k31", "5n")[0]
         vout = frame(session, f"{base} tcyc=1u td=750n tmv=0 ngate=6 ae1=0.3 ab1=0.3 ae2=0 ab2=0 {bits(found['kept'])}",
                      THOLD_NORMAL + 40e-9, THOLD_NORMAL, "res")[0]
     finally:

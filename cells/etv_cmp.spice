@@ -21,17 +21,20 @@ XMK1p CKB CMPCLK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 XMW1n SWB SWAP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW1p SWB SWAP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- input swap: four transmission gates (nfet 2/0.15 + pfet 4/0.15, so one of the two conducts
-* from 0.3 to 1.1 V); SWAP low: IA = VOP, IB = VON; SWAP high: IA = VON, IB = VOP. Each sees only
-* a gate (no DC current), so its Ron (under 2 kOhm) adds no offset.
-XMTA1n VOP SWB IA VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTA1p VOP SWAP IA VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMTB1n VON SWB IB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTB1p VON SWAP IB VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMTA2n VON SWAP IA VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTA2p VON SWB IA VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMTB2n VOP SWAP IB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTB2p VOP SWB IB VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- input swap: four transmission gates (nfet 16/0.15 + pfet 32/0.15, so one of the two conducts
+* from 0.3 to 1.1 V); SWAP low: IA = VOP, IB = VON; SWAP high: IA = VON, IB = VOP. No DC current flows,
+* but the pair's kickback at the clock edge settles through them while the latch decides: with 2/4 um
+* gates (Ron about 2 kOhm against the pair's 0.3 pF) the mismatch of their Ron left up to 3 mV of offset
+* that SWAP does not reverse, and the mean of the two searches missed by up to 4 codes. At 16/32 um
+* (Ron about 250 Ohm) that part fell to 0..0.25 mV in the samples tried (residual bench, tt).
+XMTA1n VOP SWB IA VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMTA1p VOP SWAP IA VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMTB1n VON SWB IB VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMTB1p VON SWAP IB VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMTA2n VON SWAP IA VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMTA2p VON SWB IA VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMTB2n VOP SWAP IB VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMTB2p VOP SWB IB VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * ---- StrongARM, PMOS input --------------------------------------------------------------------
 * tail: 24/0.35 pfet, on while CMPCLK is high (about 0.3 mA peak, only while deciding); L = 0.35

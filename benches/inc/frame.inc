@@ -6,12 +6,14 @@
 *   ab1, ab2      background amplitudes peaking at 750 and 870 ns into the odd cycles
 *   t4v..t0v      trim code pins (0 or 1); tmv test mode pin (0 or 1); ngate gates in the frame (6)
 * Times (from the frame start): RST 0-200 ns (high from the operating point on, as after the previous frame); TRIMEN from 250 ns; cycle k = 1..6 starts at 300 ns + (k-1) us,
-* odd k background (SGN = 0), even k echo (SGN = 1); SGN changes at the cycle starts, far from GATE's edges;
+* odd k background (SGN = 0), even k echo (SGN = 1); SGN changes at the cycle starts, far from GATE's edges, and
+* stays high from the sixth cycle on;
 * GATE is high for 71.4 ns centred on td; the hold starts 100 ns after the last gate closes (thold).
 * PH1/PH2: 3.5 MHz, non-overlapping with 10 ns gaps, running all the time.
 * Every pin is driven from an ideal 100 ps-edge source through a kit buffer (sky130_fd_sc_hd__buf_2) on its own
 * supply VDDD, so the channel sees real edges and drive, and the channel's supply VDDA carries its current alone.
 .param td=750n ae1=0 ae2=0 ab1=0 ab2=0 t4v=0 t3v=0 t2v=0 t1v=0 t0v=0 tmv=0 swapv=0 ngate=6
+* the frame has six cycles (ngate = 6); SGN's waveform below is written for six
 .param tcyc=1u tfirst=300n tgate=71.4n tedge=100p
 * comparator clock (off unless cmpv = 1): pulses of cmpw every cmpper from cmpdel
 .param cmpv=0 cmpdel=1.6u cmpper=20n cmpw=5n
@@ -49,7 +51,10 @@ vddd VDDD 0 {vdd}
 vrst rst_i 0 PULSE({vdd} 0 200n {tedge} {tedge} 1 1)
 vtrimen trimen_i 0 PULSE(0 {vdd} 250n {tedge} {tedge} 1 1)
 vgate gate_i 0 PULSE(0 {vdd} {tfirst + td - tgate/2} {tedge} {tedge} {tgate - tedge} {tcyc} {ngate})
-vsgn sgn_i 0 PULSE(0 {vdd} {tfirst + tcyc} {tedge} {tedge} {tcyc - tedge} {2*tcyc} {ngate/2})
+* SGN: low in cycles 1, 3, 5, high in 2, 4, 6, and it stays high after the sixth cycle, through the hold and any
+* comparison: a chopper swap after the last gate would move the held output by about twice the OTA's offset
+vsgn sgn_i 0 PWL(0 0 {cyc(2)} 0 {cyc(2)+tedge} {vdd} {cyc(3)} {vdd} {cyc(3)+tedge} 0 {cyc(4)} 0 {cyc(4)+tedge} {vdd}
++ {cyc(5)} {vdd} {cyc(5)+tedge} 0 {cyc(6)} 0 {cyc(6)+tedge} {vdd})
 vph1 ph1_i 0 PULSE(0 {vdd} 10n {tedge} {tedge} 132.86n 285.71n)
 vph2 ph2_i 0 PULSE(0 {vdd} 152.86n {tedge} {tedge} 132.86n 285.71n)
 vtm tm_i 0 {tmv*vdd}
