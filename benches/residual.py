@@ -8,7 +8,9 @@ One ngspice process (pipe mode) on the sample's netlist ($SIGNOFF_HEADER, $SIGNO
      with SWAP = 0 and then SWAP = 1, gives the comparator's two trip points.
   3. The two searches and their mean follow the search's own rule (etavel.trim).
   4. At the corner's temperature and supply: test frames at codes 0 and 31 give the trim step's drift from
-     27 C/1.8 V; then one normal frame with equal 300 mV background and echo at the kept code gives the residual.
+     27 C/1.8 V (at tt, which is 27 C and 1.8 V, the drift is nil and these two frames are not run); then one
+     normal frame with equal 300 mV background and echo at the kept code gives the residual.
+Test frames keep SGN high from the sixth cycle through the read, as a normal frame does (benches/inc/frame.inc).
 Prints vos_mv (offset before trim), vcmp_mv (comparator offset), code_a, code_b, code (kept), flag (1 where a
 search ended at code 0 or 31), best (best code by the linear model), step_mv, step_drift_pct and residual_mv.
 """

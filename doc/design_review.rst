@@ -100,3 +100,36 @@ First review of the plan
      - The fitted nonlinearity depends on the amplitude points.
      - Eight evenly spaced amplitudes, 40 to 400 mV, fixed.
      - linearity bench; tests/test_fit.py
+
+Second reading of the plan
+--------------------------
+
+Cases found by reading the plan and the specification, each checked here by the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 28 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - The rectifier's gain stage is an NMOS pair at 0.9 V input common mode. If its output common mode follows a
+       replica that rests RECT just above its tail's saturation, at ff_hot the outputs drop to about 0.85 V and at
+       400 mV the pair's drain falls 0.69 V below its gate: the pair enters triode from about 280 mV and the gain
+       compresses.
+     - The inputs are AC-coupled through MIM caps and re-biased by a replica, so the pair's sources rest about
+       0.3 V above VSS at every corner whatever the input common mode; the output common mode is 0.6 VDD (1.21 V at
+       ff_hot). At 400 mV and ff_hot the pair keeps VDS - VDSAT = 0.255 V; the squeeze moved to ss_cold (0.032 V).
+       REP rests at 0.27 / 0.41 / 0.56 V (ss_cold / tt / ff_hot), inside the OTA's input range.
+     - project row rect_pair_headroom (blk_rect bench, every corner); rect_follower_headroom; nonlinearity row
+   * - S2
+     - serious
+     - Found while building: a test frame whose SGN changes between the last gate and the comparison reads the
+       OTA's offset with the other sign than a normal frame does, so the code found in test mode is off by about
+       twice the OTA's offset (1.3 to 5.1 mV seen).
+     - SGN holds its last (echo) level from the sixth cycle through the hold and the comparison, in both frames.
+     - residual row (the bench's test frames keep SGN high); to be a rule of the trim logic (pending)

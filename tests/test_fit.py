@@ -62,3 +62,13 @@ def test_inverted_sign_gives_negative_gain_same_percent():
 def test_garbled_input_fails(x, y):
     with pytest.raises(fit.FitError):
         fit.nonlinearity(x, y)
+
+
+def test_worst_point_is_picked_in_both_orders():
+    # two bent points of unequal size; the larger one is the worst, whichever comes first
+    x = fit.amplitudes()
+    for big, small in ((2, 5), (5, 2)):
+        y = list(x)
+        y[big] += 0.006
+        y[small] -= 0.002
+        assert fit.nonlinearity(x, y)["worst"] == pytest.approx(x[big])

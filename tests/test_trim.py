@@ -95,3 +95,10 @@ def test_garbled_frames_fail():
         trim.weights(0.0, [0.001, 0.002, float("nan"), 0.008, 0.016])
     with pytest.raises(trim.TrimError):
         trim.held(32, 0.0, ideal())
+
+
+def test_best_code_picks_the_nearer_zero_in_both_orders():
+    # out0 puts zero between codes 12 and 13, nearer 12 (0.3 step away) or nearer 13
+    for frac, expected in ((0.3, 12), (0.7, 13)):
+        out0 = -(12 + frac) * STEP
+        assert trim.best(out0, ideal()) == expected
