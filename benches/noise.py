@@ -148,6 +148,7 @@ def main():
     print(f"ctrim_ff = {ctrim * 1e15:.2f}")
     print(f"buffer_gain = {gain_buf:.4f}")
     print(f"vn_uv = {noise.total(terms) * 1e6:.2f}")
+    print("these noise figures are an estimate: .noise densities at operating points, weighted by the frame's gates, plus kT/C")
 
 
 def band(freqs, density, low, high):

@@ -25,7 +25,10 @@ from etavel import spice, trim  # noqa: E402
 TEST = "tcyc=200n td=100n tmv=1 ngate=6 ae1=0 ae2=0 ab1=0 ab2=0"
 THOLD_TEST = 300e-9 + 5 * 200e-9 + 100e-9 + 35.7e-9 + 100e-9
 THOLD_NORMAL = 300e-9 + 5 * 1e-6 + 750e-9 + 35.7e-9 + 100e-9
-STAIR = {"start": -8e-3, "step": 0.5e-3, "count": 33, "period": 40e-9}  # +/-8 mV: 4.4 sigma of the budget's 1.8 mV
+# staircases of the comparator run: +/-4 mV first (2.2 sigma of the budget's 1.8 mV), and +/-10 mV where the
+# comparator does not flip within it; each decision costs about 0.6 s of simulation, so the short one comes first
+STAIRS = [{"start": -4e-3, "step": 0.5e-3, "count": 17, "period": 40e-9},
+          {"start": -10e-3, "step": 0.5e-3, "count": 41, "period": 40e-9}]
 
 
 def bits(code):
@@ -50,13 +53,24 @@ def frame(session, params, stop, thold, name, step="1n"):
     return d, (p + n) / 2
 
 
-def staircase(session, swap, vcm, folder):
-    """The comparator's decisions on the staircase; returns (levels, decisions)."""
-    count, period = STAIR["count"], STAIR["period"]
+def trip(session, swap, vcm):
+    """The comparator's trip point in V(VOP) - V(VON), with SWAP = swap: the short staircase, then the long one if
+    the comparator did not flip once within the short one."""
+    for stair in STAIRS:
+        try:
+            return trim.trip_point(*staircase(session, swap, vcm, stair), rising=not swap)
+        except trim.TrimError:
+            if stair is STAIRS[-1]:
+                raise
+
+
+def staircase(session, swap, vcm, stair):
+    """The comparator's decisions on one staircase; returns (levels, decisions)."""
+    count, period = stair["count"], stair["period"]
     # the level changes at k.period; CMPCLK rises 10 ns later and is high for half a period; CMPOUT is read 1 ns
     # before the next rising edge, long after the decision (the comparator wants 10 ns at the slow corner)
     session.cmd(alter(f"rforce=1 cmpv=1 cmpdel=10n cmpw={period / 2:.4g} cmpper={period:.4g} vcmf={vcm:.6f} "
-                      f"vdstart={STAIR['start']:.6g} vdstep={STAIR['step']:.6g} swapv={swap} {TEST}") + "\nreset\nsave v(cmpout)")
+                      f"vdstart={stair['start']:.6g} vdstep={stair['step']:.6g} swapv={swap} {TEST}") + "\nreset\nsave v(cmpout)")
     session.cmd(f"tran 0.1n {count * period + 10e-9:.4g} 0 2n")
     name = f"cmp{swap}"
     reads = "\n".join(f"meas tran {name}_{k} find v(cmpout) at={(k + 1) * period + 9e-9:.5g}" for k in range(count))
@@ -68,7 +82,7 @@ def staircase(session, swap, vcm, folder):
         if 0.2 * vdd < v < 0.8 * vdd:
             raise spice.SpiceError(f"CMPOUT = {v:.3f} V at step {k} with SWAP = {swap}: neither 0 nor 1")
         decisions.append(int(v > vdd / 2))
-    levels = [STAIR["start"] + k * STAIR["step"] for k in range(count)]
+    levels = [stair["start"] + k * stair["step"] for k in range(count)]
     return levels, decisions
 
 
@@ -92,8 +106,7 @@ def main():
         singles = [frame(session, f"{TEST} {bits(1 << k)}", THOLD_TEST + 40e-9, THOLD_TEST, f"b{k}", "5n")[0] for k in range(5)]
         weights = trim.weights(out0, singles)
         # 2. the comparator's trip points, forced at the held common mode
-        vt0 = trim.trip_point(*staircase(session, 0, vcm, folder), rising=True)
-        vt1 = trim.trip_point(*staircase(session, 1, vcm, folder), rising=False)
+        vt0, vt1 = trip(session, 0, vcm), trip(session, 1, vcm)
         # 3. the search's own rule
         found = trim.searches(out0, weights, vt0, vt1)
         # 4. at the corner: the step's drift, then the residual frame at the kept code
