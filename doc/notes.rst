@@ -86,3 +86,27 @@ Channel and benches
     `alterparam` per parameter.
 20. **.noise aborted with "Too many iterations without convergence"** when its input source had no AC value; the
     noise bench's input source carries `ac 1`.
+
+Rows by corner
+--------------
+
+The whole sign-off run (``signoff run signoff/etavel.toml``, schematic, 2026-12-19) met every row that has its part
+built, at every corner it names: function (131.2 mV worst, ss_cold), nonlinearity (2.60 %, ff_hot), residual
+(1.75 mV, ff_hot sample 6, 30 samples), settling (0.025 mV, ss_cold), droop (0.176 mV, ff_hot), noise estimate
+(376 uV, ff_hot), power (0.90 mW, tt), stability (66.6 deg, ss_cold), cm_stability (60.0 deg, tt), startup
+(1.57 us, ss_cold), and the project rows rect_pair_headroom (0.032 V, ss_cold) and rect_follower_headroom
+(0.378 V, ff_hot). Stretch rows missed: nonlinearity at tt (1.77 %) and ff_hot (2.60 %); residual at ff_hot (three
+of ten samples above 1.5 mV).
+
+Rows that the specification states at one corner, run at the others with ``signoff sim signoff/etavel.toml BENCH
+--corner C`` on the same circuit (schematic), for the record:
+
+- settling: tt 0.077 mV, ff_hot 0.109 mV (the row's ss_cold: 0.025 mV).
+- droop: tt 0.120 mV, ss_cold 0.056 mV (the row's ff_hot: 0.176 mV).
+- power: ss_cold 0.59 mW, ff_hot 1.37 mW (the row's tt: 0.90 mW). At ff_hot the supply is 1.98 V and the PTAT bias
+  lines run about 38% above their 10 uA, so the channel would exceed 1.1 mW there; the specification states power at
+  the typical corner only.
+
+Lowest margins seen: the rectifier's input pair at ss_cold (VDS - VDSAT 0.032 V at 400 mV), the noise estimate at
+ff_hot (376 of 400 uV), the function row at ss_cold (131 mV against a 100 mV floor), the common-mode phase margin
+(60 degrees against 45).

@@ -34,34 +34,40 @@ Channel pins: VDD VSS INP INN RST GATE SGN TRIMEN PH1 PH2 TM SWAP CMPCLK T4..T0 
 
 ## Results
 
-Each figure is from the schematic (no layout is extracted yet; no model exists yet), from the command shown, at the
-corners named (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -20 C, res/cap high; ff_hot: ff, 1.98 V, 85 C, res/cap low).
-`signoff sim signoff/etavel.toml BENCH --corner C` made each; "10 samples" means the kit's mismatch models with
-signoff's fixed seeds 1..10.
+Every figure below is from the schematic (no layout is extracted and no model exists yet), made by the whole
+sign-off run `signoff run signoff/etavel.toml` (the README's test command, `make check`), at the corners named:
+tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res/cap high), ff_hot (ff, 1.98 V, 85 C, res/cap low). "10 samples"
+means the kit's mismatch models with signoff's fixed seeds 1..10 at each corner. Figures marked (printed) are printed
+by the bench beside its row and judged by no row.
 
-| Row (limit) | tt | ss_cold | ff_hot | Bench | Source |
-|---|---|---|---|---|---|
-| function, held output (100..400 mV) | 160.2 mV | RESULT_FN_SS | RESULT_FN_FF | function | schematic |
-| output with the gate at 870 ns (printed) | 53.5 mV | | | function | schematic |
-| nonlinearity, 8 points 40..400 mV (3 %, stretch 1.5 %) | 1.92 % | 1.08 % | 2.60 % | linearity | schematic |
-| full scale, three 400 mV echoes (printed) | 397 mV | 325 mV | 512 mV | linearity | schematic |
-| residual after trim, 10 samples (3 mV, stretch 1.5 mV) | 1.46 mV | RESULT_RES_SS | RESULT_RES_FF | residual | schematic |
-| offset before trim, sigma of 10 samples (printed) | 2.09 mV | RESULT_VOS_SS | RESULT_VOS_FF | residual | schematic |
-| comparator offset, sigma of 10 samples (printed) | 1.32 mV | RESULT_CMP_SS | RESULT_CMP_FF | residual | schematic |
-| settling 100 ns after the last gate (0.5 mV, ss_cold) | 0.028 mV | 0.026 mV | | settling | schematic |
-| droop over 5 us of hold (1 mV, ff_hot) | 0.068 mV | | 0.122 mV | droop | schematic |
-| output noise, estimate (400 uV) | 305 uV | 251 uV | 376 uV | noise | schematic, estimate from .noise and kT/C |
-| power over a frame (1.1 mW, tt) | 0.90 mW | | | power | schematic |
-| differential phase margin (60 deg) | 81.5 deg | 66.6 deg | 77.6 deg | stability | schematic |
-| common-mode phase margin (45 deg) | 60.0 deg | 61.3 deg | 62.9 deg | stability | schematic |
-| OTA DC gain over the swing (printed; 70 dB plan) | 74.0 dB | 75.2 dB | 73.1 dB | stability | schematic |
-| bias start-up from a 1 us ramp (5 us) | 1.18 us | 1.57 us | 0.98 us | startup | schematic |
-| trim search within one code of the best, 5 samples (1 code) | pending: needs the trim logic | | | trim | |
-| model's conversion gain against the transistors (3 %) | pending: needs the model | | | model | |
-| logic bench, reset, flow slack and routing | pending: needs the logic | | | logic, flow | |
+| Row (limit) | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| function: held output, 200 mV echo at 750 ns beside 100 mV at 870 ns (100..400 mV) | 160.2 mV | 131.2 mV | 192.8 mV | function |
+| the same frame with the gate at 870 ns (printed) | 53.5 mV | 45.9 mV | 60.3 mV | function |
+| nonlinearity, 8 points 40..400 mV (3 %; stretch 1.5 %) | 1.77 % | 1.08 % | 2.60 % (stretch missed) | linearity |
+| full scale, three 400 mV echoes (printed) | 410 mV | 324 mV | 512 mV | linearity |
+| residual after trim, 10 samples (3 mV; stretch 1.5 mV) | 1.46 mV | 1.15 mV | 1.75 mV (stretch missed) | residual |
+| offset before trim, 10 samples (printed) | -3.5..+3.5 mV | -3.5..+3.5 mV | -3.3..+3.3 mV | residual |
+| comparator offset, 10 samples (printed) | -2.75..+1.25 mV | -2.75..+1.25 mV | -2.75..+1.25 mV | residual |
+| kept code against the best code by the linear model (printed) | within 1 code | within 1 code | within 1 code | residual |
+| trim step at the output and its drift from 27 C, 1.8 V (printed) | 0.85 mV, 0 % | 0.92 mV, -2.8 % | 0.78 mV, +1.9 % | residual |
+| settling 100 ns after the last gate (0.5 mV; stated at ss_cold) | | 0.025 mV | | settling |
+| droop over 5 us of hold (1 mV; stated at ff_hot) | | | 0.176 mV | droop |
+| output noise, an estimate from .noise and kT/C (400 uV) | 305 uV | 251 uV | 376 uV | noise |
+| power over a frame (1.1 mW; stated at tt) | 0.90 mW | | | power |
+| differential phase margin, worse of hold and integrate (60 deg) | 81.5 deg | 66.6 deg | 77.6 deg | stability |
+| common-mode phase margin (45 deg) | 60.0 deg | 61.3 deg | 62.9 deg | stability |
+| OTA DC gain over the output swing (printed; the plan's 70 dB) | 74.0 dB | 75.2 dB | 73.1 dB | stability |
+| bias start-up from a 1 us supply ramp (5 us) | 1.18 us | 1.57 us | 0.98 us | startup |
+| rectifier input pair's VDS - VDSAT at 400 mV (project row, 0 V) | 0.128 V | 0.032 V | 0.255 V | blk_rect |
+| flipped followers' headroom above RECT at 400 mV (project row, 0.1 V) | 0.557 V | 0.701 V | 0.378 V | blk_rect |
+| trim search within one code of the best, 5 samples | pending: needs the trim logic | | | trim |
+| model's conversion gain against the transistors (3 %) | pending: needs the model | | | model |
+| logic bench, reset test, flow slack and routing | pending: needs the logic | | | logic, flow |
 
-The corner cells left empty are rows that the specification states at one corner only; `doc/notes.rst` lists what
-was run at the other corners.
+Rows that the specification states at one corner leave the other cells empty; `doc/notes.rst` gives those rows'
+figures at the other corners from `signoff sim` runs. The verdict of this first channel is SIGNOFF OPEN: every
+failing item stands on `signoff/pending` (the parts not built yet).
 
 ## Sign-off
 
