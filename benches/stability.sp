@@ -96,6 +96,13 @@ while k < 2
   let ir = i(vpp) - i(vpn)
   let ti = ir / (1 - ir)
   let tt = (tv * ti - 1) / (tv + ti + 2)
+  let tre = real(tt)
+  let tim = imag(tt)
+  if k = 0
+    wrdata loop_hold.txt tre tim
+  else
+    wrdata loop_integrate.txt tre tim
+  end
   let tdb = db(tt)
   let tph = 180 / pi * cph(tt)
   let adb = db(tt / beta)
@@ -149,6 +156,13 @@ while k < 2
   let irc = i(vpc)
   let tic = irc / (1 - irc)
   let tc = (tvc * tic - 1) / (tvc + tic + 2)
+  let tcre = real(tc)
+  let tcim = imag(tc)
+  if k = 0
+    wrdata loop_cm_ph1.txt tcre tcim
+  else
+    wrdata loop_cm_ph2.txt tcre tcim
+  end
   let tcdb = db(tc)
   let tcph = 180 / pi * cph(tc)
   meas ac fcu when tcdb = 0 fall = 1
@@ -204,8 +218,8 @@ if $cm2 < cm_pm_deg
   let cm_pm_deg = $cm2
 end
 echo "a_db = $&a_db"
-echo "pm_deg = $&pm_deg"
-echo "cm_pm_deg = $&cm_pm_deg"
+echo "pm_deg_meas = $&pm_deg"
+echo "cm_pm_deg_meas = $&cm_pm_deg"
 * headroom of the input pair's tail at this corner's REP
 op
 let vsd_tail = v(vdd) - v(xcore.tail)

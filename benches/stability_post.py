@@ -1,0 +1,32 @@
+#!/usr/bin/env python3
+"""Post script of the stability bench: reads the four loop gains that the deck wrote (Tian's method, complex, over
+frequency) and prints their crossings and phase margins with etavel.loopgain:
+
+  hold_pm, integrate_pm     the integrator's differential loop in hold and in integrate (and NAME_crossing_mhz)
+  cm_ph1_pm, cm_ph2_pm      the common-mode loop with PH1 and then PH2 high
+  pm_deg                    the worse of hold and integrate (row stability)
+  cm_pm_deg                 the worse of the two common-mode cases (row cm_stability)
+A missing or garbled table fails the run.
+"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from etavel import loopgain  # noqa: E402
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    margins = {}
+    for name in ("hold", "integrate", "cm_ph1", "cm_ph2"):
+        f, pm = loopgain.crossing(*loopgain.read(folder / f"loop_{name}.txt"))
+        margins[name] = pm
+        print(f"{name}_crossing_mhz = {f / 1e6:.3f}")
+        print(f"{name}_pm = {pm:.3f}")
+    print(f"pm_deg = {min(margins['hold'], margins['integrate']):.3f}")
+    print(f"cm_pm_deg = {min(margins['cm_ph1'], margins['cm_ph2']):.3f}")
+
+
+if __name__ == "__main__":
+    main()
