@@ -94,8 +94,8 @@ The whole sign-off run (``signoff run signoff/etavel.toml``, schematic, 2026-12-
 built, at every corner it names: function (131.2 mV worst, ss_cold), nonlinearity (2.60 %, ff_hot), residual
 (1.75 mV, ff_hot sample 6, 30 samples), settling (0.025 mV, ss_cold), droop (0.176 mV, ff_hot), noise estimate
 (376 uV, ff_hot), power (0.90 mW, tt), stability (66.6 deg, ss_cold), cm_stability (60.0 deg, tt), startup
-(1.57 us, ss_cold), and the project rows rect_pair_headroom (0.032 V, ss_cold) and rect_follower_headroom
-(0.378 V, ff_hot). Stretch rows missed: nonlinearity at tt (1.77 %) and ff_hot (2.60 %); residual at ff_hot (three
+(1.57 us, ss_cold), and the project rows rect_pair_headroom (0.032 V, ss_cold), rect_follower_headroom
+(0.378 V, ff_hot) and loops_stability (59.7 degrees estimated from the RECT follower's 9% overshoot, tt). Stretch rows missed: nonlinearity at tt (1.77 %) and ff_hot (2.60 %); residual at ff_hot (three
 of ten samples above 1.5 mV).
 
 Rows that the specification states at one corner, run at the others with ``signoff sim signoff/etavel.toml BENCH

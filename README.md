@@ -58,7 +58,7 @@ by the bench beside its row and judged by no row.
 | differential phase margin, worse of hold and integrate (60 deg) | 81.5 deg | 66.6 deg | 77.6 deg | stability |
 | common-mode phase margin (45 deg) | 60.0 deg | 61.3 deg | 62.9 deg | stability |
 | OTA DC gain over the output swing (printed; the plan's 70 dB) | 74.0 dB | 75.2 dB | 73.1 dB | stability |
-| loops inside blocks, phase margin estimated from a step's overshoot (project row, 45 deg) | 59.7 deg | 67.6 deg | 62.3 deg | loops (signoff sim) |
+| loops inside blocks, phase margin estimated from a step's overshoot (project row, 45 deg) | 59.7 deg | 67.6 deg | 62.3 deg | loops |
 | bias start-up from a 1 us supply ramp (5 us) | 1.18 us | 1.57 us | 0.98 us | startup |
 | rectifier input pair's VDS - VDSAT at 400 mV (project row, 0 V) | 0.128 V | 0.032 V | 0.255 V | blk_rect |
 | flipped followers' headroom above RECT at 400 mV (project row, 0.1 V) | 0.557 V | 0.701 V | 0.378 V | blk_rect |
@@ -74,7 +74,8 @@ failing item stands on `signoff/pending` (the parts not built yet).
 
 The project is judged by `signoff`, a tool installed on the machine that the project needs (`signoff help`). It
 runs the benches at every corner and with mismatch, holds each figure to the locked limits in
-`signoff/etavel.limits.toml`, and plants the faults of `tests/faults/`. Its last line is the verdict: only
+`signoff/etavel.limits.toml`, and plants the faults of `tests/faults/`. The whole run took about 10 minutes on
+8 cores and 71 CPU-minutes in a fresh clone (`.ci/run` prints its CPU time). Its last line is the verdict: only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
 
 ## Set-up
