@@ -8,6 +8,8 @@ through 1, or starts below 1, has no margin to read and raises.
 import cmath
 import math
 
+from . import spice
+
 
 class LoopError(ValueError):
     """Garbled input, or a loop gain with no unity crossing."""
@@ -42,19 +44,11 @@ def crossing(freqs, gains):
 
 def read(path):
     """(freqs, gains) from a wrdata file of 'f re f im' rows (ngspice writes the scale beside each vector)."""
-    freqs, gains = [], []
-    with open(path) as f:
-        for number, line in enumerate(f, 1):
-            if not line.strip():
-                continue
-            try:
-                words = [float(w) for w in line.split()]
-            except ValueError:
-                raise LoopError(f"{path}:{number}: not numbers") from None
-            if len(words) != 4 or words[0] != words[2]:
-                raise LoopError(f"{path}:{number}: expected 'f re f im'")
-            freqs.append(words[0])
-            gains.append(complex(words[1], words[3]))
-    if not freqs:
-        raise LoopError(f"{path} is empty")
-    return freqs, gains
+    try:
+        rows = spice.table(path, 4)
+    except spice.SpiceError as error:
+        raise LoopError(str(error)) from None
+    for number, row in enumerate(rows, 1):
+        if row[0] != row[2]:
+            raise LoopError(f"{path}: row {number}: the two frequency columns differ")
+    return [row[0] for row in rows], [complex(row[1], row[3]) for row in rows]

@@ -66,3 +66,12 @@ def test_read_checks_its_table(tmp_path):
     bad.write_text(" 1e3 10 2e3 -1\n")
     with pytest.raises(loopgain.LoopError):
         loopgain.read(bad)
+
+
+def test_read_fails_on_a_missing_or_ragged_table(tmp_path):
+    with pytest.raises(loopgain.LoopError):
+        loopgain.read(tmp_path / "missing.txt")
+    ragged = tmp_path / "r.txt"
+    ragged.write_text(" 1e3 10 1e3\n")
+    with pytest.raises(loopgain.LoopError):
+        loopgain.read(ragged)
