@@ -53,18 +53,18 @@ def frame(session, params, stop, thold, name, step="1n"):
     return d, (p + n) / 2
 
 
-def trip(session, swap, vcm):
+def trip(session, swap, vcm, vdd):
     """The comparator's trip point in V(VOP) - V(VON), with SWAP = swap: the short staircase, then the long one if
     the comparator did not flip once within the short one."""
     for stair in STAIRS:
         try:
-            return trim.trip_point(*staircase(session, swap, vcm, stair), rising=not swap)
+            return trim.trip_point(*staircase(session, swap, vcm, stair, vdd), rising=not swap)
         except trim.TrimError:
             if stair is STAIRS[-1]:
                 raise
 
 
-def staircase(session, swap, vcm, stair):
+def staircase(session, swap, vcm, stair, vdd):
     """The comparator's decisions on one staircase; returns (levels, decisions)."""
     count, period = stair["count"], stair["period"]
     # the level changes at k.period; CMPCLK rises 10 ns later and is high for half a period; CMPOUT is read 1 ns
@@ -75,7 +75,6 @@ def staircase(session, swap, vcm, stair):
     name = f"cmp{swap}"
     reads = "\n".join(f"meas tran {name}_{k} find v(cmpout) at={(k + 1) * period + 9e-9:.5g}" for k in range(count))
     found = spice.values(session.cmd(reads))
-    vdd = float(os.environ.get("SIGNOFF_VDD_NOW", "1.8"))
     outs = spice.need(found, *(f"{name}_{k}" for k in range(count)))
     decisions = []
     for k, v in enumerate(outs):
@@ -101,17 +100,15 @@ def main():
     try:
         # 1. the code is found at 27 C and 1.8 V
         session.cmd("option temp=27\n" + alter("vdd=1.8"))
-        os.environ["SIGNOFF_VDD_NOW"] = "1.8"
         out0, vcm = frame(session, f"{TEST} {bits(0)}", THOLD_TEST + 40e-9, THOLD_TEST, "c0", "5n")
         singles = [frame(session, f"{TEST} {bits(1 << k)}", THOLD_TEST + 40e-9, THOLD_TEST, f"b{k}", "5n")[0] for k in range(5)]
         weights = trim.weights(out0, singles)
         # 2. the comparator's trip points, forced at the held common mode
-        vt0, vt1 = trip(session, 0, vcm), trip(session, 1, vcm)
+        vt0, vt1 = trip(session, 0, vcm, 1.8), trip(session, 1, vcm, 1.8)
         # 3. the search's own rule
         found = trim.searches(out0, weights, vt0, vt1)
         # 4. at the corner: the step's drift, then the residual frame at the kept code
         session.cmd(f"option temp={temp:g}\n" + alter(f"vdd={vdd:g}"))
-        os.environ["SIGNOFF_VDD_NOW"] = str(vdd)
         base = f"rforce=1e12 cmpv=0 swapv=0"
         if abs(temp - 27) < 0.01 and abs(vdd - 1.8) < 1e-6:
             low, high = out0, out0 + sum(weights)  # the corner is 27 C and 1.8 V itself: no drift to measure

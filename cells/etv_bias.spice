@@ -14,7 +14,7 @@
 *                   so VTH - VTL = VREF.RS2/(...) is a resistor ratio times VREF: the trim step holds over
 *                   supply and temperature at each process corner.
 * Power budget (plan): bias 50 uA; this block draws about 5+5 (core) + 30 (lines, counted here) + 5 (VREF)
-* + 10 (follower) + 10 (string) + 5 (VOCM) + 10 (VBC) = 80 uA at tt.
+* + 10 (follower) + 8 (string) + 5 (VOCM) + 10 (VBC) = about 80 uA at tt (blk_bias, tt: 85 uA from VDD).
 .subckt etv_bias VDD VSS IBR IBO IBB VOCM VBC VTL VTH
 
 * ---- Core: beta multiplier in weak inversion -------------------------------------------------------------
@@ -55,10 +55,12 @@ cw_ibo IBO VSS 30f
 cw_ibb IBB VSS 30f
 
 * ---- VOCM = VDD - 5 uA x R_OCM ------------------------------------------------------------------------------
-* MNOC mirrors MN1 (5 uA) and sinks it through R_OCM (100 kOhm, 0.5 V) from VDD
+* MNOC mirrors MN1 (about 5.5 uA at tt) and sinks it through R_OCM (375 um of 1.41 um res_high_po, about
+* 86 kOhm: 0.50 V at tt; 0.42 to 0.61 V over the corners, blk_bias) from VDD
 xmnoc ocm n1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrocm VDD ocm VSS sky130_fd_pr__res_high_po_1p41 l=375
-* a series res_high_po to the pin and a MIM decoupling cap hold VOCM against the CMFB's refresh kicks
+* a series res_high_po (2.3 kOhm) to the pin and 0.8 pF of MIM hold VOCM against the CMFB's refresh kicks:
+* 50 fF refresh caps move it by under 6% of their step, and it recovers through 86 kOhm in about 70 ns
 xrocm2 ocm VOCM VSS sky130_fd_pr__res_high_po_1p41 l=10
 xcocm VOCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1
 
@@ -75,22 +77,26 @@ xmpbc VBC VBC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 xmpv vref pg VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xr2 vref nv VSS sky130_fd_pr__res_high_po_1p41 l=120
 xmnv nv nv VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* unity follower: nfet pair (gm/ID ~ 15, L = 1, input at about 1 V), pfet mirror load, 10 uA tail from MNT
+* unity follower: nfet pair (gm/ID ~ 15, L = 1, input at VREF, about 0.78 V), 10 uA tail from MNT (two MN1 units)
 xmfa fa vref ft VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmfb fo vbuf ft VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* pfet mirror load, 24/1 (weak-moderate inversion, 5 uA): small VSD, so it stays saturated at VDD = 1.62 V
 xmla fa fa VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmlb fo fa VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmnt ft n1 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-* MSO: an nfet source follower inside the loop (gate fo, source vbuf) carries the string's 10 uA from VDD
-* MSO: W = 40, L = 0.5, gm/ID ~ 22: a small VGS keeps fo low enough for the load at VDD = 1.62 V
+* MSO: an nfet source follower inside the loop (gate fo, source vbuf) carries the string's 8 uA from VDD;
+* W = 40, L = 0.5, gm/ID ~ 22: a small VGS keeps fo low enough for the load at VDD = 1.62 V
 xmso VDD fo vbuf VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* compensation of the follower loop: MIM from fo to VSS
+* compensation of the follower loop: 0.2 pF MIM from fo to VSS, the dominant pole (loops bench: 5 to 7%
+* overshoot, about 62 degrees estimated)
 xcfo fo VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1
-* string: RS1 (top), RS2 (the trim step), RS3 (bottom); 100 kOhm in all at VREF about 1 V
+* string: RS1 (top), RS2 (the trim step), RS3 (bottom); 400 um of 1.41 um res_high_po, about 92 kOhm, 8 uA at
+* VREF = 0.78 V; RS2/(RS1+RS2+RS3) = 0.258 gives VTH - VTL = 0.200 V, RS3 gives VTL = 0.30 V
 xrs1 vbuf VTH VSS sky130_fd_pr__res_high_po_1p41 l=142
 xrs2 VTH VTL VSS sky130_fd_pr__res_high_po_1p41 l=103
 xrs3 VTL VSS VSS sky130_fd_pr__res_high_po_1p41 l=155
-* the trim arrays' bottom-plate switches draw charge from VTL/VTH at TRIMEN and RST: MIM decoupling
+* the trim arrays' bottom-plate switches draw up to 62 fC from VTL/VTH at TRIMEN and RST: 0.8 pF of MIM each keeps
+* the dip under 80 mV, and it settles through the string (about 20 kOhm) long before the first gate
 xctl VTL VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1
 xcth VTH VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1
 .ends etv_bias

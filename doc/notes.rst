@@ -110,3 +110,13 @@ Rows that the specification states at one corner, run at the others with ``signo
 Lowest margins seen: the rectifier's input pair at ss_cold (VDS - VDSAT 0.032 V at 400 mV), the noise estimate at
 ff_hot (376 of 400 uV), the function row at ss_cold (131 mV against a 100 mV floor), the common-mode phase margin
 (60 degrees against 45).
+
+Open timing rule
+----------------
+
+21. **CMFB kicks on the held output.** Each PH2 rising edge puts an 8 to 16 mV differential glitch on the OTA
+    outputs, gone within 10 to 15 ns (blk_ota, all corners). The benches read the held output 37 ns after a PH2
+    edge (normal frame, gate at 750 ns), 14 ns after a PH1 edge (gate at 870 ns; PH1 does not touch the outputs),
+    and the comparator decides 10 ns into its own staircase steps. The column's ADC sampling and the comparator's
+    clock must keep clear of PH2's edges by at least 20 ns; the trim logic and the column timing generator, which
+    come later, must respect it. What a PH2 edge nearer than that costs has not been simulated.
