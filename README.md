@@ -74,8 +74,8 @@ failing item stands on `signoff/pending` (the parts not built yet).
 
 The project is judged by `signoff`, a tool installed on the machine that the project needs (`signoff help`). It
 runs the benches at every corner and with mismatch, holds each figure to the locked limits in
-`signoff/etavel.limits.toml`, and plants the faults of `tests/faults/`. The whole run took about 10 minutes on
-8 cores and 71 CPU-minutes in a fresh clone (`.ci/run` prints its CPU time). Its last line is the verdict: only
+`signoff/etavel.limits.toml`, and plants the faults of `tests/faults/`. The whole run took 10 to 13 minutes on
+8 cores and 71 to 88 CPU-minutes in three fresh clones (`.ci/run` prints its CPU time). Its last line is the verdict: only
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
 
 ## Set-up
