@@ -2,9 +2,17 @@
 PYTHON ?= python3
 CONFIG := signoff/etavel.toml
 
-.PHONY: check test signoff pending gmid frame blocks clean
+.PHONY: check test signoff pending gmid frame blocks layout clean
+DRAWN := etv_gate etv_cf etv_trim
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-check: test signoff pending
+check: test layout signoff pending
+
+# the drawn core: build/gds/CELL.gds from layout/CELL.tcl (never committed)
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/core.tcl
+	CELL=$* $(MAGIC) layout/core.tcl </dev/null
 
 # measurement code's known-answer tests
 test:

@@ -1,28 +1,32 @@
-* blk_trim: etv_trim alone: differential output step of the trim array into ideal integrators
-* Eight copies at codes 0, 1, 2, 4, 8, 15, 16, 31. Each summing node drives an ideal integrator
-* stand-in (bench VCVS of gain 1e4 around Cf = 4 pF, reset by a bench switch while RST is high),
-* SUMP's into OUTN and SUMN's into OUTP as in the channel. VTL = 0.3 V and VTH = 0.5 V through
-* 200 Ohm each per copy. Code pins and TRIMEN come from kit buffers; TRIMEN rises at 250 ns.
-* Printed: V(OUTP) - V(OUTN) at 450 ns less its value at 240 ns, in mV, and the five bit weights.
+* blk_trim: trim DAC (etv_trimsw driving etv_trim) alone: output step at eight codes into ideal integrators
 .include ../cells/etv_trim.spice
+.include ../cells/etv_trimsw.spice
+.subckt trimdac SUMP SUMN T4 T3 T2 T1 T0 TRIMEN VTL VTH VDD VSS
+xsw T4 T3 T2 T1 T0 TRIMEN VTL VTH bp4 bp3 bp2 bp1 bp0 bn4 bn3 bn2 bn1 bn0 VDD VSS etv_trimsw
+xarr SUMP SUMN bp4 bp3 bp2 bp1 bp0 bn4 bn3 bn2 bn1 bn0 VSS etv_trim
+.ends trimdac
 
 vdd vdd 0 {vdd}
 vhi hin 0 {vdd}
 xbh hin 0 0 vdd vdd hi sky130_fd_sc_hd__buf_2
 vlo lon 0 0
 xbl lon 0 0 vdd vdd lo sky130_fd_sc_hd__buf_2
+* code pins and TRIMEN from kit buffers; TRIMEN rises at 250 ns
 vten ten 0 pwl(0 0 250n 0 250.1n {vdd})
 xbt ten 0 0 vdd vdd trimen sky130_fd_sc_hd__buf_2
 vrst rst 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
 vref vref 0 0.45
 .model swrst sw vt={vdd/2} vh=0.1 ron=100 roff=1e13
 
+* eight copies at codes 0, 1, 2, 4, 8, 15, 16, 31; VTL = 0.3 V and VTH = 0.5 V through 200 Ohm each per copy.
+* Each summing node drives an ideal integrator stand-in (bench VCVS of gain 1e4 around Cf = 4 pF, reset by a bench
+* switch while RST is high), SUMP's into OUTN and SUMN's into OUTP as in the channel
 * code 0
 vtl0 tlin0 0 0.3
 rtl0 tlin0 vtl0 200
 vth0 thin0 0 0.5
 rth0 thin0 vth0 200
-x0 sp0 sn0 lo lo lo lo lo trimen vtl0 vth0 vdd 0 etv_trim
+x0 sp0 sn0 lo lo lo lo lo trimen vtl0 vth0 vdd 0 trimdac
 ep0 on0 0 vref sp0 1e4
 cfp0 sp0 on0 4p
 sp0 sp0 on0 rst 0 swrst
@@ -34,7 +38,7 @@ vtl1 tlin1 0 0.3
 rtl1 tlin1 vtl1 200
 vth1 thin1 0 0.5
 rth1 thin1 vth1 200
-x1 sp1 sn1 lo lo lo lo hi trimen vtl1 vth1 vdd 0 etv_trim
+x1 sp1 sn1 lo lo lo lo hi trimen vtl1 vth1 vdd 0 trimdac
 ep1 on1 0 vref sp1 1e4
 cfp1 sp1 on1 4p
 sp1 sp1 on1 rst 0 swrst
@@ -46,7 +50,7 @@ vtl2 tlin2 0 0.3
 rtl2 tlin2 vtl2 200
 vth2 thin2 0 0.5
 rth2 thin2 vth2 200
-x2 sp2 sn2 lo lo lo hi lo trimen vtl2 vth2 vdd 0 etv_trim
+x2 sp2 sn2 lo lo lo hi lo trimen vtl2 vth2 vdd 0 trimdac
 ep2 on2 0 vref sp2 1e4
 cfp2 sp2 on2 4p
 sp2 sp2 on2 rst 0 swrst
@@ -58,7 +62,7 @@ vtl4 tlin4 0 0.3
 rtl4 tlin4 vtl4 200
 vth4 thin4 0 0.5
 rth4 thin4 vth4 200
-x4 sp4 sn4 lo lo hi lo lo trimen vtl4 vth4 vdd 0 etv_trim
+x4 sp4 sn4 lo lo hi lo lo trimen vtl4 vth4 vdd 0 trimdac
 ep4 on4 0 vref sp4 1e4
 cfp4 sp4 on4 4p
 sp4 sp4 on4 rst 0 swrst
@@ -70,7 +74,7 @@ vtl8 tlin8 0 0.3
 rtl8 tlin8 vtl8 200
 vth8 thin8 0 0.5
 rth8 thin8 vth8 200
-x8 sp8 sn8 lo hi lo lo lo trimen vtl8 vth8 vdd 0 etv_trim
+x8 sp8 sn8 lo hi lo lo lo trimen vtl8 vth8 vdd 0 trimdac
 ep8 on8 0 vref sp8 1e4
 cfp8 sp8 on8 4p
 sp8 sp8 on8 rst 0 swrst
@@ -82,7 +86,7 @@ vtl15 tlin15 0 0.3
 rtl15 tlin15 vtl15 200
 vth15 thin15 0 0.5
 rth15 thin15 vth15 200
-x15 sp15 sn15 lo hi hi hi hi trimen vtl15 vth15 vdd 0 etv_trim
+x15 sp15 sn15 lo hi hi hi hi trimen vtl15 vth15 vdd 0 trimdac
 ep15 on15 0 vref sp15 1e4
 cfp15 sp15 on15 4p
 sp15 sp15 on15 rst 0 swrst
@@ -94,7 +98,7 @@ vtl16 tlin16 0 0.3
 rtl16 tlin16 vtl16 200
 vth16 thin16 0 0.5
 rth16 thin16 vth16 200
-x16 sp16 sn16 hi lo lo lo lo trimen vtl16 vth16 vdd 0 etv_trim
+x16 sp16 sn16 hi lo lo lo lo trimen vtl16 vth16 vdd 0 trimdac
 ep16 on16 0 vref sp16 1e4
 cfp16 sp16 on16 4p
 sp16 sp16 on16 rst 0 swrst
@@ -106,7 +110,7 @@ vtl31 tlin31 0 0.3
 rtl31 tlin31 vtl31 200
 vth31 thin31 0 0.5
 rth31 thin31 vth31 200
-x31 sp31 sn31 hi hi hi hi hi trimen vtl31 vth31 vdd 0 etv_trim
+x31 sp31 sn31 hi hi hi hi hi trimen vtl31 vth31 vdd 0 trimdac
 ep31 on31 0 vref sp31 1e4
 cfp31 sp31 on31 4p
 sp31 sp31 on31 rst 0 swrst
@@ -117,6 +121,7 @@ sn31 sn31 op31 rst 0 swrst
 
 .control
 tran 50p 450n
+* printed: V(OUTP) - V(OUTN) at 449 ns less its value at 240 ns (d_codeN_mv), the five bit weights, the step
 let dd0 = v(op0) - v(on0)
 meas tran a0 find dd0 at=240n
 meas tran b0 find dd0 at=449n

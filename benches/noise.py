@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""Noise bench (command; row noise; finding R4). An ESTIMATE from .noise at operating points plus kT/C.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so each term of the plan's noise
-budget is computed from a density that .noise gives at a static operating point, weighted by the frame's six signed
-71.4 ns gates (etavel.noise.gated), or from kT/C:
-  resistors_uv  the gate block with GATE high, fed from noiseless sources at the rest levels of RECT and REP: the
-                differential current noise into the two virtual grounds (input resistors, switches, commutator)
-  rect_uv       the rectifier with its bias and the transducer's 5 kOhm source network: the density of RECT - REP,
-                driving R into the integrator in each gate
-  ktc_uv        the reset's kT/C on Cf (Cf measured by .ac on etv_cf), both sides
-  trim_uv       the trim arrays' bottom-plate switches sampled onto the switched capacitance (measured by .ac)
-  hold_uv       the OTA, Cf, trim arrays and buffer in hold, into 2 pF: the output density integrated from
-                150 kHz (once per frame) to 1 GHz
-  vn_uv         the root-sum-square of the terms, at the output V(VOP) - V(VON)
-Integrator terms are carried to the output by the buffer's gain (measured by .ac in the hold circuit).
-One ngspice process; all circuits are disjoint parts of one deck.
-"""
+"""Noise bench (row noise, R4): an estimate from .noise densities at operating points plus kT/C."""
 import math
 import os
 import re
@@ -30,6 +14,7 @@ T_GATE = 71.4e-9
 STARTS = [300e-9 + k * 1e-6 + 750e-9 - T_GATE / 2 for k in range(6)]
 SIGNS = [-1, 1, -1, 1, -1, 1]
 
+# One ngspice process; the five circuits are disjoint parts of one deck.
 DECK = """* noise estimate at {corner}
 .include {header}
 .include {netlist}
@@ -65,7 +50,8 @@ vsn3 sumn3 0 0.4
 vop3 outp3 0 1.3
 von3 outn3 0 1.3
 vtp3 tp3 0 0.4 ac 1
-xt3 tp3 tn3 lo lo lo lo lo hi vtl1 vth1 VDDA 0 etv_trim
+xw3 lo lo lo lo lo hi vtl1 vth1 b3p4 b3p3 b3p2 b3p1 b3p0 b3n4 b3n3 b3n2 b3n1 b3n0 VDDA 0 etv_trimsw
+xt3 tp3 tn3 b3p4 b3p3 b3p2 b3p1 b3p0 b3n4 b3n3 b3n2 b3n1 b3n0 0 etv_trim
 vtn3 tn3 0 0.4
 * ---- 4: hold: OTA, Cf, trim arrays and buffer into 2 pF; summing nodes held at REP's level through noiseless
 * 1 GOhm, the SC CMFB seeded at its settled state through noiseless 1 GOhm (both open above a few kHz) ----
@@ -73,7 +59,8 @@ v4r rep4 0 0.4
 rdp4 sp4 rep4 1e9 noisy=0
 rdn4 sn4 rep4 1e9 noisy=0
 xc4 sp4 sn4 op4 on4 rep4 lo VDDA 0 etv_cf
-xt4 sp4 sn4 lo lo lo lo lo hi vtl1 vth1 VDDA 0 etv_trim
+xw4 lo lo lo lo lo hi vtl1 vth1 b4p4 b4p3 b4p2 b4p1 b4p0 b4n4 b4n3 b4n2 b4n1 b4n0 VDDA 0 etv_trimsw
+xt4 sp4 sn4 b4p4 b4p3 b4p2 b4p1 b4p0 b4n4 b4n3 b4n2 b4n1 b4n0 0 etv_trim
 xo4 sp4 sn4 op4 on4 hi lo lo lo vocm1 vbc1 ibo1 VDDA 0 etv_ota
 binit4 ci4 0 v={{v(vbc1) + 0.5*(v(op4) + v(on4)) - v(vocm1)}}
 rinit4 ci4 xo4.vctl 1e9 noisy=0
@@ -134,11 +121,20 @@ def main():
     finally:
         session.close()
     kt = noise.K_BOLTZMANN * (temp + 273.15)
+    # ngspice has no periodic noise analysis and its devices are silent in transient, so each term of the plan's
+    # noise budget is a density from .noise at a static operating point, weighted by the frame's six signed 71.4 ns
+    # gates (noise.gated), or a kT/C term. Integrator terms reach V(VOP) - V(VON) through the buffer's gain.
     terms = {
+        # the gate block with GATE high, from noiseless sources at RECT's and REP's rest levels: the differential
+        # current noise into the two virtual grounds (input resistors, switches, commutator)
         "resistors_uv": gain_buf * noise.gated(f_res, [s * r_in for s in s_res], T_GATE, STARTS, SIGNS, r_in, cf),
+        # the rectifier with its bias and the transducer's 5 kOhm network: RECT - REP, driving R in each gate
         "rect_uv": gain_buf * noise.gated(f_rect, s_rect, T_GATE, STARTS, SIGNS, r_in, cf),
+        # the reset's kT/C on Cf (measured by .ac on etv_cf), both sides
         "ktc_uv": gain_buf * noise.ktc(temp, cf),
+        # the trim arrays' bottom-plate switches sampled onto the switched capacitance (measured by .ac)
         "trim_uv": gain_buf * math.sqrt(4 * kt * ctrim) / cf,
+        # OTA, Cf, trim arrays and buffer in hold into 2 pF: the output density from 150 kHz (once a frame) to 1 GHz
         "hold_uv": noise.integrated(*band(f_hold, s_hold, 150e3, 1e9)),
     }
     for name, value in terms.items():
@@ -147,6 +143,7 @@ def main():
     print(f"cf_pf = {cf * 1e12:.4f}")
     print(f"ctrim_ff = {ctrim * 1e15:.2f}")
     print(f"buffer_gain = {gain_buf:.4f}")
+    # vn_uv: the root-sum-square of the terms, at the output V(VOP) - V(VON)
     print(f"vn_uv = {noise.total(terms) * 1e6:.2f}")
     print("these noise figures are an estimate: .noise densities at operating points, weighted by the frame's gates, plus kT/C")
 

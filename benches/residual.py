@@ -1,18 +1,11 @@
 #!/usr/bin/env python3
-"""Residual bench (command; rows residual and residual_stretch; findings R1, R2, R5, R6, R7, R8).
+"""Residual bench (command; rows residual, residual_stretch and the trim step's rows).
 
-One ngspice process (pipe mode) on the sample's netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
-  1. At 27 C and 1.8 V on the sample's process corner, six test frames (inputs shorted, TM = 1) at code 0 and
-     each bit alone give the offset before trim and the five bit weights (the held output is linear in the code).
-  2. One short comparator run with VOP/VON forced through 1 Ohm to a staircase around the held common mode,
-     with SWAP = 0 and then SWAP = 1, gives the comparator's two trip points.
-  3. The two searches and their mean follow the search's own rule (etavel.trim).
-  4. At the corner's temperature and supply: test frames at codes 0 and 31 give the trim step's drift from
-     27 C/1.8 V (at tt, which is 27 C and 1.8 V, the drift is nil and these two frames are not run); then one
-     normal frame with equal 300 mV background and echo at the kept code gives the residual.
-Test frames keep SGN high from the sixth cycle through the read, as a normal frame does (benches/inc/frame.inc).
-Prints vos_mv (offset before trim), vcmp_mv (comparator offset), code_a, code_b, code (kept), flag (1 where a
-search ended at code 0 or 31), best (best code by the linear model), step_mv, step_drift_pct and residual_mv.
+One ngspice process (pipe mode) on the sample's netlist: at 27 C and 1.8 V one test frame whose code steps from 0
+to 31 a bit at a time in its hold gives the offset before trim and the five bit weights (finding K4); a comparator
+staircase gives its trip points; the two searches and their mean follow etavel.trim; at the corner's temperature
+and supply a test frame stepped from 0 to 31 at once gives the step there, and a normal frame with equal 300 mV
+bursts at the kept code gives the residual.
 """
 import os
 import sys
@@ -24,6 +17,9 @@ from etavel import spice, trim  # noqa: E402
 
 TEST = "tcyc=200n td=100n tmv=1 ngate=6 ae1=0 ae2=0 ab1=0 ab2=0"
 THOLD_TEST = 300e-9 + 5 * 200e-9 + 100e-9 + 35.7e-9 + 100e-9
+# a code step in the hold every TSTEP; NOSTEP: the code pins stay put
+NOSTEP = "tst4=1 tst3=1 tst2=1 tst1=1 tst0=1"
+TSTEP = 250e-9
 THOLD_NORMAL = 300e-9 + 5 * 1e-6 + 750e-9 + 35.7e-9 + 100e-9
 # staircases of the comparator run: +/-4 mV first (2.2 sigma of the budget's 1.8 mV), and +/-10 mV where the
 # comparator does not flip within it; each decision costs about 0.6 s of simulation, so the short one comes first
@@ -53,6 +49,26 @@ def frame(session, params, stop, thold, name, step="1n"):
     return d, (p + n) / 2
 
 
+def stepped(session, params, name, groups):
+    """One test frame at code 0 whose code pins rise in its hold, group by group (a group is a list of bits), every
+    TSTEP; returns (held differential at code 0 and after each group, held common mode at code 0). Each reading is
+    a 20 ns mean ending 20 ns before the next step: VTL/VTH recover from the arrays' charge in about 25 ns."""
+    times = {k: THOLD_TEST + 40e-9 + g * TSTEP for g, group in enumerate(groups) for k in group}
+    rises = " ".join(f"tst{k}={t:.6g}" for k, t in times.items())
+    stop = THOLD_TEST + 40e-9 + len(groups) * TSTEP
+    session.cmd(alter(f"{params} {TEST} {bits(0)} {rises}") + "\nreset\nsave v(vop) v(von)")
+    session.cmd(f"tran 0.2n {stop:.4g} 0 5n")
+    starts = [THOLD_TEST] + [THOLD_TEST + 40e-9 + (g + 1) * TSTEP - 40e-9 for g in range(len(groups))]
+    lines = ["let vdiff = v(vop) - v(von)"]
+    lines += [f"meas tran {name}_{g} avg vdiff from={t:.6g} to={t + 20e-9:.6g}" for g, t in enumerate(starts)]
+    lines.append(f"meas tran {name}_cm avg v(vop) from={THOLD_TEST:.6g} to={THOLD_TEST + 20e-9:.6g}")
+    lines.append(f"meas tran {name}_cn avg v(von) from={THOLD_TEST:.6g} to={THOLD_TEST + 20e-9:.6g}")
+    found = spice.values(session.cmd("\n".join(lines)))
+    held = spice.need(found, *(f"{name}_{g}" for g in range(len(starts))))
+    p, n = spice.need(found, f"{name}_cm", f"{name}_cn")
+    return held, (p + n) / 2
+
+
 def trip(session, swap, vcm, vdd):
     """The comparator's trip point in V(VOP) - V(VON), with SWAP = swap: the short staircase, then the long one if
     the comparator did not flip once within the short one."""
@@ -70,7 +86,7 @@ def staircase(session, swap, vcm, stair, vdd):
     # the level changes at k.period; CMPCLK rises 10 ns later and is high for half a period; CMPOUT is read 1 ns
     # before the next rising edge, long after the decision (the comparator wants 10 ns at the slow corner)
     session.cmd(alter(f"rforce=1 cmpv=1 cmpdel=10n cmpw={period / 2:.4g} cmpper={period:.4g} vcmf={vcm:.6f} "
-                      f"vdstart={stair['start']:.6g} vdstep={stair['step']:.6g} swapv={swap} {TEST}") + "\nreset\nsave v(cmpout)")
+                      f"vdstart={stair['start']:.6g} vdstep={stair['step']:.6g} swapv={swap} {TEST} {NOSTEP}") + "\nreset\nsave v(cmpout)")
     session.cmd(f"tran 0.1n {count * period + 10e-9:.4g} 0 2n")
     name = f"cmp{swap}"
     reads = "\n".join(f"meas tran {name}_{k} find v(cmpout) at={(k + 1) * period + 9e-9:.5g}" for k in range(count))
@@ -98,28 +114,28 @@ def main():
         ".end", ""]))
     session = spice.Session(deck, folder)
     try:
-        # 1. the code is found at 27 C and 1.8 V
+        # 1. the code is found at 27 C and 1.8 V: one test frame stepped 0, 1, 3, 7, 15, 31 in its hold
         session.cmd("option temp=27\n" + alter("vdd=1.8"))
-        out0, vcm = frame(session, f"{TEST} {bits(0)}", THOLD_TEST + 40e-9, THOLD_TEST, "c0", "5n")
-        singles = [frame(session, f"{TEST} {bits(1 << k)}", THOLD_TEST + 40e-9, THOLD_TEST, f"b{k}", "5n")[0] for k in range(5)]
-        weights = trim.weights(out0, singles)
+        held, vcm = stepped(session, "rforce=1e12 cmpv=0 swapv=0", "w", [[k] for k in range(5)])
+        out0 = held[0]
+        weights = [held[k + 1] - held[k] for k in range(5)]
         # 2. the comparator's trip points, forced at the held common mode
         vt0, vt1 = trip(session, 0, vcm, 1.8), trip(session, 1, vcm, 1.8)
         # 3. the search's own rule
         found = trim.searches(out0, weights, vt0, vt1)
-        # 4. at the corner: the step's drift, then the residual frame at the kept code
+        # 4. at the corner: the step there (0 to 31 at once in one test frame's hold), then the residual frame
         session.cmd(f"option temp={temp:g}\n" + alter(f"vdd={vdd:g}"))
-        base = f"rforce=1e12 cmpv=0 swapv=0"
+        base = "rforce=1e12 cmpv=0 swapv=0"
         if abs(temp - 27) < 0.01 and abs(vdd - 1.8) < 1e-6:
-            low, high = out0, out0 + sum(weights)  # the corner is 27 C and 1.8 V itself: no drift to measure
+            low, high = out0, held[-1]  # the corner is 27 C and 1.8 V itself
         else:
-            low = frame(session, f"{base} {TEST} {bits(0)}", THOLD_TEST + 40e-9, THOLD_TEST, "k0", "5n")[0]
-            high = frame(session, f"{base} {TEST} {bits(31)}", THOLD_TEST + 40e-9, THOLD_TEST, "k31", "5n")[0]
-        vout = frame(session, f"{base} tcyc=1u td=750n tmv=0 ngate=6 ae1=0.3 ab1=0.3 ae2=0 ab2=0 {bits(found['kept'])}",
-                     THOLD_NORMAL + 40e-9, THOLD_NORMAL, "res")[0]
+            low, high = stepped(session, base, "k", [list(range(5))])[0]
+        vout = frame(session, f"{base} tcyc=1u td=750n tmv=0 ngate=6 ae1=0.3 ab1=0.3 ae2=0 ab2=0 {bits(found['kept'])} "
+                     f"{NOSTEP}", THOLD_NORMAL + 40e-9, THOLD_NORMAL, "res")[0]
     finally:
         session.close()
     step27 = sum(weights) / 31
+    step = (high - low) / 31
     print(f"vos_mv = {1000 * trim.offset_before_trim(out0, weights):.4f}")
     print(f"vcmp_mv = {1000 * (vt0 - vt1) / 2:.4f}")
     print(f"code_a = {found['a']}")
@@ -127,8 +143,12 @@ def main():
     print(f"code = {found['kept']}")
     print(f"best = {trim.best(out0, weights)}")
     print(f"flag = {int(found['flag'])}")
-    print(f"step_mv = {1000 * trim.step(weights):.4f}")
-    print(f"step_drift_pct = {100 * ((high - low) / 31 / step27 - 1):.3f}")
+    for k, w in enumerate(weights):
+        print(f"w{k}_mv = {1000 * w:.4f}")
+    print(f"step27_mv = {1000 * step27:.4f}")
+    print(f"step_mv = {1000 * step:.4f}")
+    print(f"range_mv = {1000 * (high - low):.3f}")
+    print(f"step_drift_pct = {100 * (step / step27 - 1):.3f}")
     print(f"residual_mv = {1000 * abs(vout):.4f}")
 
 

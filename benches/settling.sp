@@ -1,18 +1,39 @@
-* settling: full-scale frame (three 400 mV echoes at 750 ns, no background, trim code 16); the held output
-* 100 ns after the last gate closes against its settled value, the mean over 300..400 ns after the close
-* (row settling, stated at ss_cold). settle_mv is the magnitude of the difference in mV.
+* settling: full-scale frame (three 400 mV echoes, trim code 16) with the gate at 750 ns and at 870 ns (finding K1)
+* The held output 100 ns after the last gate closes (plus the 4 ns of GATE's buffer) against its settled value,
+* the mean over 300..400 ns after the close; settle_mv is the worse of the two frames (row settling, ss_cold).
 .include ../cells/etv_chan.spice
 .include inc/frame.inc
 .param ae1=0.4 ae2=0 ab1=0 ab2=0 t4v=1 td=750n
-.tran 0.2n 6.6u 0 1n
+.tran 0.2n 6.75u 0 1n
 .control
 save v(VOP) v(VON)
 run
 let vd = v(VOP) - v(VON)
-meas tran v100 find vd at=6.1897u
-meas tran vset avg vd from=6.3897u to=6.4897u
-let settle_mv = abs(v100 - vset)*1000
-let vset_mv = vset*1000
+meas tran v100a find vd at=6.1897u
+meas tran vseta avg vd from=6.3897u to=6.4897u
+let s750 = abs(v100a - vseta)*1000
+let vset_mv = vseta*1000
+set settle750_mv = $&s750
+set vset_mv = $&vset_mv
+* the second frame: gate and echo peak at 870 ns
+alterparam td=870n
+alterparam ae1=0
+alterparam ae2=0.4
+reset
+save v(VOP) v(VON)
+run
+let vd = v(VOP) - v(VON)
+meas tran v100b find vd at=6.3097u
+meas tran vsetb avg vd from=6.5097u to=6.6097u
+let settle870_mv = abs(v100b - vsetb)*1000
+let settle_mv = $settle750_mv
+if settle870_mv > settle_mv
+  let settle_mv = settle870_mv
+end
+let vset870_mv = vsetb*1000
+echo "settle750_mv = $settle750_mv"
+echo "settle870_mv = $&settle870_mv"
 echo "settle_mv = $&settle_mv"
-echo "vset_mv = $&vset_mv"
+echo "vset_mv = $vset_mv"
+echo "vset870_mv = $&vset870_mv"
 .endc

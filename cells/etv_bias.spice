@@ -1,23 +1,9 @@
-* etv_bias: the channel's bias (plan: etv_bias row; finding R8).
-*
-* Core: a weak-inversion beta multiplier. MN1 (one unit) and MN2 (eight units, R1 in its source) carry equal
-* currents through the PMOS mirror MP1/MP2, so I.R1 = n.UT.ln 8: a PTAT current over a res_high_po,
-* IREF = 5 uA at tt, 27 C. A start-up leg (MSU1..MSU3) injects current while the core carries none.
-* Outputs, each from the PMOS mirror:
-*   IBR, IBO, IBB   10 uA each, sourced into the rectifier's, OTA's and buffer's own nfet diodes.
-*   VOCM            VDD - 0.5 V: a mirrored 5 uA sunk through R_OCM from VDD, decoupled by a MIM cap.
-*   VBC             the CMFB's bias for the OTA: a pfet diode W/L = 10/1 at 10 uA, the density of the
-*                   OTA's second-stage loads that the CMFB controls (the OTA's header defines it).
-*   VTL, VTH        the trim levels. VREF = VGS(MNV) + IREF.R2 is a CTAT plus a PTAT term whose slopes
-*                   cancel (R2/R1 chosen by simulation, finding R8); a unity follower (MFA..) drives a
-*                   res_high_po string from VREF: VTH = VREF.(RS2+RS3)/(RS1+RS2+RS3), VTL = VREF.RS3/(...),
-*                   so VTH - VTL = VREF.RS2/(...) is a resistor ratio times VREF: the trim step holds over
-*                   supply and temperature at each process corner.
-* Power budget (plan): bias 50 uA; this block draws about 5+5 (core) + 30 (lines, counted here) + 5 (VREF)
-* + 10 (follower) + 8 (string) + 5 (VOCM) + 10 (VBC) = about 80 uA at tt (blk_bias, tt: 85 uA from VDD).
+* etv_bias: bias of one row: beta-multiplier reference with start-up, bias lines, VOCM, VBC, trim levels [R8]
 .subckt etv_bias VDD VSS IBR IBO IBB VOCM VBC VTL VTH
 
 * ---- Core: beta multiplier in weak inversion -------------------------------------------------------------
+* MN1 (one unit) and MN2 (eight units, R1 in its source) carry equal currents through the mirror MP1/MP2, so
+* I.R1 = n.UT.ln 8: a PTAT current over a res_high_po, IREF = 5 uA at tt, 27 C
 * MN1: gm/ID ~ 22 at 5 uA, L = 2 (weak inversion so that I.R1 = n.UT.ln K; long for matching of the ratio)
 xmn1 n1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * MN2: eight units of MN1 (K = 8), separate instances so that each draws its own mismatch
@@ -69,10 +55,12 @@ xcocm VOCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1
 xmnbc1 VBC n1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmnbc2 VBC n1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * MPBC: the OTA's definition of VBC: a pfet diode W = 10 um, L = 1 um at 10 uA (the density of its
-* second-stage loads, 60 um / 1 um at 60 uA)
+* second-stage loads, 75 um / 1 um at 75 uA)
 xmpbc VBC VBC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---- VREF = VGS(MNV) + IREF.R2, and the trim string -------------------------------------------------------
+* a CTAT plus a PTAT term whose slopes cancel (R2/R1 chosen by simulation) [R8]; VTH - VTL = VREF.RS2/(RS1+RS2+RS3),
+* a resistor ratio times VREF, so the trim step holds over supply and temperature at each process corner
 * MPV mirrors IREF (5 uA) into R2 and the weak-inversion diode MNV (gm/ID ~ 22, L = 2)
 xmpv vref pg VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xr2 vref nv VSS sky130_fd_pr__res_high_po_1p41 l=120
@@ -91,12 +79,15 @@ xmso VDD fo vbuf VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58
 * overshoot, about 62 degrees estimated)
 xcfo fo VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1
 * string: RS1 (top), RS2 (the trim step), RS3 (bottom); 400 um of 1.41 um res_high_po, about 92 kOhm, 8 uA at
-* VREF = 0.78 V; RS2/(RS1+RS2+RS3) = 0.258 gives VTH - VTL = 0.200 V, RS3 gives VTL = 0.30 V
-xrs1 vbuf VTH VSS sky130_fd_pr__res_high_po_1p41 l=142
-xrs2 VTH VTL VSS sky130_fd_pr__res_high_po_1p41 l=103
+* VREF = 0.78 V; RS2/(RS1+RS2+RS3) = 0.295 gives VTH - VTL = 0.230 V: one code = 2.Cu.(VTH - VTL)/Cf times the
+* buffer's gain (0.85) is 1.0 mV at VOP - VON on the extracted core (K2); RS3 gives VTL = 0.30 V
+xrs1 vbuf VTH VSS sky130_fd_pr__res_high_po_1p41 l=127
+xrs2 VTH VTL VSS sky130_fd_pr__res_high_po_1p41 l=118
 xrs3 VTL VSS VSS sky130_fd_pr__res_high_po_1p41 l=155
 * the trim arrays' bottom-plate switches draw up to 62 fC from VTL/VTH at TRIMEN and RST: 0.8 pF of MIM each keeps
 * the dip under 80 mV, and it settles through the string (about 20 kOhm) long before the first gate
 xctl VTL VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1
 xcth VTH VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mf=1
+* current at tt: core 5 + 5, lines 30, VREF 5, follower 10, string 8, VOCM 5, VBC 10: about 80 uA (blk_bias: 85 uA
+* from VDD) against the plan's 50 uA
 .ends etv_bias

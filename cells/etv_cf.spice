@@ -1,15 +1,7 @@
 * etv_cf: the integrator's feedback capacitors and reset switches.
-*
-* Ports
-*   SUMP SUMN   summing nodes (top plates), at REP after reset
-*   OUTP OUTN   OTA outputs (bottom plates); Cf from SUMP to OUTN and from SUMN to OUTP, so
-*               charge into SUMP makes V(OUTP) - V(OUTN) rise
-*   REP         reset level of the summing nodes (the rectifier replica's level)
-*   RST         1: SUMP and SUMN to REP, OUTP shorted to OUTN; Cf then holds VOCM - REP in common
-*               mode and no difference
-*   VDD VSS
-*
-* Cf = 4 pF a side from eight 0.5 pF units (separate instances, common centroid in layout).
+
+* Cf = 4 pF a side from eight 0.5 pF units (separate instances; in layout a 4 x 4 checkerboard,
+* common centroid, inside a ring of 20 dummy units on VSS).
 * Leakage at the summing nodes (droop budget 10 fA a node at ff_hot): the reset switches are off
 * with VGS = -REP (gate at 0, both ends at 0.2 V or more), and carry 0.6 um2 of junction each.
 
@@ -42,10 +34,8 @@ xrp SUMP RST REP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 xrn SUMN RST REP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * OUTP to OUTN: the outputs sit at VOCM = VDD - 0.5 V, so the pfet carries the short (about
 * 200 Ohm at tt, 0.8 k at ss_cold) and the nfet helps at ff_hot; the second stage's
-* mismatch current through it is the reset's residue (budget 0.3 mV)
-xsp OUTP rstb OUTN VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xsn OUTP RST OUTN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-cw_sp SUMP VSS 5f   ; estimated wire load
-cw_sn SUMN VSS 5f   ; estimated wire load
+* mismatch current through it is the reset's residue (budget 0.3 mV).
+* Each is drawn as two mirrored nf = 1 halves (15 um and 2 um); junctions are the halves' sums.
+xsp OUTP rstb OUTN VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=61.16 ps=61.16
+xsn OUTP RST OUTN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 .ends etv_cf

@@ -1,11 +1,12 @@
-* etv_chan: one Etavel channel, the eight blocks joined as the plan's block diagram draws them.
-* The benches include this file; signoff lists only the eight leaf blocks.
+* etv_chan: one Etavel channel, the nine blocks joined as the plan's block diagram draws them.
+* The benches include this file; signoff lists only the nine leaf blocks.
 * Between-block wires carry estimated wire loads (cw_*), written as such, until the core is drawn.
 .subckt etv_chan VDD VSS INP INN RST GATE SGN TRIMEN PH1 PH2 TM SWAP CMPCLK T4 T3 T2 T1 T0 VOP VON CMPOUT
 xbias VDD VSS ibr ibo ibb vocm vbc vtl vth etv_bias
 xrect INP INN TM rect rep ibr VDD VSS etv_rect
 xgate rect rep GATE SGN sump sumn VDD VSS etv_gate
-xtrim sump sumn T4 T3 T2 T1 T0 TRIMEN vtl vth VDD VSS etv_trim
+xtrimsw T4 T3 T2 T1 T0 TRIMEN vtl vth bp4 bp3 bp2 bp1 bp0 bn4 bn3 bn2 bn1 bn0 VDD VSS etv_trimsw
+xtrim sump sumn bp4 bp3 bp2 bp1 bp0 bn4 bn3 bn2 bn1 bn0 VSS etv_trim
 xcf sump sumn outp outn rep RST VDD VSS etv_cf
 xota sump sumn outp outn SGN RST PH1 PH2 vocm vbc ibo VDD VSS etv_ota
 xbuf outp outn VOP VON ibb VDD VSS etv_buf

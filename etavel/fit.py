@@ -35,15 +35,16 @@ def line(amplitudes, outputs):
 
 
 def nonlinearity(amplitudes, outputs):
-    """{'gain', 'offset', 'fs', 'nl_pct', 'worst'}: gain in V/V, fs the output at the largest amplitude,
-    nl_pct the largest error from the line in % of |fs|, worst the amplitude where it lies."""
+    """{'gain', 'offset', 'intercept', 'fs', 'nl_pct', 'worst'}: gain in V/V; offset the line's output at zero
+    amplitude; intercept the amplitude at which the line crosses zero output (input-referred, finding K3); fs the
+    output at the largest amplitude; nl_pct the largest error from the line in % of |fs|; worst its amplitude."""
     slope, intercept = line(amplitudes, outputs)
     fs = outputs[-1]
     if fs == 0:
         raise FitError("the output at full scale is zero: no conversion to judge")
     errors = [y - (slope * x + intercept) for x, y in zip(amplitudes, outputs)]
     worst = max(range(len(errors)), key=lambda k: abs(errors[k]))
-    return {"gain": slope, "offset": intercept, "fs": fs, "nl_pct": 100 * abs(errors[worst]) / abs(fs),
+    return {"gain": slope, "offset": intercept, "intercept": -intercept / slope, "fs": fs, "nl_pct": 100 * abs(errors[worst]) / abs(fs),
             "worst": amplitudes[worst]}
 
 

@@ -72,3 +72,15 @@ def test_worst_point_is_picked_in_both_orders():
         y[big] += 0.006
         y[small] -= 0.002
         assert fit.nonlinearity(x, y)["worst"] == pytest.approx(x[big])
+
+
+def test_intercept_is_where_the_line_crosses_zero_input_referred():
+    # 1.14 V/V through zero at 38 mV of input: the review's figures (finding K3)
+    amps = fit.amplitudes()
+    out = [1.14 * (a - 0.038) for a in amps]
+    result = fit.nonlinearity(amps, out)
+    assert result["intercept"] == pytest.approx(0.038, rel=1e-9)
+    assert result["offset"] == pytest.approx(-1.14 * 0.038, rel=1e-9)
+    # an output that crosses zero below the input's zero gives a negative intercept
+    result = fit.nonlinearity(amps, [1.14 * (a + 0.010) for a in amps])
+    assert result["intercept"] == pytest.approx(-0.010, rel=1e-9)

@@ -1,25 +1,16 @@
-* The column's timing generator and the transducer model (plan: Frame; findings R12, R13), for the normal frame
-* (defaults) and the test frame (tcyc = 200 ns, td = 100 ns, tmv = 1: six 200 ns cycles, inputs shorted).
-* Included by the channel's benches after they set these parameters (defaults here):
-*   td            gate delay in each cycle (750 ns or 870 ns)
-*   ae1, ae2      echo amplitudes (V, peak of V(INP)-V(INN)) peaking at 750 and 870 ns into the even cycles
-*   ab1, ab2      background amplitudes peaking at 750 and 870 ns into the odd cycles
-*   t4v..t0v      trim code pins (0 or 1); tmv test mode pin (0 or 1); ngate gates in the frame (6)
-* Times (from the frame start): RST 0-200 ns (high from the operating point on, as after the previous frame); TRIMEN from 250 ns; cycle k = 1..6 starts at 300 ns + (k-1) us,
-* odd k background (SGN = 0), even k echo (SGN = 1); SGN changes at the cycle starts, far from GATE's edges, and
-* stays high from the sixth cycle on;
-* GATE is high for 71.4 ns centred on td; the hold starts 100 ns after the last gate closes (thold).
-* PH1/PH2: 3.5 MHz, non-overlapping with 10 ns gaps, running all the time.
-* Every pin is driven from an ideal 100 ps-edge source through a kit buffer (sky130_fd_sc_hd__buf_2) on its own
-* supply VDDD, so the channel sees real edges and drive, and the channel's supply VDDA carries its current alone.
+* Column timing generator and transducer model of the channel's frames (plan: Frame; findings R12, R13, K1).
+* normal frame: the defaults; test frame: tcyc = 200n td = 100n tmv = 1 (six 200 ns cycles, inputs shorted)
+* td gate delay in each cycle; ae1/ae2 echo and ab1/ab2 background peaks (V, differential) at 750/870 ns into the
+* even/odd cycles; t4v..t0v code pins; tmv test mode; ngate gates in the frame (SGN below is written for six)
 .param td=750n ae1=0 ae2=0 ab1=0 ab2=0 t4v=0 t3v=0 t2v=0 t1v=0 t0v=0 tmv=0 swapv=0 ngate=6
-* the frame has six cycles (ngate = 6); SGN's waveform below is written for six
+* cycle k = 1..6 starts at tfirst + (k-1).tcyc; GATE is high for tgate centred on td; 100 ps edges
 .param tcyc=1u tfirst=300n tgate=71.4n tedge=100p
 * comparator clock (off unless cmpv = 1): pulses of cmpw every cmpper from cmpdel
 .param cmpv=0 cmpdel=1.6u cmpper=20n cmpw=5n
 * comparator trip-point runs force VOP/VON through rforce (1 TOhm, i.e. absent, in every other run) with a
 * staircase vd = vdstart + vdstep.floor(t/cmpper) around the common mode vcmf
 .param rforce=1e12 vcmf=0.6 vdstart=-12m vdstep=0.5m
+* the hold starts 100 ns after the last gate closes
 .param thold={tfirst + (ngate-1)*tcyc + td + tgate/2 + 100n}
 * transducer: 14 MHz, Q = 4, driven through 5 kOhm; each burst is nb carrier cycles ending at the echo's peak
 .param f0=14e6 qt=4 rs=5k nb=4
@@ -47,24 +38,37 @@ ltn INN cmi {lt}
 ctn INN cmi {ct}
 
 * ---- clocks and controls through kit buffers --------------------------------------------------------------
+* each pin is driven from an ideal source through a kit buffer (sky130_fd_sc_hd__buf_2) on its own supply VDDD, so
+* the channel sees real edges and drive, and its supply VDDA carries its current alone
+* RST high from the operating point (as after the previous frame) to 200 ns; TRIMEN rises at 250 ns
 vddd VDDD 0 {vdd}
 vrst rst_i 0 PULSE({vdd} 0 200n {tedge} {tedge} 1 1)
 vtrimen trimen_i 0 PULSE(0 {vdd} 250n {tedge} {tedge} 1 1)
 vgate gate_i 0 PULSE(0 {vdd} {tfirst + td - tgate/2} {tedge} {tedge} {tgate - tedge} {tcyc} {ngate})
-* SGN: low in cycles 1, 3, 5, high in 2, 4, 6, and it stays high after the sixth cycle, through the hold and any
+* SGN: low in the background cycles 1, 3, 5, high in the echo cycles 2, 4, 6, changing at the cycle starts far from
+* GATE's edges; it stays high after the sixth cycle, through the hold and any
 * comparison: a chopper swap after the last gate would move the held output by about twice the OTA's offset
 vsgn sgn_i 0 PWL(0 0 {cyc(2)} 0 {cyc(2)+tedge} {vdd} {cyc(3)} {vdd} {cyc(3)+tedge} 0 {cyc(4)} 0 {cyc(4)+tedge} {vdd}
 + {cyc(5)} {vdd} {cyc(5)+tedge} 0 {cyc(6)} 0 {cyc(6)+tedge} {vdd})
-vph1 ph1_i 0 PULSE(0 {vdd} 10n {tedge} {tedge} 132.86n 285.71n)
-vph2 ph2_i 0 PULSE(0 {vdd} 152.86n {tedge} {tedge} 132.86n 285.71n)
+* PH1/PH2 run through reset and the gates and rest from the last gate's close through the hold and any comparison
+* (finding K1): PH2's last pulse ends before the last gate closes, then PH1 rises and stays high (Cr on the references,
+* nothing switched at the outputs). nph: PH2 pulses that end before tclose.
+.param tph=285.71n tphw=132.86n tclose={tfirst + (ngate-1)*tcyc + td + tgate/2}
+.param nph={floor((tclose - 152.86n - tphw - tedge)/tph) + 1}
+vph1a ph1_a 0 PULSE(0 {vdd} 10n {tedge} {tedge} {tphw} {tph} {nph})
+vph1b ph1_i ph1_a PWL(0 0 {10n + nph*tph} 0 {10n + nph*tph + tedge} {vdd})
+vph2 ph2_i 0 PULSE(0 {vdd} 152.86n {tedge} {tedge} {tphw} {tph} {nph})
 vtm tm_i 0 {tmv*vdd}
 vswap swap_i 0 {swapv*vdd}
 vcmpclk cmpclk_i 0 PULSE(0 {cmpv*vdd} {cmpdel} {tedge} {tedge} {cmpw} {cmpper})
-vt4 t4_i 0 {t4v*vdd}
-vt3 t3_i 0 {t3v*vdd}
-vt2 t2_i 0 {t2v*vdd}
-vt1 t1_i 0 {t1v*vdd}
-vt0 t0_i 0 {t0v*vdd}
+* code pins: T_k at t_kv from the start; a bit still low rises at tst_k (default: never), so that one test frame
+* steps the code in its hold and the held output moves by the bit's weight at once (finding K4)
+.param tst4=1 tst3=1 tst2=1 tst1=1 tst0=1
+vt4 t4_i 0 PWL(0 {t4v*vdd} {tst4} {t4v*vdd} {tst4 + tedge} {vdd})
+vt3 t3_i 0 PWL(0 {t3v*vdd} {tst3} {t3v*vdd} {tst3 + tedge} {vdd})
+vt2 t2_i 0 PWL(0 {t2v*vdd} {tst2} {t2v*vdd} {tst2 + tedge} {vdd})
+vt1 t1_i 0 PWL(0 {t1v*vdd} {tst1} {t1v*vdd} {tst1 + tedge} {vdd})
+vt0 t0_i 0 PWL(0 {t0v*vdd} {tst0} {t0v*vdd} {tst0 + tedge} {vdd})
 xbrst rst_i 0 0 VDDD VDDD RST sky130_fd_sc_hd__buf_2
 xbtrimen trimen_i 0 0 VDDD VDDD TRIMEN sky130_fd_sc_hd__buf_2
 xbgate gate_i 0 0 VDDD VDDD GATE sky130_fd_sc_hd__buf_2

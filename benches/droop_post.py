@@ -1,0 +1,34 @@
+#!/usr/bin/env python3
+"""Post script of the droop bench: the held output over the whole 5 us hold, in 5 ns means (finding K1).
+
+Prints droop_mv (largest change of a 5 ns mean of V(VOP) - V(VON) from the first one, at the hold start), kick_mv
+(largest distance of a 5 ns mean from the straight line through the hold: clock kicks and steps), cm_drift_mv (the
+same largest change for the outputs' common mode) and vhold_mv (the held difference at the hold start).
+"""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from etavel import hold, spice  # noqa: E402
+
+HOLD, WINDOW = 5e-6, 5e-9
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    if not log.exists():
+        sys.exit(f"droop_post: no {log}")
+    (thold,) = spice.need(spice.values(log.read_text(errors="replace")), "thold_s")
+    rows = spice.table(folder / "hold.txt", 4)
+    vd = hold.block_means([(r[0], r[1]) for r in rows], thold, thold + HOLD, WINDOW)
+    cm = hold.block_means([(r[2], r[3]) for r in rows], thold, thold + HOLD, WINDOW)
+    print(f"droop_mv = {1000 * hold.droop(vd):.4f}")
+    print(f"kick_mv = {1000 * hold.kick(vd):.4f}")
+    print(f"cm_drift_mv = {1000 * hold.droop(cm):.4f}")
+    print(f"vhold_mv = {1000 * vd[0][1]:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,66 @@
+"""The held output over a hold: block means, largest deviation from the hold start, and kicks.
+
+A waveform is a list of (t, v) samples in time order. Means are taken over consecutive blocks of `window` seconds
+(the row's 5 ns), so that a clock kick of a few ns counts in full and sampling noise does not.
+"""
+import math
+
+
+def block_means(samples, t0, t1, window):
+    """[(block centre, mean of v over the block)] for blocks of `window` from t0 to t1 (trapezoidal means)."""
+    if t1 <= t0 or window <= 0:
+        raise ValueError("empty hold or window")
+    if not samples or samples[0][0] > t0 or samples[-1][0] < t1:
+        raise ValueError(f"waveform does not cover {t0:g}..{t1:g} s")
+    out = []
+    n = int(math.floor((t1 - t0) / window + 1e-9))
+    if n < 2:
+        raise ValueError("hold shorter than two windows")
+    i = 0
+    for k in range(n):
+        a, b = t0 + k * window, t0 + (k + 1) * window
+        while samples[i + 1][0] <= a:
+            i += 1
+        area, j = 0.0, i
+        while j + 1 < len(samples) and samples[j][0] < b:
+            ta, va = samples[j]
+            tb, vb = samples[j + 1]
+            lo, hi = max(ta, a), min(tb, b)
+            if hi > lo:
+                slope = (vb - va) / (tb - ta)
+                area += (va + slope * (lo - ta) + va + slope * (hi - ta)) / 2 * (hi - lo)
+            j += 1
+        out.append(((a + b) / 2, area / window))
+    return out
+
+
+def droop(means):
+    """Largest magnitude of a block mean's change from the first block's mean (the value at the hold start)."""
+    v0 = means[0][1]
+    return max(abs(v - v0) for _, v in means)
+
+
+def kick(means):
+    """Largest magnitude of a block mean's distance from the least-squares line through all the block means: the
+    part of the hold's motion that smooth leakage droop does not explain (clock kicks, steps)."""
+    n = len(means)
+    tm = sum(t for t, _ in means) / n
+    vm = sum(v for _, v in means) / n
+    stt = sum((t - tm) ** 2 for t, _ in means)
+    slope = sum((t - tm) * (v - vm) for t, v in means) / stt
+    return max(abs(v - (vm + slope * (t - tm))) for t, v in means)
+
+
+def settled_after(means, tol, tail):
+    """Time after which every block mean stays within tol of the final value (the mean of the last `tail` blocks):
+    the end of the last block outside it, or the first block's start when none is. Raises when the final blocks
+    themselves spread over more than tol (not settled by the end of the run)."""
+    if tail < 1 or tail >= len(means):
+        raise ValueError("tail must leave blocks before it")
+    last = [v for _, v in means[-tail:]]
+    final = sum(last) / tail
+    if max(last) - min(last) > tol:
+        raise ValueError(f"not settled by the end: the last {tail} blocks spread {max(last) - min(last):g}")
+    width = means[1][0] - means[0][0]
+    outside = [t for t, v in means if abs(v - final) > tol]
+    return (max(outside) + width / 2 if outside else means[0][0] - width / 2), final
