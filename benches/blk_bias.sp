@@ -1,4 +1,4 @@
-* blk_bias: etv_bias alone. Lines loaded by nfet diodes as in the blocks; VTL/VTH over temperature by .dc temp.
+* blk_bias: etv_bias alone at its operating point, each line loaded by an nfet diode as in the blocks
 .include ../cells/etv_bias.spice
 vdd vdda 0 {vdd}
 xb vdda 0 ibr ibo ibb vocm vbc vtl vth etv_bias

@@ -1,22 +1,23 @@
-* blk_buf: etv_buf alone: output levels, gain, settling tau into 2 pF, current
-* Inputs at VOCM +/- 0.25 V (VOCM = VDD - 0.5 V) through 500 Ohm (the OTA's output), 2 pF per output
-* (column bus and ADC sample capacitor) plus the comparator's input, IBB from an ideal 10 uA source.
-* 0..200 ns: OUTP high, OUTN low; 200 ns: the inputs swap (1 ns ramps); 600 ns: OUTP +10 mV and
-* OUTN -10 mV (100 ps ramps) for the small-signal settling of a rising and a falling output.
+* blk_buf: etv_buf alone: output levels, gain, settling into 2 pF, current
 .include ../cells/etv_buf.spice
 .include ../cells/etv_cmp.spice
 
 .param vocm = {vdd - 0.5}
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
+* IBB from an ideal 10 uA source (etv_bias's line)
 ibb vddb ibb 10u
 
+* inputs at VOCM +/- 0.25 V (VOCM = VDD - 0.5 V) through 500 Ohm (the OTA's output). 0..200 ns: OUTP high, OUTN
+* low; 200 ns: the inputs swap (1 ns ramps); 600 ns: OUTP +10 mV and OUTN -10 mV (100 ps ramps), the small-signal
+* settling of a rising and a falling output
 vinp inp 0 pwl(0 {vocm+0.25} 200n {vocm+0.25} 201n {vocm-0.25} 600n {vocm-0.25} 600.1n {vocm-0.24})
 vinn inn 0 pwl(0 {vocm-0.25} 200n {vocm-0.25} 201n {vocm+0.25} 600n {vocm+0.25} 600.1n {vocm+0.24})
 rsp inp outp 500
 rsn inn outn 500
 
 xb outp outn vop von ibb vdd 0 etv_buf
+* 2 pF per output: column bus and ADC sample capacitor
 clp vop 0 2p
 cln von 0 2p
 * the comparator's input load, idle (CMPCLK low)

@@ -1,15 +1,10 @@
-* blk_cmp: etv_cmp alone: resolves +/-0.5 mV, decision time, idle current, with and without SWAP
-* Each copy's inputs come from ideal sources through 1 kOhm with 2 pF (the buffer's output and the
-* column bus). The input difference is -d until 60 ns, +d until 140 ns, then -d; CMPCLK (kit buffer,
-* 100 ps source edges) rises at 20, 100 and 180 ns (the first decision only sets the latch from its
-* power-up state) and is held high 120..180 ns and stopped low after 240 ns; CMPOUT is read at
-* 135 ns (first) and 215 ns (second); the run goes on to 1 us for the idle current.
-* Copies: c1 +0.5 mV then -0.5 mV (at the clocks that count) at 0.6 V common mode, c2 the opposite; c3 and c4 as c1 and c2
-* with SWAP high; c5, c6 and c7 as c1 at 0.3 V, VDD - 1.0 V (above each corner's highest
-* buffer output: 0.8 V tt, 0.62 V ss_cold, 0.98 V ff_hot) and 1.1 V common mode. Each copy has its own supply.
+* blk_cmp: etv_cmp alone: +/-0.5 mV decisions with and without SWAP, decision time, idle current
 .include ../cells/etv_cmp.spice
 
 vdd vdd 0 {vdd}
+* CMPCLK from a kit buffer (100 ps source edges) rises at 20, 100 and 180 ns (the first decision only sets the latch
+* from its power-up state), is held high 120..180 ns and stopped low after 240 ns; the run goes on to 1 us for the
+* idle current
 vck ckin 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 100n 0 100.1n {vdd} 120n {vdd} 120.1n 0 180n 0 180.1n {vdd} 240n {vdd} 240.1n 0)
 xbc ckin 0 0 vdd vdd ck sky130_fd_sc_hd__buf_2
 vswh swhin 0 {vdd}
@@ -17,6 +12,8 @@ xbsh swhin 0 0 vdd vdd swh sky130_fd_sc_hd__buf_2
 vswl swlin 0 0
 xbsl swlin 0 0 vdd vdd swl sky130_fd_sc_hd__buf_2
 
+* seven copies, each on its own supply; inputs from ideal sources through 1 kOhm with 2 pF (the buffer's output and
+* the column bus); the difference is -d until 60 ns, +d until 140 ns, then -d, so the clocks that count see +d, -d
 * copy 1: common mode 0.6 V, first difference +0.5 mV, SWAP low
 vp1 sp1 0 pwl(0 0.59975 60n 0.59975 61n 0.60025 140n 0.60025 141n 0.59975)
 vn1 sn1 0 pwl(0 0.60025 60n 0.60025 61n 0.59975 140n 0.59975 141n 0.60025)
@@ -62,7 +59,8 @@ cp5 ip5 0 2p
 cn5 in5 0 2p
 vdd5 vdd5 0 {vdd}
 x5 ip5 in5 swl ck out5 vdd5 0 etv_cmp
-* copy 6: common mode VDD - 1.0 V, first difference +0.5 mV, SWAP low
+* copy 6: common mode VDD - 1.0 V, first difference +0.5 mV, SWAP low; above each corner's highest buffer output
+* (0.8 V tt, 0.62 V ss_cold, 0.98 V ff_hot)
 vp6 sp6 0 pwl(0 {vdd-1.0-0.00025} 60n {vdd-1.0-0.00025} 61n {vdd-1.0+0.00025} 140n {vdd-1.0+0.00025} 141n {vdd-1.0-0.00025})
 vn6 sn6 0 pwl(0 {vdd-1.0+0.00025} 60n {vdd-1.0+0.00025} 61n {vdd-1.0-0.00025} 140n {vdd-1.0-0.00025} 141n {vdd-1.0+0.00025})
 rp6 sp6 ip6 1k
@@ -89,6 +87,7 @@ meas tran vddv find v(ck) at=30n
 let half = vddv/2
 meas tran tck1 when v(ck)=$&half rise=2
 meas tran tck2 when v(ck)=$&half rise=3
+* CMPOUT of each copy, read at 135 ns (first decision) and 215 ns (second), as a share of VDD
 meas tran o1a find v(out1) at=135n
 meas tran o1b find v(out1) at=215n
 let out1_first = o1a/vddv

@@ -1,13 +1,4 @@
-* blk_ota: the integrator (etv_ota with etv_cf) on its own
-* Ra, Rb = 21 kOhm res_high_po from REP-level sources through gate and commutator nfets (stand-ins
-* for etv_gate), the buffer's gates as load (0.1 pF a side), the trim arrays' capacitance on the
-* summing nodes, PH1/PH2 running. Prints the OTA's DC gain at the output extremes and its GBW (.ac),
-* current and output common mode (op and hold), and a transient: reset, one 71.4 ns gate with
-* RECT - REP = vstep, and the output 50 and 100 ns after the gate closes against its settled value.
-* Operating point: 1 GOhm resistors from bench sources give the summing nodes (.ac only; the
-* transient opens them) and the CMFB node (the SC CMFB's settled relation VCTL - VBC = OUTcm - VOCM,
-* which the circuit has no DC path to reach; 1 nS, under 1/150 of the refresh caps' 0.18 uS, passes
-* a few pA in the transient) their operating point.
+* blk_ota: the integrator (etv_ota with etv_cf) alone: DC gain, GBW, current, common mode, settling
 .include ../cells/etv_ota.spice
 .include ../cells/etv_cf.spice
 
@@ -54,12 +45,14 @@ vpn outn oan dc 0 ac 0 180
 ipp 0 outp dc 0 ac 0
 ipn 0 outn dc 0 ac 0 180
 xcf sump sumn outp outn rep rst vdd vss etv_cf
+* loads: the buffer's gates (0.1 pF a side) and the trim arrays' capacitance on the summing nodes
 cldp outp 0 100f
 cldn outn 0 100f
 ctrp sump 0 340f
 ctrn sumn 0 340f
 
-* input path: gate switches, Ra/Rb, commutator (SGN = 1: Ra to SUMP)
+* input path, stand-ins for etv_gate: gate switches, Ra = Rb = 21 kOhm res_high_po from REP-level sources,
+* commutator nfets (SGN = 1: Ra to SUMP)
 xga rect gate ga vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgb rep gate gb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xra ga ra vss sky130_fd_pr__res_high_po w=1 l=64
@@ -69,7 +62,9 @@ xk2 rb sgn sumn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xk3 ra sgnb sumn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk4 rb sgnb sump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* operating point for the .ac
+* operating point: 1 GOhm resistors from bench sources give the summing nodes (.ac only; the transient opens them)
+* and the CMFB node (the SC CMFB's settled relation VCTL - VBC = OUTcm - VOCM, which the circuit has no DC path to
+* reach; 1 nS, under 1/150 of the refresh caps' 0.18 uS, passes a few pA in the transient) their operating point
 bfp fbp 0 v = v(rep) + 0.5 * ({vset} - v(oap) + v(oan))
 bfn fbn 0 v = v(rep) - 0.5 * ({vset} - v(oap) + v(oan))
 rfp fbp sump 1e9
@@ -83,6 +78,7 @@ ian 0 sumn dc 0 ac 0 180
 .control
 save outp outn oap oan sump sumn vocm i(vdda) i(vpp) i(vpn)
 * ---- .ac: DC gain at the output extremes (VOCM +/- 0.25 V a side); GBW = unity of T/beta in hold
+* (printed: a_db, gbw_mhz)
 alterparam vset = 0.5
 reset
 alter vrsto dc = -$&vddc
@@ -136,7 +132,8 @@ meas ac gbw_hz when adb = 0 fall = 1
 let gbw = gbw_hz / 1e6
 echo "gbw_mhz = $&gbw"
 
-* ---- transient: reset, a 71.4 ns gate with RECT - REP = vstep, hold
+* ---- transient: reset, a 71.4 ns gate with RECT - REP = vstep, hold. Printed: the output 50 and 100 ns after the
+* gate closes against its settled value (settle50_mv, settle100_mv), the current and the output common mode in hold
 alterparam vset = 0
 reset
 alter rfp = 1e15

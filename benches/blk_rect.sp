@@ -1,13 +1,12 @@
-* blk_rect: etv_rect alone - rest levels, gain, bandwidth, output impedance, 8-point linearity at 14 MHz, noise
-* Drive: differential 14 MHz sine about 0.9 V through 5 kOhm per side (the transducer's source impedance).
-* Load: RECT through 21 kOhm res_high_po (Ra) into a copy of V(REP) (the OTA's virtual ground), REP through
-* the same resistor (Rb, no current); 30 fF on each for the gate switch. IBR: 10 uA sourced into the block.
+* blk_rect: etv_rect alone: rest levels, gain, bandwidth, output impedance, linearity at 14 MHz, noise
 .include ../cells/etv_rect.spice
 vdd vdd 0 {vdd}
 * current into the block's VDD pin
 vmeas vdd vddb 0
+* IBR: 10 uA sourced into the block
 iibr vdd ibr 10u
-* input: common mode 0.9 V, differential v(sig) + v(amp).sin(2.pi.14MHz.t), 5 kOhm per side
+* input: common mode 0.9 V, differential v(sig) + v(amp).sin(2.pi.14MHz.t), 5 kOhm per side (the transducer's
+* source impedance)
 vcm cm 0 0.9
 vsig sig 0 dc 0 ac 1
 vamp amp 0 0.04
@@ -20,7 +19,8 @@ rsn sn inn 5k noisy=0
 vtmin tmin 0 0
 xbtm tmin 0 0 vdd vdd tm sky130_fd_sc_hd__buf_2
 xdut inp inn tm rect rep ibr vddb 0 etv_rect
-* loads
+* loads: RECT through 21 kOhm res_high_po (Ra) into a copy of V(REP) (the OTA's virtual ground), REP through the
+* same resistor (Rb, no current); 30 fF on each for the gate switch
 erep vg 0 rep 0 1
 xra rect vg 0 sky130_fd_pr__res_high_po w=1 l=64.9
 xrb rep vg 0 sky130_fd_pr__res_high_po w=1 l=64.9

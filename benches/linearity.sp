@@ -1,14 +1,14 @@
-* linearity: held output against burst amplitude (rows nonlinearity, nonlinearity_stretch; finding R14).
-* Eight normal frames in one ngspice run, three echoes of amplitude A peaking at 750 ns, no background, gate at
-* 750 ns, trim code 16; A = 40, 91.4, ..., 400 mV (evenly spaced). Each frame prints amp_K (the set amplitude),
-* ain_K (the measured peak of |V(INP)-V(INN)| in the last echo cycle) and vout_K (held output averaged over 20 ns
-* from the hold start). benches/linearity_post.py fits the line and prints nl_pct and the conversion gain.
+* linearity: held output against burst amplitude, eight frames from 40 to 400 mV [R14]
 .include ../cells/etv_chan.spice
 .include inc/frame.inc
+* three echoes of amplitude A peaking at 750 ns, no background, gate at 750 ns, trim code 16
 .param ae1=0.04 ae2=0 ab1=0 ab2=0 t4v=1 td=750n
 .tran 0.2n 6.4u 0 1n
 .control
 save v(VOP) v(VON) v(INP) v(INN)
+* frame K = 0..7 at A = 40, 91.4, ..., 400 mV, evenly spaced. Printed: amp_K the set amplitude, ain_K the
+* measured peak of |V(INP)-V(INN)| in the last echo cycle, vout_K the held output over 20 ns from the hold start
+* (benches/linearity_post.py fits the line)
 let k = 0
 while k < 8
   let a = 0.04 + k*0.36/7

@@ -1,11 +1,4 @@
-* loops: stability of the feedback loops that can't be broken from outside their blocks, shown by step responses
-* (the integrator's loops have their own loop-gain bench, stability). Small current steps with 1 ns edges disturb:
-*   the RECT flipped follower (10 uA more drawn from RECT, on a 10 uA preload; seen at its shunt's gate y)
-*   the REP flipped follower (10 uA drawn from REP; seen at yr)
-*   the rectifier's common-mode loop (0.5 uA into its sense node m; seen at the tails' gate qt)
-*   the bias block's VREF follower (10 uA drawn from its output vbuf; seen at its output device's gate fo)
-* Each window is 400 ns; the deck prints the value before the step, the settled value (last 40 ns) and the highest
-* and lowest values; benches/loops_post.py turns them into overshoot and a second-order phase-margin estimate.
+* loops: step responses of the feedback loops inside etv_rect and etv_bias (overshoot, phase margin estimate)
 .include ../cells/etv_bias.spice
 .include ../cells/etv_rect.spice
 vdd VDDL 0 {vdd}
@@ -27,14 +20,21 @@ xr INP INN tm RECT REP ibr VDDL 0 etv_rect
 crect RECT 0 30f
 crep REP 0 30f
 ipre RECT 0 10u
+* small current steps with 1 ns edges, one 400 ns window each (the integrator's loops have their own loop-gain bench,
+* stability): the RECT flipped follower, 10 uA more from RECT on the 10 uA preload (seen at its shunt's gate y)
 irect RECT 0 PWL(0 0 0.2u 0 0.201u 10u)
+* the REP flipped follower, 10 uA from REP (seen at yr)
 irep REP 0 PWL(0 0 0.6u 0 0.601u 10u)
+* the rectifier's common-mode loop, 0.5 uA into its sense node m (seen at the tails' gate qt)
 im 0 xr.m PWL(0 0 1.0u 0 1.001u 0.5u)
+* the bias block's VREF follower, 10 uA from its output vbuf (seen at its output device's gate fo)
 ibuf xb.vbuf 0 PWL(0 0 1.4u 0 1.401u 10u)
 .tran 0.1n 1.8u 0 0.5n
 .control
 save v(xr.y) v(xr.yr) v(xr.qt) v(xb.fo)
 run
+* each loop: value before the step (_i), settled value over the last 40 ns (_f), highest (_h) and lowest (_l);
+* benches/loops_post.py turns them into overshoot and a second-order phase-margin estimate
 meas tran rect_i find v(xr.y) at=0.199u
 meas tran rect_f avg v(xr.y) from=0.56u to=0.6u
 meas tran rect_h max v(xr.y) from=0.2u to=0.6u

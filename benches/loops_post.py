@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the loops bench: overshoot of each step response and its second-order phase-margin estimate.
-
-Reads run.log in $SIGNOFF_DIR; prints LOOP_os_pct and LOOP_pm_deg for rect, rep, cm and buf, and pm_min_deg, the
-least of the four (an estimate from overshoot, not a loop-gain measurement). A missing figure fails the run.
-"""
+"""Post script of the loops bench: overshoot of each step response and its phase-margin estimate."""
 import os
 import sys
 from pathlib import Path
@@ -21,11 +17,13 @@ def main():
     found = spice.values(log.read_text(errors="replace"))
     margins = {}
     for loop in LOOPS:
+        # a missing figure fails the run (spice.need)
         initial, final, high, low = spice.need(found, *(f"{loop}_{k}" for k in "ifhl"))
         over = step.overshoot_from(initial, final, high, low)
         margins[loop] = step.phase_margin(over)
         print(f"{loop}_os_pct = {over:.3f}")
         print(f"{loop}_pm_deg = {margins[loop]:.2f}")
+    # the least of the four: an estimate from overshoot (second-order relation), not a loop-gain measurement
     print(f"pm_min_deg = {min(margins.values()):.2f}")
 
 

@@ -1,12 +1,4 @@
 * stability: loop gain of the integrator (etv_ota with etv_cf) by Tian's injection at the operating point
-* Differential loop: broken at the OTA's outputs, between etv_ota and its feedback and load (Cf, the
-* buffer's gates); in hold (no input resistors) and in integrate (Ra = Rb = 21 kOhm from REP through
-* the commutator). Common-mode loop: broken at the CMFB control node VCTL, between the sense caps and
-* the second stage's pfet loads, with PH1 and then PH2 high. The OTA's DC gain a_db is taken from
-* the same operating points with the outputs held at VOCM +/- 0.25 V.
-* DC only: large inductors give the summing nodes (REP, unity differential feedback) and VCTL (the
-* SC CMFB's settled relation VCTL - VBC = OUTcm - VOCM) their operating point; they are open above
-* a few Hz, so the loop measured from 1 kHz up is the circuit's own.
 .include ../cells/etv_ota.spice
 .include ../cells/etv_cf.spice
 
@@ -25,17 +17,19 @@ vgt gt 0 0
 
 * bias line IBO: 10 uA from VDD into the OTA's diode (etv_bias's role)
 ibo vdd ibo 10u
-* VBC: a pfet diode W = 10 um, L = 1 um carrying 10 uA (as the OTA's header defines it)
+* VBC: a pfet diode W = 10 um, L = 1 um carrying 10 uA (as etv_bias makes it)
 xdbc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 ibc vbc 0 10u
 
-* the OTA as its two halves, joined through the common-mode probe at VCTL
+* the OTA as its two halves, joined through the common-mode probe at VCTL: the common-mode loop is broken between the
+* sense caps and the second stage's pfet loads
 xcore sump sumn oap oan sgn rst vctl ibo vdd vss etv_ota_core
 xcmfb oap oan vctlr ph1 ph2 vocm vbc vdd vss etv_ota_cmfb
 vpc vctl vctlr dc 0 ac 0
 ipc 0 vctl dc 0 ac 0
 
-* differential probe at the outputs: oa = OTA side, ol = feedback and load side
+* differential loop, broken at the OTA's outputs between etv_ota and its feedback and load (Cf, the buffer's gates):
+* oa = OTA side, ol = feedback and load side
 vpp olp oap dc 0 ac 0
 vpn oln oan dc 0 ac 0 180
 ipp 0 olp dc 0 ac 0
@@ -57,7 +51,9 @@ vrb rb 0 {rep}
 xgp rsp gt sump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgn rsn gt sumn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* DC-only operating point (open in AC)
+* DC-only operating point: large inductors give the summing nodes (REP, unity differential feedback) and VCTL (the
+* SC CMFB's settled relation VCTL - VBC = OUTcm - VOCM) their operating point; open above a few Hz, so the loop
+* measured from 1 kHz up is the circuit's own
 bfp fbp 0 v = v(rep) + 0.5 * ({vset} - v(oap) + v(oan))
 bfn fbn 0 v = v(rep) - 0.5 * ({vset} - v(oap) + v(oan))
 lfp fbp sump 1e9
@@ -70,7 +66,7 @@ lct fct vctl 1e9
 .control
 save oap oan olp oln vctl vctlr sump sumn vocm vdd xcore.tail i(vpp) i(vpn) i(vpc)
 
-* ---- differential loop: hold (gt = 0) and integrate (gt = vdd)
+* ---- differential loop: hold (gt = 0, no input resistors) and integrate (gt = vdd, Ra = Rb = 21 kOhm from REP)
 let k = 0
 while k < 2
   if k = 0

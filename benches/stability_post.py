@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the stability bench: reads the four loop gains that the deck wrote (Tian's method, complex, over
-frequency) and prints their crossings and phase margins with etavel.loopgain:
-
-  hold_pm, integrate_pm     the integrator's differential loop in hold and in integrate (and NAME_crossing_mhz)
-  cm_ph1_pm, cm_ph2_pm      the common-mode loop with PH1 and then PH2 high
-  pm_deg                    the worse of hold and integrate (row stability)
-  cm_pm_deg                 the worse of the two common-mode cases (row cm_stability)
-A missing or garbled table fails the run.
-"""
+"""Post script of the stability bench: crossings and phase margins of the four loop gains that the deck wrote."""
 import os
 import sys
 from pathlib import Path
@@ -19,11 +11,14 @@ from etavel import loopgain  # noqa: E402
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     margins = {}
+    # the integrator's differential loop in hold and in integrate, the common-mode loop with PH1 and then PH2 high;
+    # each table is Tian's complex loop gain over frequency, and a missing or garbled table fails the run
     for name in ("hold", "integrate", "cm_ph1", "cm_ph2"):
         f, pm = loopgain.crossing(*loopgain.read(folder / f"loop_{name}.txt"))
         margins[name] = pm
         print(f"{name}_crossing_mhz = {f / 1e6:.3f}")
         print(f"{name}_pm = {pm:.3f}")
+    # the worse of hold and integrate (row stability), the worse common-mode case (row cm_stability)
     print(f"pm_deg = {min(margins['hold'], margins['integrate']):.3f}")
     print(f"cm_pm_deg = {min(margins['cm_ph1'], margins['cm_ph2']):.3f}")
 

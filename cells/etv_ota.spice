@@ -1,30 +1,6 @@
-* etv_ota: the integrator's fully differential two-stage Miller OTA, chopped by SGN, with
-* switched-capacitor common-mode feedback.
-*
-* Ports
-*   SUMP SUMN   summing nodes (inputs), common mode = REP, 0.2 to 0.85 V over corners and frame
-*   OUTP OUTN   outputs, VOCM +/- 0.25 V per side; V(OUTP)-V(OUTN) = A.(V(SUMP)-V(SUMN))
-*   SGN         chopper: 1 = straight (echo gate), 0 = crossed (background gate). The input pair's
-*               gates and the first stage's outputs are swapped together, so the signal polarity
-*               stays and the first stage's offset (pair and loads) changes sign with SGN [R1].
-*   RST         1 shorts the first stage's outputs (no amplified offset is stored by reset) [R5]
-*   PH1 PH2     non-overlapping 3.5 MHz CMFB clocks (refresh caps to VOCM/VBC in PH1, onto the
-*               sense node in PH2)
-*   VOCM        output common-mode reference, VDD - 0.5 V
-*   VBC         CMFB reference: the gate voltage of a pfet_01v8 diode W = 10 um, L = 1 um, source
-*               at VDD, carrying 10 uA (the same current density as the second stage's pfet loads,
-*               75 um / 1 um at 75 uA). etv_bias builds it; a bench makes it the same way.
-*   IBO         bias line: 10 uA sourced into this block's own nfet diode
-*   VDD VSS     supply 1.62 to 1.98 V
-*
-* Currents at tt: IBO 10 + pfet bias diode 5 + tail 20 + second stage 2 x 75 = 185 uA
-* (measured 187 uA with IBO at tt, 174 ss_cold, 195 ff_hot).
-* Input common mode: at ss_cold the tail keeps 0.19 V at 0.4 V in and 0.14 V at 0.45 V; above
-* about 0.45 V it leaves saturation and the common-mode loop fails (see doc/notes.rst).
-* Structure: etv_ota_core (both stages, choppers, bias) and etv_ota_cmfb (sense and refresh caps)
-* joined at the CMFB control node VCTL; the stability bench opens the common-mode loop there.
-
+* etv_ota: fully differential two-stage Miller OTA of the integrator, chopped by SGN, with SC CMFB
 .subckt etv_ota SUMP SUMN OUTP OUTN SGN RST PH1 PH2 VOCM VBC IBO VDD VSS
+* two halves joined at the CMFB control node VCTL, where the stability bench opens the common-mode loop
 xcore SUMP SUMN OUTP OUTN SGN RST VCTL IBO VDD VSS etv_ota_core
 xcmfb OUTP OUTN VCTL PH1 PH2 VOCM VBC VDD VSS etv_ota_cmfb
 .ends etv_ota
@@ -40,10 +16,13 @@ xmb1 IBO IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps
 xmb2 vbp IBO VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; mirror 1:0.5, 5 uA into the pfet diode (current budget)
 xmb3 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58   ; gm/ID 14, L 2: 0.083 uA/um at 5 uA, same density as the tail
 
-* tail: 20 uA, moderate inversion so that it saturates with 0.2 V at ss_cold, input at 0.4 V
+* tail: 20 uA, moderate inversion so that it saturates with 0.2 V at ss_cold, input at 0.4 V. At ss_cold it keeps
+* 0.19 V at 0.4 V of input common mode and 0.14 V at 0.45 V; above about 0.45 V it leaves saturation and the
+* common-mode loop fails (doc/notes.rst)
 xmt tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; gm/ID 14, L 2, 20 uA: high ro, so the summing nodes' common mode barely moves the tail current
 
-* input chopper: SGN=1 SUMP->g1 SUMN->g2; SGN=0 crossed. nfets, the node is at 0.2-0.85 V
+* input chopper: SGN=1 SUMP->g1 SUMN->g2; SGN=0 crossed. nfets, the node is at 0.2-0.85 V. The pair's gates and the
+* first stage's outputs swap together, so the first stage's offset changes sign with SGN and the signal's does not [R1]
 xc1 SUMP SGN g1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; Ron 1.3 k at ss_cold: pole with the pair's Cgg far above GBW
 xc2 SUMN SGN g2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; matched to xc1
 xc3 SUMP sgnb g2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; matched to xc1
@@ -69,7 +48,8 @@ xo2 x2 SGN y2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps
 xo3 x1 sgnb y2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58    ; matched to xo1
 xo4 x2 sgnb y1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58    ; matched to xo1
 
-* second stage: nfet common source at the loads' density (7.5 x 10 uA), pfet loads from the CMFB
+* second stage: nfet common source at the loads' density (7.5 x 10 uA), pfet loads from the CMFB; the loads run at
+* 1 uA/um, the density of the 10/1 pfet diode at 10 uA that makes VBC
 xmn3 OUTP y1 VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58   ; gm/ID 16, L 1, 75 uA: gm2 1.2 mS for the non-dominant pole
 xmn4 OUTN y2 VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58   ; matched to xmn3
 xmp3 OUTP VCTL VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 ; gm/ID 11, L 1, Vdsat 0.17: 0.25 V left at the top of the swing
@@ -82,14 +62,16 @@ xrz1 z1 OUTP VSS sky130_fd_pr__res_high_po w=1 l=16        ; about 5.5 k: LHP ze
 xrz2 z2 OUTN VSS sky130_fd_pr__res_high_po w=1 l=16        ; matched to xrz1
 
 * estimated wire loads
-cw_g1 g1 VSS 5f     ; estimated wire load
-cw_g2 g2 VSS 5f     ; estimated wire load
-cw_x1 x1 VSS 5f     ; estimated wire load
-cw_x2 x2 VSS 5f     ; estimated wire load
-cw_y1 y1 VSS 5f     ; estimated wire load
-cw_y2 y2 VSS 5f     ; estimated wire load
-cw_op OUTP VSS 10f  ; estimated wire load
-cw_on OUTN VSS 10f  ; estimated wire load
+cw_g1 g1 VSS 5f
+cw_g2 g2 VSS 5f
+cw_x1 x1 VSS 5f
+cw_x2 x2 VSS 5f
+cw_y1 y1 VSS 5f
+cw_y2 y2 VSS 5f
+cw_op OUTP VSS 10f
+cw_on OUTN VSS 10f
+* current at tt: IBO 10 + pfet bias diode 5 + tail 20 + second stage 2 x 75 = 185 uA (blk_ota: 187 tt, 174 ss_cold,
+* 195 ff_hot)
 .ends etv_ota_core
 
 * ---------------------------------------------------------------------------------------------
@@ -118,5 +100,6 @@ xs6 t2 ph2b OUTN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xs7 b1 PH2 VCTL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xs8 b2 PH2 VCTL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-cw_ctl VCTL VSS 5f  ; estimated wire load
+* estimated wire load
+cw_ctl VCTL VSS 5f
 .ends etv_ota_cmfb

@@ -1,23 +1,4 @@
-* etv_rect: full-wave rectifier of one row (sky130A, nfet/pfet_01v8, res_high_po, cap_mim_m3_1).
-*
-* INP/INN (CM 0.9 V, A = 40..400 mV peak differential at 14 MHz) -> TM short -> MIM coupling caps
-* -> degenerated nfet pair, gain g = RL/(RS/2 + 1/gm) about 2.3, outputs OA/OB
-* -> weak-inversion max pair on OA/OB in a level-shifted flipped voltage follower -> RECT
-*    replica max pair with both gates on the outputs' common mode M, same follower -> REP
-* RECT - REP = b.(max(OA,OB) - M) - nUT.ln2 at rest 0, about g.b.|V(INP)-V(INN)|/2.
-*
-* Headroom (ss_cold, 1.62 V): the inputs are AC-coupled and re-biased so that the pair's sources
-* sit about 0.25 V above VSS at every corner (replica MG/RTR), whatever the input common mode.
-* The outputs rest at M = 0.6.VDD (R1/R2): 0.97 V at ss_cold, 1.08 V at tt, 1.19 V at ff_hot;
-* a CM loop (ME1/ME2) sets the tail current so that M = VREF. RL goes to VDD (no load device
-* needing headroom); the rising output, which is what the max pair follows, has 0.6..0.8 V of
-* resistor drop to use.
-* The followers' shunt gate Y sits V_ls = 0.6.(VDD - VGS) below the drain node X
-* (RLS carries a VDD-tracking current from RV/DV), so X stays 0.1 V above RECT's peak at
-* ss_cold (0.51 V shift) and ff_hot (0.83 V shift).
-*
-* Bias: IBR sources 10 uA into DN. Current from VDD 127 uA at tt (budget 150 uA).
-* Ports: INP INN TM RECT REP IBR VDD VSS
+* etv_rect: full-wave rectifier of one row (AC-coupled gain stage, max pair and replica in flipped followers)
 .subckt etv_rect INP INN TM RECT REP IBR VDD VSS
 
 * ---- test-mode short: TM high ties INP to INN ----------------------------------------------
@@ -32,13 +13,14 @@ xmsw_p INP tmb INN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={0.29*4} as={0.29*4
 xmsg_p ga tmb gb VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad={0.29*20} as={0.29*20} pd={2*20+0.58} ps={2*20+0.58}
 
 * ---- AC coupling and gate bias ------------------------------------------------------------
+* the inputs are AC-coupled and re-biased, so the pair's bias does not depend on the input common mode
 * Cc = 1 pF against about 60 fF of gate: 0.95 of the input reaches the gates; with RB = 200 kOhm
 * the high-pass corner is 0.8 MHz (the burst lies at 14 +/- 3.5 MHz); RB's noise at the gate 3 nV/rtHz
 xcca INP ga sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xccb INN gb sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xrba ga vgcm VSS sky130_fd_pr__res_high_po w=0.35 l=204.6
 xrbb gb vgcm VSS sky130_fd_pr__res_high_po w=0.35 l=204.6
-* replica of one input device at 1/12 of its current: VGCM = VGS + 2.5 uA x 100 kOhm, so the pair's
+* replica of one input device at 1/12 of its current (MG, RTR): VGCM = VGS + 2.5 uA x 100 kOhm, so the pair's
 * sources rest near 0.25 V (tail headroom on the falling side at 400 mV) at every corner
 xmpg vgcm vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2.17 l=1 ad={0.29*2.17} as={0.29*2.17} pd={2*2.17+0.58} ps={2*2.17+0.58}
 xmg vgcm vgcm srp VSS sky130_fd_pr__nfet_01v8 w=1.82 l=0.5 ad={0.29*1.82} as={0.29*1.82} pd={2*1.82+0.58} ps={2*1.82+0.58}
@@ -48,7 +30,9 @@ xrtr srp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=101.8
 * input pair: gm/ID 18, L 0.5, 30 uA each (gm 540 uS, 1/gm 1.9 kOhm against RS/2 = 7 kOhm)
 xm1a oa ga sa VSS sky130_fd_pr__nfet_01v8 w=21.8 l=0.5 ad={0.29*21.8} as={0.29*21.8} pd={2*21.8+0.58} ps={2*21.8+0.58}
 xm1b ob gb sb VSS sky130_fd_pr__nfet_01v8 w=21.8 l=0.5 ad={0.29*21.8} as={0.29*21.8} pd={2*21.8+0.58} ps={2*21.8+0.58}
-* degeneration RS = 14 kOhm and loads RL = 24 kOhm, matched res_high_po: g = 21.4k/(7k + 1.9k) x 0.95
+* degeneration RS = 14 kOhm and loads RL = 24 kOhm, matched res_high_po: g = 21.4k/(7k + 1.9k) x 0.95, about 2.3
+* RL to VDD: no load device needing headroom; the rising output (the one the max pair follows) has 0.6..0.8 V of
+* resistor drop to use
 xrs sa sb VSS sky130_fd_pr__res_high_po w=0.35 l=10.12
 xrla VDD oa VSS sky130_fd_pr__res_high_po w=0.35 l=23.68
 xrlb VDD ob VSS sky130_fd_pr__res_high_po w=0.35 l=23.68
@@ -69,7 +53,8 @@ xrq VDD q VSS sky130_fd_pr__res_high_po w=0.35 l=307.3
 xmpq q vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=1 ad={0.29*1.74} as={0.29*1.74} pd={2*1.74+0.58} ps={2*1.74+0.58}
 
 * ---- common-mode loop ----------------------------------------------------------------------
-* VREF = 0.6.VDD (3 uA); the loop holds M at VREF
+* VREF = 0.6.VDD (3 uA); the loop (ME1/ME2) sets the tail current so that M = VREF: 0.97 V at ss_cold, 1.08 V at tt,
+* 1.19 V at ff_hot
 xr1 VDD vref VSS sky130_fd_pr__res_high_po w=0.35 l=245.7
 xr2 vref VSS VSS sky130_fd_pr__res_high_po w=0.35 l=369.0
 * error pair: gm/ID 20, L 0.5, 2 uA each; ME2 dumps to VDD, ME1's current is mirrored x2 into Q
@@ -96,7 +81,9 @@ xmpx x vbp VDD VDD sky130_fd_pr__pfet_01v8 w=39.0 l=1 ad={0.29*39.0} as={0.29*39
 * max pair: weak inversion (gm/ID 20 at 20 uA each, L 0.5: gm/gds 115 for the follower's loop gain)
 xmma x oa RECT VSS sky130_fd_pr__nfet_01v8 w=28.8 l=0.5 ad={0.29*28.8} as={0.29*28.8} pd={2*28.8+0.58} ps={2*28.8+0.58}
 xmmb x ob RECT VSS sky130_fd_pr__nfet_01v8 w=28.8 l=0.5 ad={0.29*28.8} as={0.29*28.8} pd={2*28.8+0.58} ps={2*28.8+0.58}
-* level shift X -> Y: 5 uA x 128 kOhm = 0.64 V at tt, bypassed by CLS (0.4 pF) for the loop
+* level shift X -> Y: 5 uA x 128 kOhm = 0.64 V at tt, bypassed by CLS (0.4 pF) for the loop; RLS carries the
+* VDD-tracking current of RV/DV, so V_ls = 0.6.(VDD - VGS) and X stays 0.1 V above RECT's peak at ss_cold (0.51 V
+* shift) and ff_hot (0.83 V shift) [R9]
 xrls x y VSS sky130_fd_pr__res_high_po w=0.35 l=130.6
 xcls x y sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 xmls y vbv VSS VSS sky130_fd_pr__nfet_01v8 w=1.73 l=1 ad={0.29*1.73} as={0.29*1.73} pd={2*1.73+0.58} ps={2*1.73+0.58}
@@ -104,6 +91,7 @@ xmls y vbv VSS VSS sky130_fd_pr__nfet_01v8 w=1.73 l=1 ad={0.29*1.73} as={0.29*1.
 xm2 RECT y VSS VSS sky130_fd_pr__nfet_01v8 w=9.8 l=0.15 ad={0.29*9.8} as={0.29*9.8} pd={2*9.8+0.58} ps={2*9.8+0.58}
 
 * ---- REP: half-scale replica, both gates at M ------------------------------------------------
+* RECT - REP = b.(max(OA,OB) - M) - nUT.ln2, 0 at rest, about g.b.|V(INP) - V(INN)|/2
 xmpxr xr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=9.75 l=1 ad={0.29*9.75} as={0.29*9.75} pd={2*9.75+0.58} ps={2*9.75+0.58}
 xmra xr m REP VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.5 ad={0.29*7.2} as={0.29*7.2} pd={2*7.2+0.58} ps={2*7.2+0.58}
 xmrb xr m REP VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.5 ad={0.29*7.2} as={0.29*7.2} pd={2*7.2+0.58} ps={2*7.2+0.58}
@@ -113,18 +101,12 @@ xmlsr yr vbv VSS VSS sky130_fd_pr__nfet_01v8 w=0.864 l=1 ad={0.29*0.864} as={0.2
 xm2r REP yr VSS VSS sky130_fd_pr__nfet_01v8 w=2.45 l=0.15 ad={0.29*2.45} as={0.29*2.45} pd={2*2.45+0.58} ps={2*2.45+0.58}
 
 * ---- estimated wire loads ------------------------------------------------------------------
-* estimated wire load
 cw_oa oa VSS 5f
-* estimated wire load
 cw_ob ob VSS 5f
-* estimated wire load
 cw_x x VSS 3f
-* estimated wire load
 cw_xr xr VSS 3f
-* estimated wire load
 cw_ga ga VSS 3f
-* estimated wire load
 cw_gb gb VSS 3f
-* estimated wire load
 cw_m m VSS 3f
+* current from VDD 127 uA at tt (budget 150 uA)
 .ends etv_rect

@@ -70,6 +70,152 @@ Rows that the specification states at one corner leave the other cells empty; `d
 figures at the other corners from `signoff sim` runs. The verdict of this first channel is SIGNOFF OPEN: every
 failing item stands on `signoff/pending` (the parts not built yet).
 
+## Pins
+
+Each block's ports in the order of its `.subckt` line. Digital inputs swing 0 to VDD; the benches drive every pin of
+the channel through a kit buffer (sky130_fd_sc_hd__buf_2). Levels at tt are from the block benches (blk_rect,
+blk_buf, blk_bias); VDD is 1.62 to 1.98 V everywhere.
+
+**etv_rect** (`cells/etv_rect.spice`)
+
+| Port | Dir | Level / range | Meaning |
+|---|---|---|---|
+| INP | in | common mode 0.9 V; 40 to 400 mV peak differential at 14 MHz | burst input, AC-coupled inside (1 pF MIM a side) |
+| INN | in | as INP | the other side of the burst |
+| TM | in | 0 / VDD | test mode: high shorts INP to INN and the gain pair's gates |
+| RECT | out | rests at REP; RECT - REP about g.b.\|V(INP) - V(INN)\|/2 (g about 2.3, b about 0.8), up to about 0.45 V | rectified signal (max of the gain stage's outputs less a VGS), from a flipped follower; sources up to 20 uA into Ra |
+| REP | out | 0.27 V ss_cold, 0.41 V tt, 0.55 V ff_hot | replica of RECT's rest level: Rb's source and the summing nodes' reset level |
+| IBR | in | 10 uA sourced into the block | bias line from etv_bias |
+| VDD | supply | 1.62 to 1.98 V | 127 uA at tt |
+| VSS | ground | 0 V | |
+
+**etv_gate** (`cells/etv_gate.spice`)
+
+| Port | Dir | Level / range | Meaning |
+|---|---|---|---|
+| RECT | in | REP to REP + 0.45 V | rectified signal, through a bootstrapped switch and Ra (20.8 kOhm) |
+| REP | in | 0.27 to 0.55 V over corners | reference, through an identical switch and Rb |
+| GATE | in | 0 / VDD | high: both switches on (71.4 ns a gate) |
+| SGN | in | 0 / VDD | commutator: 1 (echo) Ra to SUMP and Rb to SUMN, 0 (background) crossed; changes only while GATE is low |
+| SUMP | out | virtual ground at about REP | integrator's summing node, current into it |
+| SUMN | out | as SUMP | the other summing node |
+| VDD | supply | 1.62 to 1.98 V | |
+| VSS | ground | 0 V | |
+
+**etv_ota** (`cells/etv_ota.spice`)
+
+| Port | Dir | Level / range | Meaning |
+|---|---|---|---|
+| SUMP | in | common mode = REP, 0.2 to 0.85 V over corners and frame (at ss_cold at most 0.45 V) | input, the + side of A (summing node) |
+| SUMN | in | as SUMP | input, the - side of A (summing node) |
+| OUTP | out | VOCM +/- 0.25 V | V(OUTP) - V(OUTN) = A.(V(SUMP) - V(SUMN)) |
+| OUTN | out | VOCM +/- 0.25 V | the other output |
+| SGN | in | 0 / VDD | chopper: 1 straight (echo gate), 0 crossed (background gate); the pair's gates and the first stage's outputs swap together, so the signal keeps its sign and the first stage's offset changes sign [R1] |
+| RST | in | 0 / VDD | high shorts the first stage's outputs, so the reset stores no amplified offset [R5] |
+| PH1 | in | 0 / VDD, 3.5 MHz | CMFB clock: refresh caps to VOCM and VBC |
+| PH2 | in | 0 / VDD, non-overlapping with PH1 (10 ns gaps) | CMFB clock: refresh caps onto the sense node |
+| VOCM | in | VDD - 0.5 V | output common-mode reference |
+| VBC | in | gate of a pfet diode W = 10 um, L = 1 um at 10 uA from VDD (0.62 V at tt) | CMFB reference, at the density of the second stage's pfet loads (75/1 at 75 uA) |
+| IBO | in | 10 uA sourced into the block | bias line, ends in the block's nfet diode |
+| VDD | supply | 1.62 to 1.98 V | 185 uA at tt |
+| VSS | ground | 0 V | |
+
+**etv_cf** (`cells/etv_cf.spice`)
+
+| Port | Dir | Level / range | Meaning |
+|---|---|---|---|
+| SUMP | inout | summing node | Cf = 4 pF from SUMP to OUTN |
+| SUMN | inout | summing node | Cf = 4 pF from SUMN to OUTP |
+| OUTP | inout | VOCM +/- 0.25 V | OTA output |
+| OUTN | inout | VOCM +/- 0.25 V | OTA output |
+| REP | in | 0.27 to 0.55 V over corners | reset level of the summing nodes |
+| RST | in | 0 / VDD | high: SUMP and SUMN to REP, OUTP shorted to OUTN |
+| VDD | supply | 1.62 to 1.98 V | reset inverter and pfet switch |
+| VSS | ground | 0 V | |
+
+**etv_trim** (`cells/etv_trim.spice`)
+
+| Port | Dir | Level / range | Meaning |
+|---|---|---|---|
+| SUMP | inout | summing node | top plates of the SUMP array (31 units of 10 fF) |
+| SUMN | inout | summing node | top plates of the SUMN array (31 units of 10 fF) |
+| BP4..BP0 | in | VTL or VTH | bottom plates of the SUMP array; bit k has 2^k units |
+| BN4..BN0 | in | VTL or VTH | bottom plates of the SUMN array; bit k has 2^k units |
+| VSS | ground | 0 V | no schematic device uses it |
+
+**etv_trimsw** (`cells/etv_trimsw.spice`)
+
+| Port | Dir | Level / range | Meaning |
+|---|---|---|---|
+| T4..T0 | in | 0 / VDD | trim code, T4 the most significant bit |
+| TRIMEN | in | 0 / VDD | low: every bottom plate at VTL; high: BPk to VTH where Tk is high, BNk to VTH where Tk is low |
+| VTL | in | 0.30 V at tt | low trim level from etv_bias |
+| VTH | in | 0.53 V at tt (VTL + 0.23 V) | high trim level from etv_bias |
+| BP4..BP0 | out | VTL or VTH | to etv_trim's SUMP array |
+| BN4..BN0 | out | VTL or VTH | to etv_trim's SUMN array |
+| VDD | supply | 1.62 to 1.98 V | decoder logic only, no idle current |
+| VSS | ground | 0 V | |
+
+**etv_buf** (`cells/etv_buf.spice`)
+
+| Port | Dir | Level / range | Meaning |
+|---|---|---|---|
+| OUTP | in | VOCM +/- 0.25 V | OTA output, follower gate |
+| OUTN | in | VOCM +/- 0.25 V | OTA output, follower gate |
+| VOP | out | OUTP less one nfet VGS: 0.33 to 0.75 V at tt, 0.3 to 1.1 V over corners | drives the column bus and ADC sample capacitor (2 pF) and etv_cmp; gain about 0.84 |
+| VON | out | as VOP | the other output |
+| IBB | in | 10 uA sourced into the block | mirrored 1:4 into each sink (40 uA a side) |
+| VDD | supply | 1.62 to 1.98 V | 80 uA at tt |
+| VSS | ground | 0 V | |
+
+**etv_cmp** (`cells/etv_cmp.spice`)
+
+| Port | Dir | Level / range | Meaning |
+|---|---|---|---|
+| VOP | in | 0.3 to 1.1 V; test-mode common mode 0.35 V ss_cold, 0.55 V tt, 0.75 V ff_hot | buffer output |
+| VON | in | as VOP | buffer output |
+| SWAP | in | 0 / VDD | high crosses the inputs |
+| CMPCLK | in | 0 / VDD | decides on the rising edge; low resets the StrongARM; no static current when stopped low or high |
+| CMPOUT | out | 0 / VDD | high when V(VOP) > V(VON) with SWAP low; an SR latch holds it until the next rising edge of CMPCLK |
+| VDD | supply | 1.62 to 1.98 V | |
+| VSS | ground | 0 V | |
+
+**etv_bias** (`cells/etv_bias.spice`)
+
+| Port | Dir | Level / range | Meaning |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | 85 uA at tt |
+| VSS | ground | 0 V | |
+| IBR | out | 10 uA sourced (PTAT) | bias line of etv_rect |
+| IBO | out | 10 uA sourced (PTAT) | bias line of etv_ota |
+| IBB | out | 10 uA sourced (PTAT) | bias line of etv_buf |
+| VOCM | out | VDD - 0.5 V (0.42 to 0.61 V below VDD over corners) | OTA output common-mode reference, held by 0.8 pF |
+| VBC | out | pfet diode 10/1 at 10 uA (0.62 V at tt) | CMFB reference of etv_ota |
+| VTL | out | 0.30 V at tt | low trim level, held by 0.8 pF |
+| VTH | out | 0.53 V at tt | high trim level, held by 0.8 pF; VTH - VTL is a resistor ratio of a PTAT plus CTAT reference, flat over supply and temperature [R8] |
+
+**Channel** (`cells/etv_chan.spice`)
+
+| Port | Dir | Level / range | Meaning |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | 0.90 mW at tt, 1.8 V |
+| VSS | ground | 0 V | |
+| INP | in | common mode 0.9 V; 40 to 400 mV peak differential at 14 MHz, from the transducer through 5 kOhm | echo burst |
+| INN | in | as INP | the other side of the burst |
+| RST | in | 0 / VDD | high 0 to 200 ns of each frame: Cf reset, OTA first stage shorted, trim bottom plates at VTL |
+| GATE | in | 0 / VDD | high for 71.4 ns centred on the gate delay (750 or 870 ns after each cycle's start), six gates a frame |
+| SGN | in | 0 / VDD | 0 in background cycles (1, 3, 5), 1 in echo cycles (2, 4, 6); changes only while GATE is low, at least 10 ns from its edges; stays high from the sixth cycle through the hold and any comparison |
+| TRIMEN | in | 0 / VDD | rises at 250 ns, once a frame: the trim charge goes onto Cf |
+| PH1 | in | 0 / VDD, 3.5 MHz | CMFB clock (see PH2) |
+| PH2 | in | 0 / VDD, non-overlapping with PH1, 10 ns gaps | PH1/PH2 run through reset and the gates and rest (PH1 high, PH2 low) from the last gate's close through the hold and any comparison [K1]; after power-up the channel needs 15 us of PH1/PH2 clocks before its first frame [K5] |
+| TM | in | 0 / VDD | test mode: high shorts the inputs |
+| SWAP | in | 0 / VDD | crosses the comparator's inputs |
+| CMPCLK | in | 0 / VDD | comparator clock, test mode only; decides on the rising edge |
+| T4..T0 | in | 0 / VDD | trim code, T4 the most significant bit; one code moves V(VOP) - V(VON) by about 1 mV, code 16 is half a step above the middle |
+| VOP | out | 0.3 to 1.1 V over corners | held output, V(VOP) - V(VON), read by the column ADC; 2 pF bus each |
+| VON | out | as VOP | the other output |
+| CMPOUT | out | 0 / VDD | comparator decision, test mode |
+
 ## Sign-off
 
 The project is judged by `signoff`, a tool installed on the machine that the project needs (`signoff help`). It
