@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/etavel.toml
 
-.PHONY: check test signoff pending gmid frame blocks layout clean
+.PHONY: check test signoff pending gmid frame blocks layout plots clean
 DRAWN := etv_gate etv_cf etv_trim
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -13,6 +13,10 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/core.tcl
 	CELL=$* $(MAGIC) layout/core.tcl </dev/null
+
+# the committed pictures of the drawn cells, doc/layout_CELL.png, rendered from the built GDS
+plots: layout
+	$${PYTHON_EXE:-python3} layout/plot.py $(DRAWN)
 
 # measurement code's known-answer tests
 test:

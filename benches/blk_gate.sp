@@ -1,5 +1,5 @@
 * blk_gate: etv_gate alone: bootstrapped-switch Ron against RECT, commutator Ron, edge charge, total R
-* Six copies of the block, each with ideal summing nodes (the OTA's virtual grounds) through
+* Seven copies of the block, each with ideal summing nodes (the OTA's virtual grounds) through
 * ammeter sources; GATE and SGN come through kit buffers with 100 ps source edges.
 * Frame: GATE high 100..171.4 ns (SGN = 1), SGN falls at 250 ns, GATE high 300..371.4 ns (SGN = 0),
 * SGN rises at 450 ns. Figures are read 6 ns before each gate closes.
@@ -35,6 +35,15 @@ vp4 p4 0 0.55
 vsp4 sp4 0 0.75
 vsn4 sn4 0 0.75
 x4 r4 p4 gate sgn sp4 sn4 vdd 0 etv_gate
+* ---- X7: commutator Ron at the summing nodes' highest level at this supply: 0.75 V at 1.8 and 1.98 V (the fast
+* corner's REP rests at 0.55 V, blk_rect, plus a 0.1 V common-mode rise), 0.45 V at 1.62 V (the slow cold corner's
+* REP rests at 0.27 V); at 1.62 V and 0.75 V the commutator is not in use and reads over 1 kOhm
+.param vsum_hi = {vdd < 1.7 ? 0.45 : 0.75}
+vr7 r7 0 {vsum_hi + 0.2}
+vp7 p7 0 {vsum_hi - 0.2}
+vsp7 sp7 0 {vsum_hi}
+vsn7 sn7 0 {vsum_hi}
+x7 r7 p7 gate sgn sp7 sn7 vdd 0 etv_gate
 * ---- X5: charge injected by each edge, no signal current (all at 0.45 V)
 vr5 r5 0 0.45
 vp5 p5 0 0.45
@@ -50,17 +59,32 @@ x6 r6 p6 gate sgn sp6 sn6 vdd 0 etv_gate
 
 .save v(x1.gs_a) v(x3.gs_a) v(sp1) v(r1) v(r2) v(r3) v(p1) v(p2) v(p3) v(r4) v(p4) v(sp4) v(sn4) v(gate)
 .save v(x1.xa) v(x2.xa) v(x3.xa) v(x1.xb) v(x2.xb) v(x3.xb) v(x1.ya) v(x4.ya) v(x4.yb)
-.save i(vr1) i(vr2) i(vr3) i(vp1) i(vp2) i(vp3) i(vr4) i(vp4) i(vsp5) i(vsn5) i(vr6) i(vp6) i(vdd)
+.save i(vsp1) i(vsp2) i(vsp3) i(vsn1) i(vsn2) i(vsn3) i(vsp4) i(vsn4) i(vsp5) i(vsn5) i(vsp6) i(vsn6) i(vdd)
+.save v(x7.ya) v(x7.yb) v(sp7) v(sn7) i(vsp7) i(vsn7)
 
 .control
 tran 20p 500n
+* path currents (A), signed as the current out of RECT or REP: read at the summing node, since RECT and REP
+* also feed the boost capacitor's bottom plate (M8), whose current decays over tens of ns
+let ia1v = -i(vsp1)
+let ia2v = -i(vsp2)
+let ia3v = -i(vsp3)
+let ib1v = -i(vsn1)
+let ib2v = -i(vsn2)
+let ib3v = -i(vsn3)
+let ia4v = -i(vsp4)
+let ib4v = -i(vsn4)
+let ia6v = -i(vsp6)
+let ib6v = -i(vsn6)
+let ia7v = -i(vsp7)
+let ib7v = -i(vsn7)
 * bootstrapped switch Ron (ohm) = drop across the switch over its current, switch A (RECT) and B (REP)
-meas tran ia1 find i(vr1) at=165n
-meas tran ia2 find i(vr2) at=165n
-meas tran ia3 find i(vr3) at=165n
-meas tran ib1 find i(vp1) at=165n
-meas tran ib2 find i(vp2) at=165n
-meas tran ib3 find i(vp3) at=165n
+meas tran ia1 find ia1v at=165n
+meas tran ia2 find ia2v at=165n
+meas tran ia3 find ia3v at=165n
+meas tran ib1 find ib1v at=165n
+meas tran ib2 find ib2v at=165n
+meas tran ib3 find ib3v at=165n
 let v_da1 = v(r1)-v(x1.xa)
 meas tran da1 find v_da1 at=165n
 let v_da2 = v(r2)-v(x2.xa)
@@ -84,6 +108,23 @@ echo "ron_a_0p6 = $&ron_a_0p6"
 echo "ron_a_0p9 = $&ron_a_0p9"
 echo "ron_b_0p3 = $&ron_b_0p3"
 echo "ron_b_0p6 = $&ron_b_0p6"
+* switch A's Ron change over RECT = 0.3..0.9 V (ohm): largest less smallest of the three
+let ron_a_hi = ron_a_0p3
+if ron_a_0p6 > ron_a_hi
+  let ron_a_hi = ron_a_0p6
+end
+if ron_a_0p9 > ron_a_hi
+  let ron_a_hi = ron_a_0p9
+end
+let ron_a_lo = ron_a_0p3
+if ron_a_0p6 < ron_a_lo
+  let ron_a_lo = ron_a_0p6
+end
+if ron_a_0p9 < ron_a_lo
+  let ron_a_lo = ron_a_0p9
+end
+let ron_spread_a_ohm = ron_a_hi - ron_a_lo
+echo "ron_spread_a_ohm = $&ron_spread_a_ohm"
 * bootstrapped gate-source voltage at RECT = 0.3 and 0.9 V (V), near the end of the gate
 let v_vg1 = v(x1.gs_a)-v(r1)
 meas tran vgs_boot_0p3 find v_vg1 at=165n
@@ -96,25 +137,44 @@ let v_dc4a = v(x4.ya)-v(sp4)
 meas tran dc4a find v_dc4a at=165n
 let v_dc4b = v(x4.yb)-v(sn4)
 meas tran dc4b find v_dc4b at=165n
-meas tran ia4 find i(vr4) at=165n
-meas tran ib4 find i(vp4) at=165n
+meas tran ia4 find ia4v at=165n
+meas tran ib4 find ib4v at=165n
 let ron_com_0p45 = -dc1/ia1
 let ron_com_0p75_a = -dc4a/ia4
 let ron_com_0p75_b = -dc4b/ib4
 echo "ron_com_0p45 = $&ron_com_0p45"
 echo "ron_com_0p75_a = $&ron_com_0p75_a"
 echo "ron_com_0p75_b = $&ron_com_0p75_b"
-* turn-on: time from GATE's 50% to 99% of the settled RECT current (x6)
-meas tran ia6 find i(vr6) at=165n
+* commutator Ron at this supply's highest summing-node level (x7), and the worst of it and the 0.45 V one
+let v_dc7a = v(x7.ya)-v(sp7)
+meas tran dc7a find v_dc7a at=165n
+let v_dc7b = v(x7.yb)-v(sn7)
+meas tran dc7b find v_dc7b at=165n
+meas tran ia7 find ia7v at=165n
+meas tran ib7 find ib7v at=165n
+let ron_com_hi_a = -dc7a/ia7
+let ron_com_hi_b = -dc7b/ib7
+echo "ron_com_hi_a = $&ron_com_hi_a"
+echo "ron_com_hi_b = $&ron_com_hi_b"
+let ron_com_max_ohm = ron_com_0p45
+if ron_com_hi_a > ron_com_max_ohm
+  let ron_com_max_ohm = ron_com_hi_a
+end
+if ron_com_hi_b > ron_com_max_ohm
+  let ron_com_max_ohm = ron_com_hi_b
+end
+echo "ron_com_max_ohm = $&ron_com_max_ohm"
+* turn-on: time from GATE's 50% to 99% of the settled RECT current as it reaches SUMP (x6)
+meas tran ia6 find ia6v at=165n
 let thr = 0.99*ia6
 meas tran tg when v(gate)=0.9 rise=1
-meas tran t99 when i(vr6)=$&thr fall=1
+meas tran t99 when ia6v=$&thr fall=1
 let t_on_ns = (t99 - tg)*1e9
 echo "t_on_ns = $&t_on_ns"
 * total resistance (kohm): RECT to SUMP (SGN = 1), REP to SUMN, then crossed (SGN = 0)
-meas tran ib6 find i(vp6) at=165n
-meas tran ia6x find i(vr6) at=365n
-meas tran ib6x find i(vp6) at=365n
+meas tran ib6 find ib6v at=165n
+meas tran ia6x find ib6v at=365n
+meas tran ib6x find ia6v at=365n
 let rtot_rect_sump_k = -0.2/ia6/1000
 let rtot_rep_sumn_k = -0.2/ib6/1000
 let rtot_rect_sumn_k = -0.2/ia6x/1000
@@ -148,9 +208,9 @@ echo "q_off_n_fc = $&q_off_n_fc"
 echo "q_sgn_p_fc = $&q_sgn_p_fc"
 echo "q_sgn_n_fc = $&q_sgn_n_fc"
 echo "q_gate_diff_fc = $&q_gate_diff_fc"
-* supply: charge of one gate and one SGN change over six copies, as a current at one gate per us
+* supply: charge of one gate and one SGN change over seven copies, as a current at one gate per us
 meas tran qvdd integ i(vdd) from=90n to=290n
-let i_vdd_per_block_ua = -qvdd/6/1e-6*1e6
+let i_vdd_per_block_ua = -qvdd/7/1e-6*1e6
 echo "i_vdd_per_block_ua = $&i_vdd_per_block_ua"
 .endc
 .end

@@ -23,6 +23,8 @@ def main():
     print(f"nl_pct = {result['nl_pct']:.4f}")
     # gain: V of held output per V of burst amplitude; fs_mv: held output at the top amplitude
     print(f"gain = {result['gain']:.5f}")
+    # the line's zero crossing, input-referred: the max pair's n.UT.ln 2 through the gain (finding K3)
+    print(f"intercept_mv = {1000 * result['intercept']:.3f}")
     print(f"fs_mv = {1000 * result['fs']:.3f}")
     # ain_err_pct: largest gap between a set amplitude and the measured input peak
     print(f"ain_err_pct = {max(abs(m / a - 1) for a, m in zip(amps, ain)) * 100:.3f}")

@@ -14,10 +14,15 @@ T_GATE = 71.4e-9
 STARTS = [300e-9 + k * 1e-6 + 750e-9 - T_GATE / 2 for k in range(6)]
 SIGNS = [-1, 1, -1, 1, -1, 1]
 
-# One ngspice process; the five circuits are disjoint parts of one deck.
+# One ngspice process; the five circuits are disjoint parts of one deck. The noise row is a schematic estimate, as
+# the specification states it: the drawn blocks (gate, Cf, trim arrays) come from their schematics here, and the
+# bench's cell list in signoff/etavel.toml leaves them out, so signoff supplies only the other blocks.
 DECK = """* noise estimate at {corner}
 .include {header}
 .include {netlist}
+.include {root}/cells/etv_gate.spice
+.include {root}/cells/etv_cf.spice
+.include {root}/cells/etv_trim.spice
 .param rs=5k f0=14e6 qt=4 ct={{qt/(rs*2*3.14159265*f0)}} lt={{1/((2*3.14159265*f0)**2*ct)}}
 vdda VDDA 0 {{vdd}}
 vhi hi 0 {{vdd}}
@@ -96,7 +101,7 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     deck = folder / "noise.sp"
     deck.write_text(DECK.format(corner=os.environ.get("SIGNOFF_CORNER"), header=os.environ["SIGNOFF_HEADER"],
-                                netlist=os.environ["SIGNOFF_NETLIST"]))
+                                netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT))
     session = spice.Session(deck, folder)
     try:
         # rest levels of RECT and REP; the other circuits' fixed sources are set to them

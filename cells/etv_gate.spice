@@ -22,10 +22,10 @@ XMGBn GN GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMGBp GN GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- path A: RECT -> XA -------------------------------------------------------------------------
-* MSA main switch, VGS about 1.6 V at tt: W/L = 4/0.15 gives Ron about 100 Ohm, and its body-effect
-* swing over 0.45 V of RECT about 10 Ohm (budget 42 Ohm); channel charge about 5 fC, the same on
-* both paths since VGS does not follow the input, so it cancels between Ra and Rb and between
-* echo and background gates.
+* MSA main switch, VGS about 1.6 V at tt: W/L = 4/0.15 gives Ron about 210 Ohm (1% of R), and its body-effect
+* change over RECT = 0.3..0.9 V 16 Ohm at tt, 25 Ohm at ss_cold, 33 Ohm there on the extracted layout (budget
+* 42 Ohm; blk_gate); channel charge about 5 fC, the same on both paths since VGS does not follow the input, so
+* it cancels between Ra and Rb and between echo and background gates.
 XMSA XA GS_A RECT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Cb: 0.25 pF (11 x 11 um MIM) against about 25 fF on GS_A: VGS = 0.9 VDD, and RECT moves VGS by
 * only 10% of its own swing
@@ -48,9 +48,14 @@ XM4A BA GN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * when GS_A is boosted to VDD + RECT
 XM5A GS_A VDD NA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6A NA GN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Ra: res_high_po, W = 1 um, L = 63 um: about 20.8 kOhm (21.1 kOhm with switch and commutator) (R.Cf about 85 ns with Cf = 4 pF);
-* matching 2.1%.um / sqrt(63 um2) = 0.26% against Rb (cancels between echo and background)
-XRA XA YA VSS sky130_fd_pr__res_high_po w=1 l=63
+* Ra: res_high_po drawn 1.41 um wide, four 21.42 um segments in series so that Ra and Rb interleave (A B B A A B B A)
+* between two dummies: 20.84 kOhm at tt, as the 1 x 63 um resistor it replaces (the kit's end resistance counts once a
+* segment, so L is set by an op, not scaled) (21.1 kOhm with switch and commutator; R.Cf about 85 ns with Cf = 4 pF);
+* matching 2.1%.um / sqrt(1.41 x 85.7 um2) = 0.19% against Rb (cancels between echo and background)
+XRA1 XA RA1 VSS sky130_fd_pr__res_high_po w=1.41 l=21.42
+XRA2 RA1 RA2 VSS sky130_fd_pr__res_high_po w=1.41 l=21.42
+XRA3 RA2 RA3 VSS sky130_fd_pr__res_high_po w=1.41 l=21.42
+XRA4 RA3 YA VSS sky130_fd_pr__res_high_po w=1.41 l=21.42
 
 * ---- path B: REP -> XB (identical to path A) -------------------------------------------------
 XMSB XB GS_B REP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -63,7 +68,14 @@ XM8B BB GS_B REP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XM4B BB GN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM5B GS_B VDD NB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6B NB GN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRB XB YB VSS sky130_fd_pr__res_high_po w=1 l=63
+* Rb: as Ra, its segments interleaved with Ra's
+XRB1 XB RB1 VSS sky130_fd_pr__res_high_po w=1.41 l=21.42
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=1.41 l=21.42
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=1.41 l=21.42
+XRB4 RB3 YB VSS sky130_fd_pr__res_high_po w=1.41 l=21.42
+* dummy segments at the two ends of the resistor row (both terminals on VSS): equal neighbours for the outer segments
+XRD1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=21.42
+XRD2 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=21.42
 
 * ---- SGN inverters: SB = not SGN, S = not SB (equal-strength drives for the two commutator pairs)
 XMSBn SB SGN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -79,13 +91,4 @@ XMC2 YA SB SUMN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58
 XMC3 YB S SUMN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMC4 YB SB SUMP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---- estimated wire loads ------------------------------------------------------------------------
-cw_xa XA VSS 5f $ estimated wire load
-cw_xb XB VSS 5f $ estimated wire load
-cw_ya YA VSS 10f $ estimated wire load
-cw_yb YB VSS 10f $ estimated wire load
-cw_gsa GS_A VSS 3f $ estimated wire load
-cw_gsb GS_B VSS 3f $ estimated wire load
-cw_s S VSS 10f $ estimated wire load
-cw_sb SB VSS 10f $ estimated wire load
 .ends etv_gate
