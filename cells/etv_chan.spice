@@ -1,6 +1,4 @@
-* etv_chan: one Etavel channel, the nine blocks joined as the plan's block diagram draws them.
-* The benches include this file; signoff lists only the nine leaf blocks.
-* Between-block wires carry estimated wire loads (cw_*), written as such, until the core is drawn.
+* etv_chan: one Etavel channel, the nine blocks joined as the plan's block diagram draws them (signoff lists the blocks)
 .subckt etv_chan VDD VSS INP INN RST GATE SGN TRIMEN PH1 PH2 TM SWAP CMPCLK T4 T3 T2 T1 T0 VOP VON CMPOUT
 xbias VDD VSS ibr ibo ibb vocm vbc vtl vth etv_bias
 xrect INP INN TM rect rep ibr VDD VSS etv_rect
@@ -11,7 +9,7 @@ xcf sump sumn outp outn rep RST VDD VSS etv_cf
 xota sump sumn outp outn SGN RST PH1 PH2 vocm vbc ibo VDD VSS etv_ota
 xbuf outp outn VOP VON ibb VDD VSS etv_buf
 xcmp VOP VON SWAP CMPCLK CMPOUT VDD VSS etv_cmp
-* estimated wire loads: about 0.1 fF/um of metal over 50..200 um runs between the blocks
+* estimated wire loads of the wires between the blocks (not drawn): about 0.1 fF/um over 50..200 um runs
 cw_rect rect VSS 15f
 cw_rep rep VSS 15f
 cw_sump sump VSS 10f

@@ -1,27 +1,16 @@
-* etv_gate: gate switch, input resistors and commutator of one Etavel row.
-*
-* RECT -> bootstrapped NMOS switch -> Ra -> commutator -> SUMP (SGN = 1, echo) or SUMN (SGN = 0)
-* REP  -> bootstrapped NMOS switch -> Rb -> commutator -> SUMN (SGN = 1)        or SUMP (SGN = 0)
-*
-* Bootstrapped switch (one per path, both driven by the same GATE inverter): while GATE is low the
-* boost capacitor Cb is charged to VDD (top plate by a pfet whose gate is the switch gate, bottom
-* plate to VSS) and the switch gate is held at VSS; while GATE is high Cb is put between the input
-* and the switch gate, so VGS = VDD.Cb/(Cb + Cg) whatever the input level, and the switch's Ron
-* and channel charge do not follow RECT. The two pfets that touch the top plate sit in an n-well
-* tied to the top plate, so no junction opens when it rises above VDD.
-* Ron budget: switch Ron varies with RECT by at most R/500 = 42 Ohm over REP..REP+0.45 V; the
-* commutator switches are at most R/100 = 210 Ohm at the summing-node level [R11].
-* Digital inputs GATE and SGN are 0/VDD; their complements are made here by nfet/pfet inverters.
-* MOS junctions: ad = as = 0.29*W, pd = ps = 2*W + 0.58 (single finger).
-*
+* etv_gate: bootstrapped gate switches, input resistors Ra/Rb and commutator of one row
 .subckt etv_gate RECT REP GATE SGN SUMP SUMN VDD VSS
 
+* MOS junctions: ad = as = 0.29*W, pd = ps = 2*W + 0.58 (single finger)
 * ---- GATE inverter: GN = not GATE (drives the bottom-plate and gate pull-downs) ----
 * fan-out about 40 fF; 1/2 um at L = 0.15 gives edges under 0.2 ns, far inside the few-ns budget
 XMGBn GN GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGBp GN GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- path A: RECT -> XA -------------------------------------------------------------------------
+* Bootstrapped switch: while GATE is low Cb charges to VDD and the switch gate GS_A sits at VSS; while GATE is high
+* Cb stands between the input and GS_A, so VGS = VDD.Cb/(Cb + Cg) whatever RECT is, and the switch's Ron and channel
+* charge do not follow RECT (Ron change budget R/500 = 42 Ohm over REP..REP + 0.45 V)
 * MSA main switch, VGS about 1.6 V at tt: W/L = 4/0.15 gives Ron about 210 Ohm (1% of R), and its body-effect
 * change over RECT = 0.3..0.9 V 16 Ohm at tt, 25 Ohm at ss_cold, 33 Ohm there on the extracted layout (budget
 * 42 Ohm; blk_gate); channel charge about 5 fC, the same on both paths since VGS does not follow the input, so
@@ -32,6 +21,7 @@ XMSA XA GS_A RECT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 XCBA TA BA sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * MCA recharges the top plate to VDD in the 0.9 us between gates (gate = GS_A: on while GS_A is low,
 * off once GS_A has followed the top plate up); 1 um at L = 0.15, nothing critical
+* MCA and M7A sit in an n-well tied to the top plate TA, so no junction opens when TA rises above VDD
 XMCA TA GS_A VDD TA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * M7A puts the top plate on the switch gate while GATE is high; 2 um so GS_A rises in about 1 ns
 XM7A GS_A PA TA TA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

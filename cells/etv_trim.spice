@@ -1,8 +1,8 @@
-* etv_trim: the 5-bit offset-trim capacitor arrays of one Etavel row (the drawn part of the trim DAC).
-* Unit Cu = cap_mim_m3_1 w = l = 2.09 um: 2.0 fF/um2 x (w + 0.15)^2 = 10.0 fF; 31 units a node, each a separate
-* instance so that mismatch draws per unit; one code = 2.Cu.(VTH - VTL)/Cf at the integrator [R6, R10].
-* Top plates on the summing nodes (the quiet, low-parasitic side); bottom plates BPk/BNk from etv_trimsw.
+* etv_trim: the two 5-bit offset-trim capacitor arrays of one row (bottom plates driven by etv_trimsw)
 .subckt etv_trim SUMP SUMN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 VSS
+* Cu = cap_mim_m3_1 w = l = 2.09 um: 2.0 fF/um2 x (w + 0.15)^2 = 10.0 fF; one code = 2.Cu.(VTH - VTL)/Cf [R6, R10];
+* 31 units a node, each a separate instance so that mismatch draws per unit; top plates on the summing nodes
+* (the quiet side), bottom plates on BPk/BNk
 * bit 0: 1 unit(s) a node
 XCP0_0 SUMP BP0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 XCN0_0 SUMN BN0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
