@@ -22,9 +22,11 @@ plots: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the project's sign-off: every row at every corner; the last line is the verdict
-signoff:
-	signoff run $(CONFIG)
+# the project's sign-off: each drawn block alone (kind analog: DRC, LVS, extraction, its row), then the channel's
+# every row at every corner; each configuration's last line is its verdict
+BLOCKS := $(DRAWN:%=signoff/%.toml)
+signoff: layout
+	status=0; for c in $(BLOCKS) $(CONFIG); do signoff run $$c || status=1; done; exit $$status
 
 pending:
 	@echo "---- signoff/pending: rows not met and parts not built yet ----"

@@ -2,7 +2,7 @@ Design review
 =============
 
 The project's own table of the faults found in the plan before any design work, and of the cases of the second
-reading of the plan. Each row gives the failing case as it was worked by hand, its severity, the fix that the plan
+reading of the plan, and of the review of the first channel. Each row gives the failing case as it was worked by hand, its severity, the fix that the plan
 or the circuit took (or the reason for none), and the bench, row or test that covers it now. "Pending" means that
 the part that covers it comes later and stands on signoff/pending.
 
@@ -54,7 +54,7 @@ First review of the plan
      - serious
      - A bipolar trim range from one array needs a fixed half array on the other node, or steps of 2 mV.
      - Two identical 31-unit arrays of 10 fF: code on SUMP, complement on SUMN; 1.0 mV step, +/-15.5 mV.
-     - residual bench prints the trim step (step_mv) and its drift at every corner
+     - residual bench prints the trim step (step_mv) and its drift at every corner; rows trim_step_tt, trim_step
    * - R7
      - serious
      - A 2 um2 comparator pair (5.9 mV sigma) pushes one search to code 0 and leaves the mean two codes off.
@@ -78,18 +78,20 @@ First review of the plan
      - Any capacitance imbalance between SUMP and SUMN turns the summing nodes' common-mode rise into a difference
        that the trim never sees: 0.2 to 0.3 mV per 10 fF.
      - Symmetric trim arrays; drawn capacitance of SUMP and SUMN equal within 10 fF.
-     - residual row; the layout's own bench (pending with the drawn core)
+     - residual row; the layout's own bench core_caps and project row sum_cap_match (2.1 fF on the extracted core)
    * - R11
      - serious
      - RECT's current passes a different commutator switch in echo and background gates; at 0.42/0.15 um their Ron
        mismatch gives several mV of residual.
      - Commutator switches W at least 4 um at L = 0.15 um, Ron at most R/100.
-     - residual row, 10 samples at every corner; blk_gate bench prints the commutator's Ron
+     - residual row, 10 samples at every corner; etv_gate's row commutator_ron on the extracted layout (at most
+       R/100)
    * - R12
      - serious
      - With the gate at 870 ns the sixth gate ends at 6.206 us, after the plan's hold start of 6.1 us.
      - The hold starts 100 ns after the last gate closes; every hold figure counts from there.
-     - function bench prints vout870_mv; droop and settling count from the hold start
+     - function bench prints vout870_mv; droop and settling count from the hold start; settling runs both gate
+       delays (K1)
    * - R13
      - minor
      - Full scale left out the body effect of the max pair and the buffer (about 0.8 each).
@@ -133,3 +135,81 @@ Cases found by reading the plan and the specification, each checked here by the 
        twice the OTA's offset (1.3 to 5.1 mV seen).
      - SGN holds its last (echo) level from the sixth cycle through the hold and the comparison, in both frames.
      - residual row (the bench's test frames keep SGN high); to be a rule of the trim logic (pending)
+
+Third review: the first channel and the remaining plan
+------------------------------------------------------
+
+Cases K1 to K7 of the review of the first channel, numbered as the review numbers them. Figures are from the whole
+sign-off run ``signoff run signoff/etavel.toml`` (2026-12-19) on the extracted core (gate block, Cf and trim
+arrays drawn and extracted; the other blocks schematic) unless said otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 28 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - serious
+     - Each PH2 rising edge moved V(VOP) - V(VON) by about 5 mV at tt (8 to 16 mV over corners) for 10 to 15 ns,
+       all through the hold; the ADC's multiplexer reaches each row at its own time and the gate delay is
+       programmable, so no fixed distance from an edge exists. The droop bench's two 20 ns means fell between
+       edges.
+     - PH1/PH2 run through reset and the gates and rest (PH1 high, PH2 low) from the last gate's close through the
+       hold and any comparison; the pin table says so. On the extracted core at ff_hot the held difference moves
+       0.080 mV over 5 us in 5 ns means, 0.061 mV off its straight line, and the outputs' common mode 2.8 mV with
+       the CMFB at rest. Settling with the gate at 750 and 870 ns: 0.0025 and 0.0086 mV (ss_cold).
+     - rows droop (5 ns means over the whole hold), hold_kick (droop.kick_mv at most 0.1 mV), hold_cm_drift;
+       settling prints both gate delays and is judged on the worse
+   * - K2
+     - serious
+     - The trim step at the output was 0.85 / 0.92 / 0.78 mV (tt / ss_cold / ff_hot): the buffer's gain was left
+       out and the MIM edge bias weighs more on 2.09 um units than on 15.6 um Cf units. Range about +/-13 mV.
+     - VTH - VTL = 0.230 V from the bias string, set on the extracted core. Step 0.986 to 1.007 mV at tt, 1.043 to
+       1.062 at ss_cold, 0.938 to 0.958 at ff_hot (10 samples each); range 29.1 to 32.9 mV.
+     - project rows trim_step_tt (0.95 to 1.05 mV, tt) and trim_step (0.85 to 1.15 mV, every corner and sample)
+       on residual.step_mv
+   * - K3
+     - minor
+     - The transfer's line crosses zero near 38 mV of input: the max pair's n.UT.ln 2, which the best-fit line
+       absorbs and a zero background does not cancel.
+     - Inherent to a source-coupled max pair at this gain; recorded in doc/notes.rst (22). Intercept 33.3 / 29.0 /
+       38.2 mV, input-referred (tt / ss_cold / ff_hot).
+     - linearity bench prints intercept_mv (etavel.fit, with a known-answer test); the model and the datasheet
+       (pending) state it
+   * - K4
+     - serious
+     - CPU: the first channel took 106 CPU-minutes against 120, and the rest of the plan adds the extracted core,
+       three analog configurations, the trim, model, logic and flow benches and three faults.
+     - The residual bench takes the five bit weights from one test frame by stepping the code in its hold, and the
+       corner's step from one more; the circuit's fault aims at the trim DAC's block bench and the layout's at LVS.
+       doc/notes.rst keeps the seconds of each bench from the last whole run.
+     - .ci/run prints its CPU time; doc/notes.rst (bench cost)
+   * - K5
+     - serious
+     - After power-up the SC CMFB has no DC path and the outputs sit at a rail for about 25 refreshes; every bench
+       seeded VCTL through 1 GOhm, so none showed it.
+     - A run from power-up with no seed and PH1/PH2 running: the outputs' common mode is within 1 mV after 9.9 /
+       10.7 / 9.9 us (tt / ss_cold / ff_hot). Power-up rule: 15 us of PH1/PH2 clocks before the first frame, for a
+       tester and for the trim logic.
+     - project row warmup (startup.t_cm_us at most 15 us, every corner); the trim bench starting from power-up
+       comes with the logic (pending)
+   * - K6
+     - serious
+     - A slip in a block whose parameter the model reads moves the model and the transistors alike, so model_gain
+       stays near zero and the planned model fault would be caught by nothing.
+     - Pending with the model: project rows on the model's parameters from their block benches, and the model's
+       fault aimed at one of them.
+     - pending (signoff/pending: model)
+   * - K7
+     - serious
+     - Summing-node straps over the other array's 10 fF units would add 0.14 to 0.35 fF to them, unequally from
+       bit to bit, inside the trim step's +/-1.8 % of design-centre room.
+     - The arrays are interleaved by column pairs and each met4 strap runs over its own array's units only: the
+       largest strap-to-other-array capacitance is 7 aF; each bit's weight is within 0.16 % of 2^k units, and the
+       two arrays' weights are equal. |C(SUMP) - C(SUMN)| on the whole drawn core is 2.1 fF [R10].
+     - etv_trim's rows trim_weight_err and trim_cross; core_caps prints each strap's capacitance to every
+       bottom-plate net; project row sum_cap_match (at most 10 fF); the K2 rows on the extracted core

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each design failure met while building the channel: what failed, the cause, the fix. Figures name the bench and
-corner that showed them; all come from the schematic (no layout is drawn yet).
+corner that showed them and say whether they come from the schematic or the extracted core (the gate block, Cf and
+the trim arrays drawn and extracted; items 1 to 21 predate the layout and come from the schematic).
 
 Bias (etv_bias)
 ---------------
@@ -60,9 +61,14 @@ Gate, buffer, trim and comparator
     transmission gates while the latch decides; with 2/4 um gates their Ron mismatch left up to 3 mV of offset that
     SWAP does not reverse, so the mean of the two searches missed the best code by up to 4 codes (residual, tt,
     10 samples). Fix: 16/32 um gates: the unreversed part fell to 0 to 0.25 mV in the samples tried.
-14. **Trim step follows the capacitor corner.** The MIM edge bias weighs more on 2.09 um units than on the 0.5 pF
-    units of Cf: the step is about +20% at ss_cold and -18% at ff_hot with an ideal Cf (blk_trim). In the channel
-    the residual bench prints the step at each corner; the range shrinks to about +/-13 mV at ff_hot. Open.
+14. **Trim step follows the capacitor corner; 15 % short at the output.** The MIM edge bias weighs more on 2.09 um
+    units than on the 0.5 pF units of Cf: the step was about +20% at ss_cold and -18% at ff_hot with an ideal Cf
+    (blk_trim), and at the held output it was 0.85 / 0.92 / 0.78 mV (tt / ss_cold / ff_hot, residual, schematic),
+    since the buffer's gain (0.80 to 0.87) had been left out. Fix (third review, K2): VTH - VTL = 0.230 V (string
+    RS2 118 um of 400) for a 1.0 mV step after the buffer, with the extracted core's unit and Cf. On the extracted
+    core the step is 0.986 to 1.007 mV at tt, 1.043 to 1.062 at ss_cold and 0.938 to 0.958 at ff_hot over 10
+    samples each, the range 29.1 to 32.9 mV (residual, ``signoff run signoff/etavel.toml``); the extraction's
+    parasitics do not follow the cap corner, which halves the corner spread seen on the schematic.
 15. **Comparator at 1.1 V common mode.** The pfet pair is off at tt and ss_cold there; the buffer reaches 1.1 V only
     at ff_hot, so the test-mode levels (0.35 to 0.75 V) are clear. Open against the plan's 0.3..1.1 V.
 
@@ -74,6 +80,9 @@ Channel and benches
     the first echo gates clipped (function, tt: 149 mV at the hold). Fix in the benches: frames repeat, so the
     bench seeds the settled state through 1 GOhm from a source at VBC + (output CM - VOCM); its time constant is
     about 0.3 ms, so it does nothing within a frame. Every channel bench does the same (benches/inc/frame.inc).
+    From power-up, with no seed and PH1/PH2 running, the outputs' common mode is within 1 mV of its settled value
+    after 9.9 us at tt and ff_hot and 10.7 us at ss_cold (startup bench, third review K5; row warmup at most 15 us):
+    a tester and the trim logic give 15 us of PH1/PH2 clocks after power-up before the first frame.
 17. **Reset from an unsettled start.** With RST low at the operating point the summing nodes floated to 0.1 V and
     REP (a weak replica output) needed about 250 ns to pull 4 pF back up. Fix: RST is high from the operating point
     on, as it is after the previous frame.
@@ -87,36 +96,117 @@ Channel and benches
 20. **.noise aborted with "Too many iterations without convergence"** when its input source had no AC value; the
     noise bench's input source carries `ac 1`.
 
+Transfer (third review, K3)
+---------------------------
+
+22. **The transfer's line does not pass through zero.** Three 100 mV echoes with no background held 70 mV at tt,
+    while 300 mV echoes over 200 mV backgrounds held 115 mV: the best-fit line of the held output against the burst
+    peak crosses zero at 33.3 mV of input at tt, 29.0 mV at ss_cold and 38.2 mV at ff_hot (linearity bench's
+    intercept_mv, extracted core). Cause: the rectifier's weak-inversion max pair gives max(OA, OB) + n.UT.ln(1 +
+    exp(-|OA - OB|/n.UT)), which is n.UT.ln 2 above the larger input when the two are equal and falls to the larger
+    input as they part; its replica rests REP at M + n.UT.ln 2, so a small burst loses about n.UT.ln 2 (about 25 mV
+    at the max pair) that a large one does not. Referred to the input through the gain stage (g = 2.3) and the
+    integration over one carrier cycle, that is the 29 to 38 mV above. It is inherent to a source-coupled max pair at
+    this gain; the nonlinearity row's best-fit line absorbs it, a zero background does not cancel it, and the
+    datasheet and the model state it.
+
+The drawn core
+--------------
+
+The gate block, Cf and the trim arrays are drawn by ``layout/core.tcl`` with ``layout/etv_gate.tcl``,
+``etv_cf.tcl`` and ``etv_trim.tcl`` (Magic with the kit's device generators) and signed off alone in
+``signoff/etv_gate.toml``, ``etv_cf.toml`` and ``etv_trim.toml`` (DRC in KLayout and Magic, LVS, extraction, one or
+two rows each). The trim block was split: ``etv_trim`` holds only the 2 x 31 capacitor units (drawn) and
+``etv_trimsw`` the decoder and bottom-plate switches (schematic), so that the drawn array's ports are its plates;
+the plan's block table gives one block with the code pins.
+
+23. **Magic DRC, met3 spacing and width at the trim array's buses** (50 errors): the BN buses were drawn from the outer
+    line to the centre line with their x ends reversed, missing their vias. Fix: each bus spans its leftmost to its
+    rightmost via. Also li.5 at the substrate tap (8 errors): the local interconnect now passes the contact by 0.1 um.
+24. **Trim bit 0 1.3 % heavy** (extracted, tt: 0.93 fF of parasitic against 0.79 fF on the other units): its
+    met2 line ran beside the SUMP strap and took about 0.13 fF through 15 row gaps. Fix: bit 4's line next to the
+    column and bit 0's farthest; worst weight error now 0.16 % (row trim_weight_err).
+25. **The two trim arrays' bit weights differed** by up to 0.12 fF (bit 4): the centre channel's lines were laid in
+    port order, not mirrored. Fix: mirrored lines, ports as stubs from the buses; difference now 0.
+26. **A summing-node strap over the other array's units** (finding K7) would add 0.14 to 0.35 fF to those units,
+    unequally by bit. The arrays are interleaved by column pairs (dummy, SUMP, SUMP, SUMN, SUMN, dummy), each met4
+    strap lies over its own column only, and the largest cross term is 7 aF (row trim_cross, at most 0.05 fF;
+    core_caps prints each strap's capacitance to every bottom-plate net).
+27. **Cf: via4 on the MIM contact, met3 pads under minimum area, tabs short of the plate** (Magic DRC), and an LVS
+    split of OUTP/OUTN (port stubs at the x of a bus that does not exist). Fixes: via4 at the end of a met4 tab off
+    the capacitor; 0.5 um pads; tabs starting inside the plate; stubs on the outermost buses.
+28. **83 fF between SUMP and SUMN in Cf's first layout**: the met5 straps ran over the middle of each column, across
+    two plates of the other side. Fix: straps in the channels with tabs: 49.5 fF, equal on both sides. A VDD line
+    that passed under SUMN's port stub alone left 0.3 fF of imbalance; it now runs the full width.
+29. **Commutator row at ss_cold read 1350 Ohm** in the gate block's first analog configuration: its test level,
+    0.75 V, is no summing-node level at 1.62 V (REP rests at 0.27 V there). Fix: the bench's copy x7 measures at
+    0.45 V at 1.62 V and 0.75 V otherwise, both above the summing nodes' highest level at that corner.
+30. **DRC capm.11 in the gate block**: the TA via stack sat within 1.34 um of the boost capacitor. Fix: moved out.
+31. **SGN-edge charge imbalance** (gate, extracted, tt): +0.50 fC on SUMP against -3.02 fC on SUMN, because the S
+    riser ran 0.6 um from the YA riser (2.29 fF against 0.50 fF for SB). Fix: VSS shields between the risers and
+    beside XA/XB, and the risers moved apart: +0.095 and -0.057 fC.
+32. **blk_gate read its currents at RECT and REP**, which also charge the boost capacitor's bottom plate through M8
+    for tens of ns; the path currents are now read at the summing-node sources (0.1 to 2 % on ron and rtot).
+33. **Extraction adds capacitance across each MIM.** The kit's Magic rules count met4-to-met3 overlap under each top
+    plate (84 aF/um2) in parallel with the device's own model, although the capacitor's top plate lies between the
+    two: about +4 % on Cf (4.156 pF at tt against 3.989 pF on the schematic) and about +8 % on a 10 fF trim unit
+    (0.55 fF in the lone unit, 0.24 fF more from its strap). It is probably counted twice; it is equal on both
+    sides, so matching is unaffected, but the trim step (set on the extracted core) would be about 3.5 % lower in
+    silicon if so, inside the K2 rows' margins. Open: not resolved here.
+
+Bench cost (third review, K4)
+-----------------------------
+
+The residual bench takes the five bit weights from one test frame whose code steps 0, 1, 3, 7, 15, 31 in its hold
+(250 ns a step, since VTL/VTH recover from the arrays' charge in about 25 ns), and the step at the corner from one
+frame stepped 0 to 31 at once: two frames where there were eight. The circuit's planted fault aims at the trim DAC's
+block bench (row trim_dac_dnl) and the layout's at LVS of the trim array, never at a sampled channel row.
+
+Simulation seconds of each bench in the last whole run (``signoff run signoff/etavel.toml``, 2026-12-19, extracted
+core; the sum of its runs' wall times, one ngspice thread each, read from the run folders' file times):
+residual 2225 (31 runs), linearity 902 (3), function 232 (3), blk_trim 204 (3), startup 193 (3), droop 101 (1),
+settling 82 (1), power 47 (1), blk_rect 42 (3), noise 11 (3), loops 4 (3), stability 3 (3), core_caps 1 (3):
+about 67 minutes, and the planted fault's rerun of blk_trim about 3 more. The three blocks' own configurations take
+about 2 CPU-minutes together (etv_gate 1.9, etv_cf 0.2, etv_trim 0.1).
+
 Rows by corner
 --------------
 
-The whole sign-off run (``signoff run signoff/etavel.toml``, schematic, 2026-12-19) met every row that has its part
-built, at every corner it names: function (131.2 mV worst, ss_cold), nonlinearity (2.60 %, ff_hot), residual
-(1.75 mV, ff_hot sample 6, 30 samples), settling (0.025 mV, ss_cold), droop (0.176 mV, ff_hot), noise estimate
-(376 uV, ff_hot), power (0.90 mW, tt), stability (66.6 deg, ss_cold), cm_stability (60.0 deg, tt), startup
-(1.57 us, ss_cold), and the project rows rect_pair_headroom (0.032 V, ss_cold), rect_follower_headroom
-(0.378 V, ff_hot) and loops_stability (59.7 degrees estimated from the RECT follower's 9% overshoot, tt). Stretch rows missed: nonlinearity at tt (1.77 %) and ff_hot (2.60 %); residual at ff_hot (three
-of ten samples above 1.5 mV).
+The whole sign-off run (``signoff run signoff/etavel.toml``, 2026-12-19, extracted core: gate block, Cf and trim
+arrays from their extracted layouts, the other blocks schematic; the noise row a schematic estimate) met every row
+that has its part built, at every corner it names: function (126.0 mV worst, ss_cold), nonlinearity (2.60 %,
+ff_hot), residual (1.61 mV, ff_hot sample 2, 30 samples), settling (0.0086 mV, ss_cold), droop (0.080 mV, ff_hot),
+noise estimate (377 uV, ff_hot, schematic), power (0.90 mW, tt), stability (68.0 deg, ss_cold), cm_stability
+(60.4 deg, tt), startup (1.57 us, ss_cold), and the project rows trim_step_tt (0.996 mV), trim_step (0.938 to
+1.062 mV over 30 samples), warmup (10.7 us, ss_cold), hold_kick (0.061 mV), hold_cm_drift (2.8 mV), sum_cap_match
+(2.11 fF), trim_dac_dnl (0.015 LSB), rect_pair_headroom (0.032 V, ss_cold), rect_follower_headroom (0.378 V,
+ff_hot) and loops_stability (59.7 degrees, tt). Stretch rows missed: nonlinearity at tt (1.77 %) and ff_hot
+(2.60 %); residual at ff_hot (two of ten samples above 1.5 mV).
 
 Rows that the specification states at one corner, run at the others with ``signoff sim signoff/etavel.toml BENCH
---corner C`` on the same circuit (schematic), for the record:
+--corner C --samples 0`` on the same circuit (extracted core), for the record:
 
-- settling: tt 0.077 mV, ff_hot 0.109 mV (the row's ss_cold: 0.025 mV).
-- droop: tt 0.120 mV, ss_cold 0.056 mV (the row's ff_hot: 0.176 mV).
+- settling (worse of the gate at 750 and 870 ns): tt 0.038 mV, ff_hot 0.060 mV (the row's ss_cold: 0.0086 mV).
+- droop (whole hold, 5 ns means): tt 0.047 mV, ss_cold 0.037 mV (the row's ff_hot: 0.080 mV); kick_mv tt 0.048,
+  ss_cold 0.032 mV; common-mode drift tt 2.0, ss_cold 1.2 mV.
 - power: ss_cold 0.59 mW, ff_hot 1.37 mW (the row's tt: 0.90 mW). At ff_hot the supply is 1.98 V and the PTAT bias
   lines run about 38% above their 10 uA, so the channel would exceed 1.1 mW there; the specification states power at
   the typical corner only.
 
 Lowest margins seen: the rectifier's input pair at ss_cold (VDS - VDSAT 0.032 V at 400 mV), the noise estimate at
-ff_hot (376 of 400 uV), the function row at ss_cold (131 mV against a 100 mV floor), the common-mode phase margin
-(60 degrees against 45).
+ff_hot (377 of 400 uV), the function row at ss_cold (126 mV against a 100 mV floor: the extracted Cf is about 4 %
+larger than the schematic's, item 33), the common-mode phase margin (60 degrees against 45), and hold_kick at ff_hot
+(0.061 of 0.1 mV; it is the integrator's last settling in the hold's first 100 ns, not a clock edge).
 
-Open timing rule
-----------------
+Clock kicks in the hold (third review, K1)
+------------------------------------------
 
-21. **CMFB kicks on the held output.** Each PH2 rising edge puts an 8 to 16 mV differential glitch on the OTA
-    outputs, gone within 10 to 15 ns (blk_ota, all corners). The benches read the held output 37 ns after a PH2
-    edge (normal frame, gate at 750 ns), 14 ns after a PH1 edge (gate at 870 ns; PH1 does not touch the outputs),
-    and the comparator decides 10 ns into its own staircase steps. The column's ADC sampling and the comparator's
-    clock must keep clear of PH2's edges by at least 20 ns; the trim logic and the column timing generator, which
-    come later, must respect it. What a PH2 edge nearer than that costs has not been simulated.
+21. **CMFB kicks on the held output.** Each PH2 rising edge put an 8 to 16 mV differential glitch on the OTA
+    outputs, gone within 10 to 15 ns (blk_ota, all corners), and the column's ADC reaches each row at its own time in
+    the hold, so no safe distance from an edge exists. Fix: the column timing rests PH1/PH2 from the last gate's
+    close through the hold and any comparison (PH2's last pulse ends before the last gate closes, then PH1 stays
+    high: the refresh capacitors sit on their references and nothing switches at the outputs), and runs them
+    through reset and the gates. The droop bench now takes 5 ns means over the whole 5 us hold: at ff_hot on the
+    extracted core the largest change is 0.080 mV, the largest distance from the hold's straight line (kick_mv)
+    0.061 mV, and the outputs' common mode moves 2.8 mV with the CMFB at rest (rows droop, hold_kick,
+    hold_cm_drift). The settling bench runs the gate at 750 and 870 ns: 0.0025 and 0.0086 mV at ss_cold.

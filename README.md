@@ -6,16 +6,18 @@ Etavel is a per-row echo demodulator and hold for a pulse-echo ultrasonic finger
 capacitors, and holds the difference for a shared ADC. A 5-bit complementary trim array removes the row's offset in
 test mode, found with an on-row StrongARM comparator. Devices: nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po.
 
-This is the first whole channel: every block in hand-written transistor SPICE, simulated over the three corners of
-the specification with mismatch where it matters. The core's layout, the real-number model, the trim logic and the
-datasheet come later and stand on `signoff/pending`.
+Every block is hand-written transistor SPICE, simulated over the three corners of the specification with mismatch
+where it matters. The core that the specification names (gate switches, input resistors, feedback capacitors and trim
+arrays) is drawn by a short Magic script, passes DRC, LVS and extraction, and every channel bench simulates its
+extracted netlist. The real-number model, the trim logic and the datasheet come next and stand on
+`signoff/pending`.
 
 ## Block diagram
 
 ```
            TM                        GATE  SGN                  RST    TRIMEN T4..T0
            |                          |     |                    |        |
- INP --+--[etv_rect]--RECT--[boot sw]--Ra--+--[commutator]--+--SUMP--+--[etv_trim: 2 x 31 x 10 fF]
+ INP --+--[etv_rect]--RECT--[boot sw]--Ra--+--[commutator]--+--SUMP--+--[etv_trim: 2 x 31 x 10 fF]--[etv_trimsw]
  INN --+  AC-coupled gain g = 2.3,         |   SGN=1: Ra>SUMP|       |
           max pair + replica, level-  REP--[boot sw]--Rb--+   Rb>SUMN +--SUMN--+   [etv_cf: 2 x 4 pF, reset]
           shifted flipped followers        etv_gate                   |        |
@@ -26,7 +28,8 @@ datasheet come later and stand on `signoff/pending`.
                                                               |
                                     SWAP, CMPCLK --[etv_cmp: StrongARM + SR latch] -- CMPOUT (test mode)
  [etv_bias]: beta-multiplier reference with start-up; IBR, IBO, IBB (10 uA each), VOCM = VDD - 0.5 V, VBC,
-             VTL/VTH = a resistor ratio of a PTAT plus CTAT reference (trim step 0.2 V, flat over supply and temperature)
+             VTL/VTH = a resistor ratio of a PTAT plus CTAT reference (0.23 V apart, flat over supply and temperature)
+ Drawn and extracted: etv_gate, etv_cf, etv_trim (the arrays; their decoder etv_trimsw stays schematic).
 ```
 
 Channel pins: VDD VSS INP INN RST GATE SGN TRIMEN PH1 PH2 TM SWAP CMPCLK T4..T0 VOP VON CMPOUT
@@ -34,41 +37,56 @@ Channel pins: VDD VSS INP INN RST GATE SGN TRIMEN PH1 PH2 TM SWAP CMPCLK T4..T0 
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted and no model exists yet), made by the whole
-sign-off run `signoff run signoff/etavel.toml` (the README's test command, `make check`), at the corners named:
-tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res/cap high), ff_hot (ff, 1.98 V, 85 C, res/cap low). "10 samples"
-means the kit's mismatch models with signoff's fixed seeds 1..10 at each corner. Figures marked (printed) are printed
-by the bench beside its row and judged by no row.
+Made by the whole sign-off run `signoff run signoff/etavel.toml` (inside the README's test command, `make check`,
+2026-12-19) at the corners named: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res/cap high), ff_hot (ff, 1.98 V,
+85 C, res/cap low). "Extracted core" means the gate block, Cf and the trim arrays simulated from their extracted
+layouts (capacitance only) with the other blocks from their schematics; "schematic" means every block from its
+schematic. "10 samples" means the kit's mismatch models with signoff's fixed seeds at each corner. Figures marked
+(printed) are printed by the bench beside its row and judged by no row.
 
-| Row (limit) | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|
-| function: held output, 200 mV echo at 750 ns beside 100 mV at 870 ns (100..400 mV) | 160.2 mV | 131.2 mV | 192.8 mV | function |
-| the same frame with the gate at 870 ns (printed) | 53.5 mV | 45.9 mV | 60.3 mV | function |
-| nonlinearity, 8 points 40..400 mV (3 %; stretch 1.5 %) | 1.77 % | 1.08 % | 2.60 % (stretch missed) | linearity |
-| full scale, three 400 mV echoes (printed) | 410 mV | 324 mV | 512 mV | linearity |
-| residual after trim, 10 samples (3 mV; stretch 1.5 mV) | 1.46 mV | 1.15 mV | 1.75 mV (stretch missed) | residual |
-| offset before trim, 10 samples (printed) | -3.5..+3.5 mV | -3.5..+3.5 mV | -3.3..+3.3 mV | residual |
-| comparator offset, 10 samples (printed) | -2.75..+1.25 mV | -2.75..+1.25 mV | -2.75..+1.25 mV | residual |
-| kept code against the best code by the linear model (printed) | within 1 code | within 1 code | within 1 code | residual |
-| trim step at the output and its drift from 27 C, 1.8 V (printed) | 0.85 mV, 0 % | 0.92 mV, -2.8 % | 0.78 mV, +1.9 % | residual |
-| settling 100 ns after the last gate (0.5 mV; stated at ss_cold) | | 0.025 mV | | settling |
-| droop over 5 us of hold (1 mV; stated at ff_hot) | | | 0.176 mV | droop |
-| output noise, an estimate from .noise and kT/C (400 uV) | 305 uV | 251 uV | 376 uV | noise |
-| power over a frame (1.1 mW; stated at tt) | 0.90 mW | | | power |
-| differential phase margin, worse of hold and integrate (60 deg) | 81.5 deg | 66.6 deg | 77.6 deg | stability |
-| common-mode phase margin (45 deg) | 60.0 deg | 61.3 deg | 62.9 deg | stability |
-| OTA DC gain over the output swing (printed; the plan's 70 dB) | 74.0 dB | 75.2 dB | 73.1 dB | stability |
-| loops inside blocks, phase margin estimated from a step's overshoot (project row, 45 deg) | 59.7 deg | 67.6 deg | 62.3 deg | loops |
-| bias start-up from a 1 us supply ramp (5 us) | 1.18 us | 1.57 us | 0.98 us | startup |
-| rectifier input pair's VDS - VDSAT at 400 mV (project row, 0 V) | 0.128 V | 0.032 V | 0.255 V | blk_rect |
-| flipped followers' headroom above RECT at 400 mV (project row, 0.1 V) | 0.557 V | 0.701 V | 0.378 V | blk_rect |
-| trim search within one code of the best, 5 samples | pending: needs the trim logic | | | trim |
-| model's conversion gain against the transistors (3 %) | pending: needs the model | | | model |
-| logic bench, reset test, flow slack and routing | pending: needs the logic | | | logic, flow |
+| Row (limit) | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|
+| function: held output, 200 mV echo at 750 ns beside 100 mV at 870 ns (100..400 mV) | 153.6 mV | 126.0 mV | 184.4 mV | extracted core | function |
+| the same frame with the gate at 870 ns (printed) | 51.2 mV | 44.0 mV | 57.6 mV | extracted core | function |
+| nonlinearity, 8 points 40..400 mV (3 %; stretch 1.5 %) | 1.77 % (stretch missed) | 1.08 % | 2.60 % (stretch missed) | extracted core | linearity |
+| full scale, three 400 mV echoes; slope; zero crossing, input-referred (printed) | 392 mV; 1.07; 33.3 mV | 311 mV; 0.84; 29.0 mV | 489 mV; 1.34; 38.2 mV | extracted core | linearity |
+| residual after trim, 10 samples (3 mV; stretch 1.5 mV) | 1.19 mV | 1.00 mV | 1.61 mV (stretch missed) | extracted core | residual |
+| trim step at V(VOP) - V(VON), 10 samples (0.95..1.05 mV at tt; 0.85..1.15 mV) | 0.986..1.007 mV | 1.043..1.062 mV | 0.938..0.958 mV | extracted core | residual |
+| trim range, codes 0 to 31, 10 samples (printed) | 30.6..31.2 mV | 32.3..32.9 mV | 29.1..29.7 mV | extracted core | residual |
+| offset before trim, 10 samples (printed) | -3.4..+3.7 mV | -3.3..+3.8 mV | -3.3..+3.6 mV | extracted core | residual |
+| comparator offset, 10 samples (printed) | -3.75..+2.0 mV | -3.75..+2.0 mV | -3.5..+2.0 mV | extracted core | residual |
+| kept code against the best code by the linear model (printed) | within 1 code | within 1 code | within 1 code | extracted core | residual |
+| settling 100 ns after the last gate, gate at 750 and 870 ns (0.5 mV; stated at ss_cold) | | 0.0086 mV | | extracted core | settling |
+| droop over the whole 5 us hold, 5 ns means (1 mV; stated at ff_hot) | | | 0.080 mV | extracted core | droop |
+| clock kicks in the hold: largest distance from the hold's line (project row, 0.1 mV) | | | 0.061 mV | extracted core | droop |
+| outputs' common-mode drift over the hold, CMFB clocks at rest (project row, 20 mV) | | | 2.8 mV | extracted core | droop |
+| output noise, an estimate from .noise and kT/C (400 uV) | 305 uV | 251 uV | 377 uV | schematic | noise |
+| power over a frame (1.1 mW; stated at tt) | 0.90 mW | | | extracted core | power |
+| differential phase margin, worse of hold and integrate (60 deg) | 75.5 deg | 68.0 deg | 71.2 deg | extracted Cf | stability |
+| common-mode phase margin (45 deg) | 60.4 deg | 61.5 deg | 63.3 deg | extracted Cf | stability |
+| OTA DC gain over the output swing (printed; the plan's 70 dB) | 74.0 dB | 75.2 dB | 73.1 dB | extracted Cf | stability |
+| loops inside blocks, phase margin estimated from a step's overshoot (project row, 45 deg) | 59.7 deg | 67.6 deg | 62.3 deg | schematic | loops |
+| bias start-up from a 1 us supply ramp (5 us) | 1.18 us | 1.57 us | 0.98 us | schematic | startup |
+| output common mode within 1 mV after power-up, no seed (project row, 15 us) | 9.9 us | 10.7 us | 9.9 us | extracted core | startup |
+| \|C(SUMP) - C(SUMN)\| on the drawn core, hold (project row, 10 fF) | 2.11 fF | 2.11 fF | 2.10 fF | extracted core | core_caps |
+| trim DAC's step from code 15 to 16 less one step (project row, +/-0.5 LSB) | 0.012 LSB | 0.010 LSB | 0.015 LSB | extracted core | blk_trim |
+| rectifier input pair's VDS - VDSAT at 400 mV (project row, 0 V) | 0.128 V | 0.032 V | 0.255 V | schematic | blk_rect |
+| flipped followers' headroom above RECT at 400 mV (project row, 0.1 V) | 0.557 V | 0.701 V | 0.378 V | schematic | blk_rect |
+| trim search within one code of the best, 5 samples | pending: needs the trim logic | | | | trim |
+| model's conversion gain against the transistors (3 %) | pending: needs the model | | | | model |
+| logic bench, reset test, flow slack and routing | pending: needs the logic | | | | logic, flow |
+
+The drawn blocks, each signed off alone on its extracted layout (`signoff run signoff/CELL.toml`, SIGNOFF PASS):
+
+| Block (configuration) | Rows (limit): tt / ss_cold / ff_hot | Area | Layout |
+|---|---|---|---|
+| etv_gate (`signoff/etv_gate.toml`) | commutator Ron (210 Ohm = R/100): 155 / 103 / 96 Ohm; switch Ron change over RECT 0.3..0.9 V (42 Ohm): 20 / 33 / 14 Ohm | 4308 um2 | `doc/layout_etv_gate.png` |
+| etv_cf (`signoff/etv_cf.toml`) | Cf mismatch (0.5 %): 0.003 / 0.003 / 0.003 %; with 10 samples at tt: 0.032 % | 19164 um2 | `doc/layout_etv_cf.png` |
+| etv_trim (`signoff/etv_trim.toml`) | bit-weight error (1 %): 0.14 / 0.11 / 0.16 %; strap to the other array (0.05 fF): 0.007 fF | 2824 um2 | `doc/layout_etv_trim.png` |
 
 Rows that the specification states at one corner leave the other cells empty; `doc/notes.rst` gives those rows'
-figures at the other corners from `signoff sim` runs. The verdict of this first channel is SIGNOFF OPEN: every
-failing item stands on `signoff/pending` (the parts not built yet).
+figures at the other corners from `signoff sim` runs. The verdict of the channel is SIGNOFF OPEN: every failing item
+stands on `signoff/pending` (the parts not built yet).
 
 ## Pins
 
@@ -218,31 +236,38 @@ blk_buf, blk_bias); VDD is 1.62 to 1.98 V everywhere.
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool installed on the machine that the project needs (`signoff help`). It
-runs the benches at every corner and with mismatch, holds each figure to the locked limits in
-`signoff/etavel.limits.toml`, and plants the faults of `tests/faults/`. The whole run took 10 to 13 minutes on
-8 cores and 71 to 88 CPU-minutes in three fresh clones (`.ci/run` prints its CPU time). Its last line is the verdict: only
-**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands on `signoff/pending`.
+The project is judged by `signoff`, a tool installed on the machine that the project needs (`signoff help`). `make
+check` runs it on four configurations: `signoff/etv_gate.toml`, `etv_cf.toml` and `etv_trim.toml` (each drawn block
+alone: DRC in KLayout and Magic, LVS, extraction, and its rows on the extracted netlist), then
+`signoff/etavel.toml` (every row of the specification at every corner and with mismatch, on the extracted core,
+held to the locked limits in `signoff/etavel.limits.toml`, and the planted faults of `tests/faults/`). The last line
+of each run is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
+stands on `signoff/pending`. `.ci/run` prints the CPU time of the whole test command.
 
 ## Set-up
 
-Tools: ngspice 45, sky130A under `$PDK_ROOT`, `signoff`, Python 3 with numpy and pytest (`.ci/run` installs the
-Python packages).
+Tools: ngspice 45, Magic and KLayout with sky130A under `$PDK_ROOT`, `signoff`, Python 3 with numpy and pytest
+(`.ci/run` installs the Python packages).
 
+    make layout   # draws the core: build/gds/etv_gate.gds, etv_cf.gds, etv_trim.gds (never committed)
     make frame    # one normal frame of the whole channel at typical; prints the held output (vout_mv)
-    make check    # the tests: measurement code's known-answer tests, signoff run, then signoff/pending
+    make check    # the tests: known-answer tests, the drawn core, the four sign-off runs, then signoff/pending
 
-Other targets: `make gmid` (gm/ID tables into build/gmid, used by `tools/gmid.py size`), `make blocks` (each
-block's own bench at typical).
+Other targets: `make plots` (the layout pictures in doc/, rendered from the built GDS by `layout/plot.py` with
+KLayout's Python module), `make gmid` (gm/ID tables into build/gmid, used by `tools/gmid.py size`), `make blocks`
+(each block's own bench at typical).
 
 ## Layout of the repository
 
-- `cells/` one block a file (etv_rect, etv_gate, etv_ota, etv_cf, etv_trim, etv_buf, etv_cmp, etv_bias) and the
-  channel `etv_chan.spice`
-- `benches/` sign-off benches (function, linearity, residual, settling, droop, noise, power, stability, startup),
-  block benches (`blk_*.sp`) and the frame generator with the transducer model (`benches/inc/frame.inc`)
-- `etavel/` measurement code (line fit, the trim search's rule, noise sums, ngspice driver); `tests/` its tests;
-  `tests/faults/` planted faults
+- `cells/` one block a file (etv_rect, etv_gate, etv_ota, etv_cf, etv_trim, etv_trimsw, etv_buf, etv_cmp, etv_bias)
+  and the channel `etv_chan.spice`
+- `benches/` sign-off benches (function, linearity, residual, settling, droop, noise, power, stability, startup,
+  loops, core_caps), block benches (`blk_*.sp`) and the frame generator with the transducer model
+  (`benches/inc/frame.inc`)
+- `layout/` the drawn core: `core.tcl` runs each block's script (`etv_gate.tcl`, `etv_cf.tcl`, `etv_trim.tcl`);
+  `plot.py` renders the pictures
+- `etavel/` measurement code (line fit, the trim search's rule, noise sums, hold means, ngspice driver); `tests/` its
+  tests; `tests/faults/` planted faults
 - `tools/gmid.py` gm/ID tables from ngspice sweeps
-- `signoff/` the configuration, the locked limits' copy and `pending`
-- `doc/` design review, design notes
+- `signoff/` the configurations, the locked limits' copy and `pending`
+- `doc/` design review, design notes, layout pictures
