@@ -12,7 +12,9 @@ check: test layout signoff pending
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/core.tcl
-	CELL=$* $(MAGIC) layout/core.tcl </dev/null
+	@mkdir -p build/gds
+	CELL=$* $(MAGIC) layout/core.tcl </dev/null >build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	@grep "^layout:" build/gds/$*.log && test -s $@
 
 # the committed pictures of the drawn cells, doc/layout_CELL.png, rendered from the built GDS
 plots: layout

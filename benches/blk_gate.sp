@@ -1,10 +1,9 @@
 * blk_gate: etv_gate alone: bootstrapped-switch Ron against RECT, commutator Ron, edge charge, total R
-* Seven copies of the block, each with ideal summing nodes (the OTA's virtual grounds) through
-* ammeter sources; GATE and SGN come through kit buffers with 100 ps source edges.
-* Frame: GATE high 100..171.4 ns (SGN = 1), SGN falls at 250 ns, GATE high 300..371.4 ns (SGN = 0),
-* SGN rises at 450 ns. Figures are read 6 ns before each gate closes.
 .include ../cells/etv_gate.spice
 
+* seven copies of the block, each with ideal summing nodes (the OTA's virtual grounds) through ammeter sources;
+* GATE and SGN through kit buffers with 100 ps source edges: GATE high 100..171.4 ns (SGN = 1), SGN falls at
+* 250 ns, GATE high 300..371.4 ns (SGN = 0), SGN rises at 450 ns; figures read 6 ns before each gate closes
 vdd vdd 0 {vdd}
 
 * ---- digital inputs through kit buffers --------------------------------------------------------

@@ -1,6 +1,4 @@
-* core_caps: capacitance of the summing nodes on the drawn core (etv_gate, etv_cf, etv_trim extracted) [R10, K7]
-* Every other net sits at its hold level from a source (AC ground); one copy drives SUMP, the other SUMN, with
-* 1 V at 1 MHz, and each source's current gives C = Im(I)/(2.pi.f).
+* core_caps: the summing nodes' capacitance on the drawn core (etv_gate, etv_cf, etv_trim) [R10, K7]
 .include ../cells/etv_gate.spice
 .include ../cells/etv_cf.spice
 .include ../cells/etv_trim.spice
@@ -10,6 +8,8 @@ xc SUMP SUMN OUTP OUTN REP RST VDD VSS etv_cf
 xt SUMP SUMN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 VSS etv_trim
 .ends core
 
+* every other net sits at its hold level from a source (AC ground); one copy drives SUMP, the other SUMN, with
+* 1 V at 1 MHz, and each source's current gives C = Im(I)/(2.pi.f)
 vdd vdd 0 {vdd}
 * hold: GATE and RST low, SGN high, outputs at VOCM, summing nodes at REP, bottom plates at VTL
 vrect rect 0 0.4

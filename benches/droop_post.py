@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the droop bench: the held output over the whole 5 us hold, in 5 ns means (finding K1).
-
-Prints droop_mv (largest change of a 5 ns mean of V(VOP) - V(VON) from the first one, at the hold start), kick_mv
-(largest distance of a 5 ns mean from the straight line through the hold: clock kicks and steps), cm_drift_mv (the
-same largest change for the outputs' common mode) and vhold_mv (the held difference at the hold start).
-"""
+"""Post script of the droop bench: the held output over the whole 5 us hold, in 5 ns means (finding K1)."""
 import os
 import sys
 from pathlib import Path
@@ -24,6 +19,8 @@ def main():
     rows = spice.table(folder / "hold.txt", 4)
     vd = hold.block_means([(r[0], r[1]) for r in rows], thold, thold + HOLD, WINDOW)
     cm = hold.block_means([(r[2], r[3]) for r in rows], thold, thold + HOLD, WINDOW)
+    # droop: largest change of a 5 ns mean from the first; kick: largest distance from the hold's straight line;
+    # cm_drift: the outputs' common mode's largest change; vhold: the held difference at the hold start
     print(f"droop_mv = {1000 * hold.droop(vd):.4f}")
     print(f"kick_mv = {1000 * hold.kick(vd):.4f}")
     print(f"cm_drift_mv = {1000 * hold.droop(cm):.4f}")

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Residual bench (command; rows residual, residual_stretch and the trim step's rows).
-
-One ngspice process (pipe mode) on the sample's netlist: at 27 C and 1.8 V one test frame whose code steps from 0
-to 31 a bit at a time in its hold gives the offset before trim and the five bit weights (finding K4); a comparator
-staircase gives its trip points; the two searches and their mean follow etavel.trim; at the corner's temperature
-and supply a test frame stepped from 0 to 31 at once gives the step there, and a normal frame with equal 300 mV
-bursts at the kept code gives the residual.
-"""
+"""Residual bench: trim code found at 27 C and 1.8 V, then the residual and the trim step at the corner."""
 import os
 import sys
 from pathlib import Path
@@ -112,6 +105,7 @@ def main():
         f".include {ROOT}/cells/etv_chan.spice",
         f".include {ROOT}/benches/inc/frame.inc",
         ".end", ""]))
+    # one ngspice process (pipe mode) on the sample's netlist, so that the search computes between runs
     session = spice.Session(deck, folder)
     try:
         # 1. the code is found at 27 C and 1.8 V: one test frame stepped 0, 1, 3, 7, 15, 31 in its hold

@@ -1,6 +1,4 @@
-* settling: full-scale frame (three 400 mV echoes, trim code 16) with the gate at 750 ns and at 870 ns (finding K1)
-* The held output 100 ns after the last gate closes (plus the 4 ns of GATE's buffer) against its settled value,
-* the mean over 300..400 ns after the close; settle_mv is the worse of the two frames (row settling, ss_cold).
+* settling: full-scale frames (three 400 mV echoes, code 16), gate at 750 and 870 ns (finding K1), row settling
 .include ../cells/etv_chan.spice
 .include inc/frame.inc
 .param ae1=0.4 ae2=0 ab1=0 ab2=0 t4v=1 td=750n
@@ -9,6 +7,7 @@
 save v(VOP) v(VON)
 run
 let vd = v(VOP) - v(VON)
+* the held output 100 ns after the last gate closes (plus GATE's 4 ns buffer) against the mean over 300..400 ns
 meas tran v100a find vd at=6.1897u
 meas tran vseta avg vd from=6.3897u to=6.4897u
 let s750 = abs(v100a - vseta)*1000

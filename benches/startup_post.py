@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the startup bench: when the channel's output common mode settles after power-up (finding K5).
-
-Reads warmup.txt (time, common mode of VOP and VON), takes means over each PH1/PH2 period from the first clock
-edge, and prints t_cm_us (from the ramp's start until every later period mean stays within 1 mV of the final
-value, the mean of the last 2 us) and cm_final_v.
-"""
+"""Post script of the startup bench: when the channel's output common mode settles after power-up (finding K5)."""
 import os
 import sys
 from pathlib import Path
@@ -17,6 +12,8 @@ TPH, T0, T1, TOL = 285.71e-9, 1.01e-6, 30e-6, 1e-3
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    # means over each PH1/PH2 period from the first clock edge; settled: every later mean within 1 mV of the final
+    # value (the mean of the last 2 us); t_cm_us counts from the ramp's start
     rows = spice.table(folder / "warmup.txt", 2)
     means = hold.block_means([(r[0], r[1]) for r in rows], T0, T1, TPH)
     t, final = hold.settled_after(means, TOL, int(2e-6 / TPH))

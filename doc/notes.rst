@@ -167,7 +167,8 @@ core; the sum of its runs' wall times, one ngspice thread each, read from the ru
 residual 2225 (31 runs), linearity 902 (3), function 232 (3), blk_trim 204 (3), startup 193 (3), droop 101 (1),
 settling 82 (1), power 47 (1), blk_rect 42 (3), noise 11 (3), loops 4 (3), stability 3 (3), core_caps 1 (3):
 about 67 minutes, and the planted fault's rerun of blk_trim about 3 more. The three blocks' own configurations take
-about 2 CPU-minutes together (etv_gate 1.9, etv_cf 0.2, etv_trim 0.1).
+about 2 CPU-minutes together (etv_gate 1.9, etv_cf 0.2, etv_trim 0.1). The whole of ``.ci/run`` in a fresh clone took
+76 CPU-minutes and 11.8 minutes on 8 cores, against the plan's 120 CPU-minutes and 30 minutes.
 
 Rows by corner
 --------------

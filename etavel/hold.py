@@ -1,13 +1,10 @@
-"""The held output over a hold: block means, largest deviation from the hold start, and kicks.
-
-A waveform is a list of (t, v) samples in time order. Means are taken over consecutive blocks of `window` seconds
-(the row's 5 ns), so that a clock kick of a few ns counts in full and sampling noise does not.
-"""
+"""The held output over a hold, from (t, v) samples in time order: block means, droop, kicks, settling time."""
 import math
 
 
 def block_means(samples, t0, t1, window):
-    """[(block centre, mean of v over the block)] for blocks of `window` from t0 to t1 (trapezoidal means)."""
+    """[(block centre, mean of v over the block)] for blocks of `window` from t0 to t1 (trapezoidal means): with the
+    row's 5 ns a clock kick of a few ns counts in full."""
     if t1 <= t0 or window <= 0:
         raise ValueError("empty hold or window")
     if not samples or samples[0][0] > t0 or samples[-1][0] < t1:

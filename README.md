@@ -242,7 +242,8 @@ alone: DRC in KLayout and Magic, LVS, extraction, and its rows on the extracted 
 `signoff/etavel.toml` (every row of the specification at every corner and with mismatch, on the extracted core,
 held to the locked limits in `signoff/etavel.limits.toml`, and the planted faults of `tests/faults/`). The last line
 of each run is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
-stands on `signoff/pending`. `.ci/run` prints the CPU time of the whole test command.
+stands on `signoff/pending`. `.ci/run` prints the CPU time of the whole test command: in a fresh clone with an
+empty HOME it took 11.8 minutes on 8 cores and 76 CPU-minutes (2026-12-19).
 
 ## Set-up
 
