@@ -1,85 +1,42 @@
 # etv_cf: Cf array (2 x 8 MIM units in a 4 x 4 checkerboard, dummy ring) and reset switches.
 
-proc etv_cf_box {x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1,$x2)}]] [format %.3fum [expr {min($y1,$y2)}]] \
-        [format %.3fum [expr {max($x1,$x2)}]] [format %.3fum [expr {max($y1,$y2)}]]
-}
-proc etv_cf_rect {layer x1 y1 x2 y2} {
-    etv_cf_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-# a wire of width w from (x1,y1) to (x2,y2), horizontal or vertical
-proc etv_cf_wire {layer w x1 y1 x2 y2} {
-    set h [expr {$w / 2.0}]
-    if {$y1 == $y2} {
-        etv_cf_rect $layer $x1 [expr {$y1 - $h}] $x2 [expr {$y1 + $h}]
-    } else {
-        etv_cf_rect $layer [expr {$x1 - $h}] $y1 [expr {$x1 + $h}] $y2
-    }
-}
 # contacts between metal levels lo..hi at (x, y), each with its metal pads
 proc etv_cf_via {x y lo hi} {
     # contact name, contact size, pad size of the lower and upper metal
     set cut {1 {via1 0.26 0.38 0.38} 2 {via2 0.28 0.40 0.50} 3 {via3 0.32 0.50 0.50} 4 {via4 1.18 1.40 1.60}}
     for {set m $lo} {$m < $hi} {incr m} {
         lassign [dict get $cut $m] c s plo phi
-        etv_cf_rect metal$m [expr {$x - $plo/2}] [expr {$y - $plo/2}] [expr {$x + $plo/2}] [expr {$y + $plo/2}]
-        etv_cf_rect metal[expr {$m + 1}] [expr {$x - $phi/2}] [expr {$y - $phi/2}] [expr {$x + $phi/2}] [expr {$y + $phi/2}]
-        etv_cf_rect $c [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s/2}] [expr {$y + $s/2}]
+        core_rect metal$m [expr {$x - $plo/2}] [expr {$y - $plo/2}] [expr {$x + $plo/2}] [expr {$y + $plo/2}]
+        core_rect metal[expr {$m + 1}] [expr {$x - $phi/2}] [expr {$y - $phi/2}] [expr {$x + $phi/2}] [expr {$y + $phi/2}]
+        core_rect $c [expr {$x - $s/2}] [expr {$y - $s/2}] [expr {$x + $s/2}] [expr {$y + $s/2}]
     }
 }
-# place a generated cell with its origin at (x, y); flip = 1 mirrors it about its own vertical axis
-proc etv_cf_place {def name x y {flip 0}} {
-    if {$flip} {
-        getcell $def h child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-    } else {
-        getcell $def child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-    }
-    identify $name
-    select clear
-}
-# one generated device definition (its first use is removed; etv_cf_place makes the real ones)
-proc etv_cf_def {gen args} {
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$gen etv_cf_tmp {*}$args
-    set def [instance list celldef etv_cf_tmp]
-    select cell etv_cf_tmp
-    delete
-    select clear
-    return $def
-}
-proc etv_cf_label {name layer x y} {
-    etv_cf_box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name c $layer
-    port make
-}
-
 # A nf = 1 MOS at (xd, yd): source and drain leave sideways on metal1 to via1 pads at xd -/+ 1.8,
 # then run as metal2 verticals to yl/yr, landing on metal ll/lr; the gate leaves upward and the
 # guard ring's bottom bar downward, each by metal1, via1 and metal2 to its metal3 line.
 proc etv_cf_mos {def name xd yd w yl ll yr lr ygate yguard} {
-    etv_cf_place $def $name $xd $yd
+    core_place $def $name $xd $yd
     set ym [expr {$yd - 0.2}]
     foreach {s ye le} [list -1 $yl $ll 1 $yr $lr] {
         set xp [expr {$xd + 1.8 * $s}]
-        etv_cf_wire metal1 0.4 [expr {$xd + 0.22 * $s}] $ym $xp $ym
+        core_wire metal1 0.4 [expr {$xd + 0.22 * $s}] $ym $xp $ym
         etv_cf_via $xp $ym 1 2
-        etv_cf_wire metal2 0.4 $xp $ym $xp $ye
+        core_wire metal2 0.4 $xp $ym $xp $ye
         etv_cf_via $xp $ye 2 $le
     }
     # gate: the generator's top pad sits w/2 + 0.12 above the centre
     set yp [expr {$yd + $w / 2.0 + 0.12}]
     set yv [expr {$yd + $w / 2.0 + 1.1}]
-    etv_cf_wire metal1 0.29 $xd $yp $xd $yv
+    core_wire metal1 0.29 $xd $yp $xd $yv
     etv_cf_via $xd $yv 1 2
-    etv_cf_wire metal2 0.4 $xd $yv $xd $ygate
+    core_wire metal2 0.4 $xd $yv $xd $ygate
     etv_cf_via $xd $ygate 2 3
     # guard ring's metal1 bar, w/2 + 0.63 below the centre
     set yb [expr {$yd - $w / 2.0 - 0.63}]
     set yv [expr {$yd - $w / 2.0 - 1.35}]
-    etv_cf_wire metal1 0.4 $xd $yb $xd $yv
+    core_wire metal1 0.4 $xd $yb $xd $yv
     etv_cf_via $xd $yv 1 2
-    etv_cf_wire metal2 0.4 $xd $yv $xd $yguard
+    core_wire metal2 0.4 $xd $yv $xd $yguard
     etv_cf_via $xd $yguard 2 3
 }
 
@@ -87,7 +44,7 @@ proc etv_cf_mos {def name xd yd w yl ll yr lr ygate yguard} {
 proc draw_etv_cf {} {
     # ---- the MIM array -------------------------------------------------------------------------
     # unit: 15.6 x 15.6 um capm; its metal3 plate spans -/+8.73 x -/+8.0 about the origin
-    set mim [etv_cf_def sky130_fd_pr__cap_mim_m3_1 w 15.6 l 15.6]
+    set mim [core_def sky130_fd_pr__cap_mim_m3_1 w 15.6 l 15.6]
     # 17.46 plate + 5.3 channel: 1.2 gap (capm.11), two 1.0 buses 0.4 apart, 1.7 gap; the channel
     # also carries two metal5 straps (1.6 wide, 1.6 apart) and their metal4 tabs, 0.62 from the next strip
     set px 22.76
@@ -97,7 +54,7 @@ proc draw_etv_cf {} {
     for {set c -1} {$c <= 4} {incr c} {
         for {set r -1} {$r <= 4} {incr r} {
             # the right half is mirrored: capm toward the outside, bottom-plate strips toward x = 0
-            set flip [expr {$c >= 2}]
+            set orient [expr {$c >= 2 ? "h" : ""}]
             if {$c < 0 || $c > 3 || $r < 0 || $r > 3} {
                 set kind d
             } elseif {($c + $r) % 2 == 0} {
@@ -106,7 +63,7 @@ proc draw_etv_cf {} {
                 set kind b
             }
             set k($c,$r) $kind
-            etv_cf_place $mim x${kind}_${c}_$r $xc($c) $yr($r) $flip
+            core_place $mim x${kind}_${c}_$r $xc($c) $yr($r) $orient
         }
     }
 
@@ -116,14 +73,14 @@ proc draw_etv_cf {} {
         for {set r -1} {$r <= 4} {incr r} {
             if {$k($c,$r) ne "d"} continue
             set s [expr {$c >= 2 ? -1 : 1}]
-            etv_cf_rect metal4 [expr {$xc($c) + 6.5 * $s}] [expr {$yr($r) - 7.6}] \
+            core_rect metal4 [expr {$xc($c) + 6.5 * $s}] [expr {$yr($r) - 7.6}] \
                 [expr {$xc($c) + 8.71 * $s}] [expr {$yr($r) + 7.6}]
             if {($c == -1 || $c == 4) && $r < 4} {
-                etv_cf_rect metal3 [expr {$xc($c) - 6}] [expr {$yr($r) + 7.9}] \
+                core_rect metal3 [expr {$xc($c) - 6}] [expr {$yr($r) + 7.9}] \
                     [expr {$xc($c) + 6}] [expr {$yr($r) + $py - 7.9}]
             }
             if {($r == -1 || $r == 4) && $c < 4} {
-                etv_cf_rect metal4 [expr {$xc($c) + 6}] [expr {$yr($r) - 3}] \
+                core_rect metal4 [expr {$xc($c) + 6}] [expr {$yr($r) - 3}] \
                     [expr {$xc([expr {$c + 1}]) - 6}] [expr {$yr($r) + 3}]
             }
         }
@@ -148,16 +105,16 @@ proc draw_etv_cf {} {
         set left [expr {$x < 0}]
         # inner track for OUTN on the left and OUTP on the right, outer track for the others
         if {($net eq "n") == $left} { set yend $y3 } else { set yend $y4 }
-        etv_cf_wire metal3 1.0 $x $ytop3 $x $yend
+        core_wire metal3 1.0 $x $ytop3 $x $yend
         etv_cf_via $x $yend 2 3
     }
     for {set c 0} {$c <= 3} {incr c} {
         for {set r 0} {$r <= 3} {incr r} {
             if {$k($c,$r) eq "a"} {
-                etv_cf_rect metal3 [expr {$xc($c) + 8.7}] [expr {$yr($r) - 6}] \
+                core_rect metal3 [expr {$xc($c) + 8.7}] [expr {$yr($r) - 6}] \
                     [expr {$xc($c) + 10.0}] [expr {$yr($r) + 6}]
             } else {
-                etv_cf_rect metal3 [expr {$xc($c) - 10.0}] [expr {$yr($r) - 6}] \
+                core_rect metal3 [expr {$xc($c) - 10.0}] [expr {$yr($r) - 6}] \
                     [expr {$xc($c) - 8.7}] [expr {$yr($r) + 6}]
             }
         }
@@ -165,19 +122,19 @@ proc draw_etv_cf {} {
     # output tracks; the crossover at x = 0: OUTP steps down on metal2, OUTN's bus runs on to the
     # outer track and crosses on metal3
     set xo $bus(n,3)
-    etv_cf_wire metal2 0.8 [expr {$bus(n,0) - 0.5}] $y3 -0.3 $y3
-    etv_cf_wire metal2 0.8 0.3 $y3 [expr {-$bus(n,0) + 0.5}] $y3
-    etv_cf_wire metal2 0.8 [expr {-$xo - 0.5}] $y4 1.1 $y4
-    etv_cf_wire metal2 0.8 2.0 $y4 [expr {$xo + 0.5}] $y4
-    etv_cf_rect metal2 0.3 [expr {$y4 - 0.4}] 1.1 [expr {$y3 + 0.4}]
-    etv_cf_wire metal3 1.0 $bus(n,1) $y3 $bus(n,1) $y4
-    etv_cf_wire metal3 0.8 [expr {$bus(n,1) - 0.5}] $y4 3.0 $y4
+    core_wire metal2 0.8 [expr {$bus(n,0) - 0.5}] $y3 -0.3 $y3
+    core_wire metal2 0.8 0.3 $y3 [expr {-$bus(n,0) + 0.5}] $y3
+    core_wire metal2 0.8 [expr {-$xo - 0.5}] $y4 1.1 $y4
+    core_wire metal2 0.8 2.0 $y4 [expr {$xo + 0.5}] $y4
+    core_rect metal2 0.3 [expr {$y4 - 0.4}] 1.1 [expr {$y3 + 0.4}]
+    core_wire metal3 1.0 $bus(n,1) $y3 $bus(n,1) $y4
+    core_wire metal3 0.8 [expr {$bus(n,1) - 0.5}] $y4 3.0 $y4
     etv_cf_via 2.6 $y4 2 3
     # output ports: the outer buses run down to the bottom edge
-    etv_cf_wire metal3 1.0 [expr {-$xo}] $y4 [expr {-$xo}] $ybot
-    etv_cf_wire metal3 1.0 $xo $y4 $xo $ybot
-    etv_cf_label OUTP metal3 [expr {-$xo}] [expr {$ybot + 0.5}]
-    etv_cf_label OUTN metal3 $xo [expr {$ybot + 0.5}]
+    core_wire metal3 1.0 [expr {-$xo}] $y4 [expr {-$xo}] $ybot
+    core_wire metal3 1.0 $xo $y4 $xo $ybot
+    core_label OUTP metal3 [expr {-$xo}] [expr {$ybot + 0.5}]
+    core_label OUTN metal3 $xo [expr {$ybot + 0.5}]
 
     # ---- top plates: metal5 straps in the channels, metal4 tracks above the array -------------
     # A unit's top plate reaches its strap by a metal4 tab on the side away from its strip (left on
@@ -199,11 +156,11 @@ proc draw_etv_cf {} {
             set yhi [expr {$yend + 0.8}]
             if {($c == 0 || $c == 3) && $d < 10} { set yhi $ytopedge; set xport($unet) $x }
             set xstrap($unet,$c) $x
-            etv_cf_wire metal5 1.6 $x [expr {$yr(0) - 1.0}] $x $yhi
+            core_wire metal5 1.6 $x [expr {$yr(0) - 1.0}] $x $yhi
             # via4 can't sit on the MIM contact: the via lands in the channel at the tab's end
             for {set r 0} {$r <= 3} {incr r} {
                 if {$k($c,$r) ne $unet} continue
-                etv_cf_wire metal4 1.6 [expr {$xc($c) + $s * 8.2}] $yr($r) [expr {$x + $s * 0.7}] $yr($r)
+                core_wire metal4 1.6 [expr {$xc($c) + $s * 8.2}] $yr($r) [expr {$x + $s * 0.7}] $yr($r)
                 etv_cf_via $x $yr($r) 4 5
             }
             etv_cf_via $x $yend 4 5
@@ -211,17 +168,17 @@ proc draw_etv_cf {} {
     }
     set xa [expr {$xstrap(a,0) - 0.9}] ;# outer end of SUMP's left track
     set xb [expr {$xstrap(b,0) - 0.9}] ;# outer end of SUMN's left track
-    etv_cf_wire metal4 1.6 $xa $y2 0.8 $y2
-    etv_cf_rect metal4 -0.8 [expr {$y1 - 0.8}] 0.8 [expr {$y2 + 0.8}]
-    etv_cf_wire metal4 1.6 -0.8 $y1 [expr {-$xb}] $y1
-    etv_cf_wire metal4 1.6 $xb $y1 -2.0 $y1
-    etv_cf_wire metal4 1.6 2.0 $y2 [expr {-$xa}] $y2
+    core_wire metal4 1.6 $xa $y2 0.8 $y2
+    core_rect metal4 -0.8 [expr {$y1 - 0.8}] 0.8 [expr {$y2 + 0.8}]
+    core_wire metal4 1.6 -0.8 $y1 [expr {-$xb}] $y1
+    core_wire metal4 1.6 $xb $y1 -2.0 $y1
+    core_wire metal4 1.6 2.0 $y2 [expr {-$xa}] $y2
     etv_cf_via -2.8 $y1 4 5
     etv_cf_via 2.8 $y2 4 5
-    etv_cf_rect metal5 -3.6 [expr {$y1 - 0.8}] -2.0 [expr {$y2 + 0.8}]
-    etv_cf_wire metal5 1.6 -3.6 $y2 3.6 $y2
-    etv_cf_label SUMP metal5 $xport(a) [expr {$ytopedge - 0.8}]
-    etv_cf_label SUMN metal5 $xport(b) [expr {$ytopedge - 0.8}]
+    core_rect metal5 -3.6 [expr {$y1 - 0.8}] -2.0 [expr {$y2 + 0.8}]
+    core_wire metal5 1.6 -3.6 $y2 3.6 $y2
+    core_label SUMP metal5 $xport(a) [expr {$ytopedge - 0.8}]
+    core_label SUMN metal5 $xport(b) [expr {$ytopedge - 0.8}]
 
     # ---- reset switches, one row above the tracks ------------------------------------------------
     set ybp 85.2   ;# OUTP bridge (metal3)
@@ -232,10 +189,10 @@ proc draw_etv_cf {} {
     set yrb 110.0  ;# rstb line
     set yrs 111.6  ;# RST line
     set yrep 113.2 ;# REP line
-    set nsw [etv_cf_def sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 viagb 100 botc 0]
-    set psh [etv_cf_def sky130_fd_pr__pfet_01v8 w 15 l 0.15 nf 1 viagb 100 botc 0]
-    set ninv [etv_cf_def sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 viagb 100 botc 0]
-    set pinv [etv_cf_def sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 viagb 100 botc 0]
+    set nsw [core_def sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 viagb 100 botc 0]
+    set psh [core_def sky130_fd_pr__pfet_01v8 w 15 l 0.15 nf 1 viagb 100 botc 0]
+    set ninv [core_def sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 viagb 100 botc 0]
+    set pinv [core_def sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 viagb 100 botc 0]
     # summing-node switches to REP: outer side to the outer track (metal4), inner side to REP
     etv_cf_mos $nsw mrp -30 $yd 2 $y2 4 $yrep 3 $yrs $yss
     etv_cf_mos $nsw mrn 30 $yd 2 $yrep 3 $y2 4 $yrs $yss
@@ -249,21 +206,21 @@ proc draw_etv_cf {} {
     etv_cf_mos $pinv mi1p 16 $yd 2 $yrb 3 $ydd 3 $yrs $ydd
     # metal3 lines of the row, the output risers and the dummy ring's ties to VSS
     set xr $bus(n,2)
-    etv_cf_wire metal3 1.0 [expr {-$xr}] $ytop3 [expr {-$xr}] [expr {$ybp + 0.4}]
-    etv_cf_wire metal3 1.0 $xr $ytop3 $xr [expr {$ybn + 0.4}]
-    etv_cf_wire metal3 0.8 [expr {-$xr - 0.5}] $ybp 8.4 $ybp
-    etv_cf_wire metal3 0.8 -8.4 $ybn [expr {$xr + 0.5}] $ybn
+    core_wire metal3 1.0 [expr {-$xr}] $ytop3 [expr {-$xr}] [expr {$ybp + 0.4}]
+    core_wire metal3 1.0 $xr $ytop3 $xr [expr {$ybn + 0.4}]
+    core_wire metal3 0.8 [expr {-$xr - 0.5}] $ybp 8.4 $ybp
+    core_wire metal3 0.8 -8.4 $ybn [expr {$xr + 0.5}] $ybn
     set xe $xc(4)
-    etv_cf_wire metal3 0.8 [expr {-$xe - 0.5}] $yss [expr {$xe + 0.5}] $yss
+    core_wire metal3 0.8 [expr {-$xe - 0.5}] $yss [expr {$xe + 0.5}] $yss
     foreach x [list [expr {-$xe}] $xe] {
-        etv_cf_wire metal3 1.0 $x [expr {$yr(4) + 6}] $x [expr {$yss + 0.4}]
+        core_wire metal3 1.0 $x [expr {$yr(4) + 6}] $x [expr {$yss + 0.4}]
     }
-    etv_cf_wire metal3 0.8 [expr {-$xe - 0.5}] $ydd [expr {$xe + 0.5}] $ydd
-    etv_cf_wire metal3 0.8 -14.4 $yrb 14.4 $yrb
-    etv_cf_wire metal3 0.8 -30.2 $yrs 30.2 $yrs
-    etv_cf_wire metal3 0.8 -28.4 $yrep 28.4 $yrep
-    etv_cf_label VSS metal3 [expr {-$xe}] $yss
-    etv_cf_label VDD metal3 $xe $ydd
-    etv_cf_label RST metal3 -20 $yrs
-    etv_cf_label REP metal3 -20 $yrep
+    core_wire metal3 0.8 [expr {-$xe - 0.5}] $ydd [expr {$xe + 0.5}] $ydd
+    core_wire metal3 0.8 -14.4 $yrb 14.4 $yrb
+    core_wire metal3 0.8 -30.2 $yrs 30.2 $yrs
+    core_wire metal3 0.8 -28.4 $yrep 28.4 $yrep
+    core_label VSS metal3 [expr {-$xe}] $yss
+    core_label VDD metal3 $xe $ydd
+    core_label RST metal3 -20 $yrs
+    core_label REP metal3 -20 $yrep
 }
