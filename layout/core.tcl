@@ -1,7 +1,4 @@
-# Etavel drawn core: runs one block's drawing (layout/CELL.tcl, proc draw_CELL) and writes build/gds/CELL.gds.
-# Usage (make layout does it for etv_gate, etv_cf and etv_trim):
-#   CELL=etv_gate magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# Devices come from the kit's generators (sky130::*_draw); the block files place them and draw the wires.
+# Etavel drawn core: CELL=etv_gate magic -dnull ... layout/core.tcl draws layout/CELL.tcl into build/gds/CELL.gds
 # drawing primitives shared by the block scripts (coordinates in um)
 proc core_box {x1 y1 x2 y2} {
     box [format %.3fum [expr {min($x1,$x2)}]] [format %.3fum [expr {min($y1,$y2)}]] \
