@@ -2,8 +2,6 @@
 .include ../cells/etv_chan.spice
 .include inc/frame.inc
 .param ae1=0.4 ae2=0 ab1=0 ab2=0 t4v=1 td=750n
-* the hold's start (frame.inc's thold) as a node, so that the post script reads the frame's own value
-vthold thold_n 0 {thold}
 .tran 0.5n 11.25u 0 0.5n
 .control
 save v(VOP) v(VON) v(thold_n)

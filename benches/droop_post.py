@@ -19,7 +19,7 @@ def main():
     rows = spice.table(folder / "hold.txt", 4)
     vd = hold.block_means([(r[0], r[1]) for r in rows], thold, thold + HOLD, WINDOW)
     cm = hold.block_means([(r[2], r[3]) for r in rows], thold, thold + HOLD, WINDOW)
-    # droop: largest change of a 5 ns mean from the first; kick: largest distance from the hold's straight line;
+    # droop: largest change of a 5 ns mean from the first; kick: largest change from one 5 ns mean to the next;
     # cm_drift: the outputs' common mode's largest change; vhold: the held difference at the hold start
     print(f"droop_mv = {1000 * hold.droop(vd):.4f}")
     print(f"kick_mv = {1000 * hold.kick(vd):.4f}")

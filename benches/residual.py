@@ -29,11 +29,11 @@ def alter(params):
     return "\n".join(f"alterparam {pair}" for pair in params.split())
 
 
-def frame(session, params, stop, thold, name, step="1n"):
-    """Run one frame with these parameters; return (held differential, held common mode) over 20 ns. Test frames
-    carry no burst and run with a 5 ns largest step; normal frames, with 14 MHz bursts, with 1 ns."""
+def frame(session, params, stop, thold, name):
+    """Run one normal frame with these parameters (14 MHz bursts, 1 ns largest step); return (held differential,
+    held common mode), each a 20 ns mean from thold."""
     session.cmd(alter(params) + "\nreset\nsave v(vop) v(von)")
-    session.cmd(f"tran 0.2n {stop:.4g} 0 {step}")
+    session.cmd(f"tran 0.2n {stop:.4g} 0 1n")
     text = session.cmd(f"let vdiff = v(vop) - v(von)\nmeas tran {name}_d avg vdiff from={thold:.5g} to={thold + 20e-9:.5g}\n"
                        f"meas tran {name}_c avg v(vop) from={thold:.5g} to={thold + 20e-9:.5g}\n"
                        f"meas tran {name}_n avg v(von) from={thold:.5g} to={thold + 20e-9:.5g}")
@@ -111,8 +111,7 @@ def main():
         # 1. the code is found at 27 C and 1.8 V: one test frame stepped 0, 1, 3, 7, 15, 31 in its hold
         session.cmd("option temp=27\n" + alter("vdd=1.8"))
         held, vcm = stepped(session, "rforce=1e12 cmpv=0 swapv=0", "w", [[k] for k in range(5)])
-        out0 = held[0]
-        weights = [held[k + 1] - held[k] for k in range(5)]
+        out0, weights = trim.weights(held)
         # 2. the comparator's trip points, forced at the held common mode
         vt0, vt1 = trip(session, 0, vcm, 1.8), trip(session, 1, vcm, 1.8)
         # 3. the search's own rule
@@ -128,8 +127,8 @@ def main():
                      f"{NOSTEP}", THOLD_NORMAL + 40e-9, THOLD_NORMAL, "res")[0]
     finally:
         session.close()
-    step27 = sum(weights) / 31
-    step = (high - low) / 31
+    step27 = trim.step(weights)
+    step = (high - low) / trim.TOP
     print(f"vos_mv = {1000 * trim.offset_before_trim(out0, weights):.4f}")
     print(f"vcmp_mv = {1000 * (vt0 - vt1) / 2:.4f}")
     print(f"code_a = {found['a']}")

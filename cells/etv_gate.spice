@@ -74,8 +74,9 @@ XMSn S SB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XMSp S SB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- commutator: four matched switches at the virtual ground ----------------------------------
-* W/L = 16/0.15: Ron about 70 Ohm at tt (0.45 V), 100 Ohm at ss_cold (1.62 V, 0.45 V) and at ff_hot (0.75 V), against
-* R/100 = 210 Ohm [R11]; switched only while GATE is low, so their charge meets no signal current.
+* W/L = 16/0.15: Ron at most 155 Ohm at tt (0.75 V, the summing nodes' highest level), 103 Ohm at ss_cold (0.45 V)
+* and 96 Ohm at ff_hot (0.75 V) on the extracted layout (etv_gate's row commutator_ron), against R/100 = 210 Ohm [R11];
+* switched only while GATE is low, so their charge meets no signal current.
 XMC1 YA S SUMP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMC2 YA SB SUMN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMC3 YB S SUMN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -1,6 +1,6 @@
 * etv_trim: the two 5-bit offset-trim capacitor arrays of one row (bottom plates driven by etv_trimsw)
 .subckt etv_trim SUMP SUMN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 VSS
-* Cu = cap_mim_m3_1 w = l = 2.09 um: 2.0 fF/um2 x (w + 0.15)^2 = 10.0 fF; one code = 2.Cu.(VTH - VTL)/Cf [R6, R10];
+* Cu = cap_mim_m3_1 w = l = 2.09 um: 2.0 fF/um2 x (w + 0.15)^2 = 10.0 fF; one code = 2.Cu.(VTH - VTL)/Cf times the buffer's gain at VOP - VON [R6, R10];
 * 31 units a node, each a separate instance so that mismatch draws per unit; top plates on the summing nodes
 * (the quiet side), bottom plates on BPk/BNk
 * bit 0: 1 unit(s) a node

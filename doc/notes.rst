@@ -154,6 +154,17 @@ the plan's block table gives one block with the code pins.
     sides, so matching is unaffected, but the trim step (set on the extracted core) would be about 3.5 % lower in
     silicon if so, inside the K2 rows' margins. Open: not resolved here.
 
+Open for the trim logic
+-----------------------
+
+34. **The kept code sits half a step low.** Over the 31 residual runs the kept code is the best code or one below it,
+    never one above: the SAR keeps a bit unless the comparator calls the output too high, so each search ends on the
+    highest code below its trip point, and the mean (A + B + 1) // 2 does not undo that half step. With the residual
+    frame's own signal-dependent shift (the normal frame at the kept code sits 0.4 to 0.6 mV more negative than the
+    test frame predicts at tt) both errors take the same sign; that is most of the stretch row's miss at ff_hot
+    (1.61 mV). The rule is the trim logic's, which comes next: half a step of offset in the search's threshold, or
+    rounding toward the linear estimate, is the fix to try there.
+
 Bench cost (third review, K4)
 -----------------------------
 

@@ -39,6 +39,8 @@ def nonlinearity(amplitudes, outputs):
     amplitude; intercept the amplitude at which the line crosses zero output (input-referred, finding K3); fs the
     output at the largest amplitude; nl_pct the largest error from the line in % of |fs|; worst its amplitude."""
     slope, intercept = line(amplitudes, outputs)
+    if not abs(slope) * (amplitudes[-1] - amplitudes[0]) > 1e-9 * max(abs(y) for y in outputs):
+        raise FitError("the output does not move with the amplitude: no conversion to judge")
     fs = outputs[-1]
     if fs == 0:
         raise FitError("the output at full scale is zero: no conversion to judge")

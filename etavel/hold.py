@@ -38,14 +38,9 @@ def droop(means):
 
 
 def kick(means):
-    """Largest magnitude of a block mean's distance from the least-squares line through all the block means: the
-    part of the hold's motion that smooth leakage droop does not explain (clock kicks, steps)."""
-    n = len(means)
-    tm = sum(t for t, _ in means) / n
-    vm = sum(v for _, v in means) / n
-    stt = sum((t - tm) ** 2 for t, _ in means)
-    slope = sum((t - tm) * (v - vm) for t, v in means) / stt
-    return max(abs(v - (vm + slope * (t - tm))) for t, v in means)
+    """Largest magnitude of the change from one block mean to the next: a clock edge's step or a kick within one
+    block counts in full, while smooth leakage droop adds only its slope times one block."""
+    return max(abs(b - a) for (_, a), (_, b) in zip(means, means[1:]))
 
 
 def settled_after(means, tol, tail):

@@ -1,7 +1,8 @@
 """The trim search's arithmetic (plan: residual bench and trim logic; findings R1, R6, R7, R8).
 
 The held output of a test frame is linear in the trim code: out(code) = out0 + sum of the weights of the bits
-set. Six test frames give out0 (code 0) and the five bit weights; one comparator run gives its trip points.
+set. One test frame whose code steps 0, 1, 3, 7, 15, 31 in its hold gives out0 and the five bit weights; one
+comparator run gives its trip points.
 The search is the trim logic's own rule, written here once for the benches:
 
   * SAR, MSB first: try the bit; keep it unless the comparator says the output is too high.
@@ -26,12 +27,13 @@ def _finite(*values):
             raise TrimError(f"not a finite number: {value!r}")
 
 
-def weights(out0, out_bits):
-    """The five bit weights from the output at code 0 and the outputs with each bit alone (LSB first)."""
-    if len(out_bits) != BITS:
-        raise TrimError(f"{len(out_bits)} bit frames, not {BITS}")
-    _finite(out0, *out_bits)
-    return [value - out0 for value in out_bits]
+def weights(staircase):
+    """(out0, the five bit weights LSB first) from the held outputs at codes 0, 1, 3, 7, 15, 31: the code stepped in
+    the hold by setting one more bit at a time, so that each step is that bit's weight."""
+    if len(staircase) != BITS + 1:
+        raise TrimError(f"{len(staircase)} held outputs, not {BITS + 1} (codes 0, 1, 3, 7, 15, 31)")
+    _finite(*staircase)
+    return staircase[0], [staircase[k + 1] - staircase[k] for k in range(BITS)]
 
 
 def held(code, out0, bit_weights):
@@ -67,11 +69,11 @@ def best(out0, bit_weights):
 
 
 def step(bit_weights):
-    """The trim step: the mean of the five bit weights, each divided by its binary weight."""
+    """The trim step: the output's change from code 0 to the top code over the number of steps between them."""
     if len(bit_weights) != BITS:
         raise TrimError(f"{len(bit_weights)} weights, not {BITS}")
     _finite(*bit_weights)
-    return sum(w / (1 << k) for k, w in enumerate(bit_weights)) / BITS
+    return sum(bit_weights) / TOP
 
 
 def offset_before_trim(out0, bit_weights):

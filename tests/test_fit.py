@@ -84,3 +84,8 @@ def test_intercept_is_where_the_line_crosses_zero_input_referred():
     # an output that crosses zero below the input's zero gives a negative intercept
     result = fit.nonlinearity(amps, [1.14 * (a + 0.010) for a in amps])
     assert result["intercept"] == pytest.approx(-0.010, rel=1e-9)
+
+
+def test_a_flat_output_fails_rather_than_dividing_by_zero():
+    with pytest.raises(fit.FitError):
+        fit.nonlinearity(fit.amplitudes(), [0.1] * 8)

@@ -22,7 +22,8 @@ def test_droop_of_a_ramp_is_its_fall_less_half_a_window():
     # 1 mV over 1 us, falling: the last 5 ns block's centre is 995 ns from the first block's centre
     means = hold.block_means(wave(lambda t: 0.3 - 1e-3 * t / 1e-6), 0, 1e-6, 5e-9)
     assert hold.droop(means) == pytest.approx(0.995e-3, rel=1e-3)
-    assert hold.kick(means) == pytest.approx(0, abs=1e-9)
+    # a ramp moves each 5 ns block by its slope times 5 ns: 5 uV, no kick
+    assert hold.kick(means) == pytest.approx(5e-6, rel=1e-3)
 
 
 def test_a_short_kick_counts_in_its_block_but_not_in_a_wide_mean():
@@ -75,3 +76,13 @@ def test_settled_after_refuses_a_run_that_has_not_settled():
     means = hold.block_means(wave(lambda t: 0.1 * t / 20e-6, 0, 20e-6, 2e-9), 0, 20e-6, 0.1e-6)
     with pytest.raises(ValueError):
         hold.settled_after(means, 1e-3, 20)
+
+
+def test_a_step_counts_in_full_either_sign_and_wherever_it_falls():
+    # a 0.2 mV step: a line fitted through the whole hold would show only half of it
+    for t_step in (2.5e-6, 4.0e-6, 0.7e-6):
+        for sign in (1, -1):
+            f = lambda t, ts=t_step, s=sign: 0.3 + (s * 0.2e-3 if t >= ts else 0.0) - 0.05e-3 * t / 5e-6
+            means = hold.block_means(wave(f, 0, 5e-6), 0, 5e-6, 5e-9)
+            # the 0.1 ns sample that carries the edge is shared by two blocks: within 2 %
+            assert hold.kick(means) == pytest.approx(0.2e-3, rel=0.02)

@@ -10,13 +10,25 @@ def ideal(step=STEP):
     return [step * (1 << k) for k in range(5)]
 
 
-def test_weights_and_step_from_frames():
+def test_weights_and_step_from_one_stepped_frame():
     out0 = -0.0155
-    frames = [out0 + w for w in ideal()]
-    weights = trim.weights(out0, frames)
+    staircase = [out0 + sum(ideal()[:k]) for k in range(6)]  # codes 0, 1, 3, 7, 15, 31
+    got0, weights = trim.weights(staircase)
+    assert got0 == pytest.approx(out0)
     assert weights == pytest.approx(ideal())
     assert trim.step(weights) == pytest.approx(STEP)
     assert trim.step([2 * w for w in weights]) == pytest.approx(2 * STEP)
+    # a falling staircase gives negative weights and a negative step, not their magnitudes
+    _, falling = trim.weights([-v for v in staircase])
+    assert falling == pytest.approx([-w for w in ideal()])
+    assert trim.step(falling) == pytest.approx(-STEP)
+
+
+def test_step_is_the_span_over_31_codes_not_the_mean_of_the_bits():
+    # bit 4 two percent heavy, the others exact: the span from 0 to 31 grows by 0.32 mV over 31 steps
+    weights = ideal()
+    weights[4] *= 1.02
+    assert trim.step(weights) == pytest.approx((31 + 0.32) * STEP / 31)
 
 
 def test_offset_before_trim_is_the_balanced_point():
@@ -90,9 +102,9 @@ def test_garbled_comparator_record_fails(levels, decisions, rising):
 
 def test_garbled_frames_fail():
     with pytest.raises(trim.TrimError):
-        trim.weights(0.0, [0.001, 0.002, 0.004, 0.008])
+        trim.weights([0.0, 0.001, 0.003, 0.007, 0.015])
     with pytest.raises(trim.TrimError):
-        trim.weights(0.0, [0.001, 0.002, float("nan"), 0.008, 0.016])
+        trim.weights([0.0, 0.001, 0.003, float("nan"), 0.015, 0.031])
     with pytest.raises(trim.TrimError):
         trim.held(32, 0.0, ideal())
 

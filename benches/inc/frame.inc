@@ -10,8 +10,10 @@
 * comparator trip-point runs force VOP/VON through rforce (1 TOhm, i.e. absent, in every other run) with a
 * staircase vd = vdstart + vdstep.floor(t/cmpper) around the common mode vcmf
 .param rforce=1e12 vcmf=0.6 vdstart=-12m vdstep=0.5m
-* the hold starts 100 ns after the last gate closes
+* the hold starts 100 ns after the last gate closes; the node thold_n carries it, so that a bench reads the frame's
+* own value (save v(thold_n); meas ... find v(thold_n) at=1n)
 .param thold={tfirst + (ngate-1)*tcyc + td + tgate/2 + 100n}
+vthold thold_n 0 {thold}
 * transducer: 14 MHz, Q = 4, driven through 5 kOhm; each burst is nb carrier cycles ending at the echo's peak
 .param f0=14e6 qt=4 rs=5k nb=4
 .param ct={qt/(rs*2*3.14159265*f0)} lt={1/((2*3.14159265*f0)**2*ct)}
@@ -50,11 +52,12 @@ vgate gate_i 0 PULSE(0 {vdd} {tfirst + td - tgate/2} {tedge} {tedge} {tgate - te
 * comparison: a chopper swap after the last gate would move the held output by about twice the OTA's offset
 vsgn sgn_i 0 PWL(0 0 {cyc(2)} 0 {cyc(2)+tedge} {vdd} {cyc(3)} {vdd} {cyc(3)+tedge} 0 {cyc(4)} 0 {cyc(4)+tedge} {vdd}
 + {cyc(5)} {vdd} {cyc(5)+tedge} 0 {cyc(6)} 0 {cyc(6)+tedge} {vdd})
-* PH1/PH2 run through reset and the gates and rest from the last gate's close through the hold and any comparison
-* (finding K1): PH2's last pulse ends before the last gate closes, then PH1 rises and stays high (Cr on the references,
-* nothing switched at the outputs). nph: PH2 pulses that end before tclose.
-.param tph=285.71n tphw=132.86n tclose={tfirst + (ngate-1)*tcyc + td + tgate/2}
-.param nph={floor((tclose - 152.86n - tphw - tedge)/tph) + 1}
+* PH1/PH2 run through reset and the gates and rest through the hold and any comparison (finding K1): PH2's last
+* pulse ends at least 20 ns before the last gate opens, then PH1 rises 10 ns later and stays high (Cr on the
+* references, nothing switched at the outputs), so the last gate and the hold see no PH edge in normal and test frames
+* alike. nph: PH2 pulses that end before topen - 20 ns.
+.param tph=285.71n tphw=132.86n tclose={tfirst + (ngate-1)*tcyc + td + tgate/2} topen={tclose - tgate}
+.param nph={floor((topen - 20n - 152.86n - tphw - tedge)/tph) + 1}
 vph1a ph1_a 0 PULSE(0 {vdd} 10n {tedge} {tedge} {tphw} {tph} {nph})
 vph1b ph1_i ph1_a PWL(0 0 {10n + nph*tph} 0 {10n + nph*tph + tedge} {vdd})
 vph2 ph2_i 0 PULSE(0 {vdd} 152.86n {tedge} {tedge} {tphw} {tph} {nph})

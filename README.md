@@ -41,7 +41,9 @@ Made by the whole sign-off run `signoff run signoff/etavel.toml` (inside the REA
 2026-12-19) at the corners named: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res/cap high), ff_hot (ff, 1.98 V,
 85 C, res/cap low). "Extracted core" means the gate block, Cf and the trim arrays simulated from their extracted
 layouts (capacitance only) with the other blocks from their schematics; "schematic" means every block from its
-schematic. "10 samples" means the kit's mismatch models with signoff's fixed seeds at each corner. Figures marked
+schematic; signoff's own table (build/signoff/etavel/spec/table.md) says "on the schematic" for a row while any block
+of the channel has no layout, and each run folder's cells.spice shows the drawn blocks "extracted by Magic". "10
+samples" means the kit's mismatch models with signoff's fixed seeds at each corner. Figures marked
 (printed) are printed by the bench beside its row and judged by no row.
 
 | Row (limit) | tt | ss_cold | ff_hot | Source | Bench |
