@@ -140,7 +140,8 @@ Third review: the first channel and the remaining plan
 ------------------------------------------------------
 
 Cases K1 to K7 of the review of the first channel, numbered as the review numbers them. Figures are from the whole
-sign-off run ``signoff run signoff/etavel.toml`` (2026-12-19) on the extracted core (gate block, Cf and trim
+sign-off run ``signoff run signoff/etavel.toml`` (inside ``.ci/run`` in a fresh clone, 2026-12-19, verdict SIGNOFF
+OPEN) on the extracted core (gate block, Cf and trim
 arrays drawn and extracted; the other blocks schematic) unless said otherwise.
 
 .. list-table::
@@ -159,10 +160,12 @@ arrays drawn and extracted; the other blocks schematic) unless said otherwise.
        programmable, so no fixed distance from an edge exists. The droop bench's two 20 ns means fell between
        edges.
      - PH1/PH2 run through reset and the gates and rest (PH1 high, PH2 low) from the last gate's close through the
-       hold and any comparison; the pin table says so. On the extracted core at ff_hot the held difference moves
-       0.080 mV over 5 us in 5 ns means, 0.061 mV off its straight line, and the outputs' common mode 2.8 mV with
-       the CMFB at rest. Settling with the gate at 750 and 870 ns: 0.0025 and 0.0086 mV (ss_cold).
-     - rows droop (5 ns means over the whole hold), hold_kick (droop.kick_mv at most 0.1 mV), hold_cm_drift;
+       hold and any comparison (PH2's last pulse ends 20 ns before the last gate opens); the pin table says so. On
+       the extracted core at ff_hot the held difference moves 0.077 mV over 5 us in 5 ns means, at most 0.008 mV
+       from one mean to the next, and the outputs' common mode 2.7 mV with the CMFB at rest. Settling with the gate
+       at 750 and 870 ns: 0.0014 and 0.0030 mV (ss_cold).
+     - rows droop (5 ns means over the whole hold), hold_kick (droop.kick_mv, the largest change between
+       neighbouring 5 ns means, at most 0.1 mV), hold_cm_drift;
        settling prints both gate delays and is judged on the worse
    * - K2
      - serious

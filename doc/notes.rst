@@ -173,24 +173,26 @@ The residual bench takes the five bit weights from one test frame whose code ste
 frame stepped 0 to 31 at once: two frames where there were eight. The circuit's planted fault aims at the trim DAC's
 block bench (row trim_dac_dnl) and the layout's at LVS of the trim array, never at a sampled channel row.
 
-Simulation seconds of each bench in the last whole run (``signoff run signoff/etavel.toml``, 2026-12-19, extracted
-core; the sum of its runs' wall times, one ngspice thread each, read from the run folders' file times):
-residual 2225 (31 runs), linearity 902 (3), function 232 (3), blk_trim 204 (3), startup 193 (3), droop 101 (1),
-settling 82 (1), power 47 (1), blk_rect 42 (3), noise 11 (3), loops 4 (3), stability 3 (3), core_caps 1 (3):
-about 67 minutes, and the planted fault's rerun of blk_trim about 3 more. The three blocks' own configurations take
+Simulation seconds of each bench in the last whole run (``signoff run signoff/etavel.toml`` inside ``.ci/run``,
+2026-12-19, extracted core; the sum of its runs' wall times, one ngspice thread each on 8 shared cores, read from
+the run folders' file times): residual 2716 (31 runs), linearity 1191 (3), blk_trim 244 (3), function 242 (3),
+startup 204 (3), droop 106 (1), settling 85 (1), power 53 (1), blk_rect 43 (3), noise 13 (3), loops 4 (3),
+stability 2 (3), core_caps 1 (3): about 82 minutes, and the planted fault's rerun of blk_trim about 4 more. The three blocks' own configurations take
 about 2 CPU-minutes together (etv_gate 1.9, etv_cf 0.2, etv_trim 0.1). The whole of ``.ci/run`` in a fresh clone took
-76 CPU-minutes and 11.8 minutes on 8 cores, against the plan's 120 CPU-minutes and 30 minutes.
+76 and 89 CPU-minutes and 11.8 and 13.8 minutes on 8 cores in two rehearsals, against the plan's 120 CPU-minutes and
+30 minutes.
 
 Rows by corner
 --------------
 
-The whole sign-off run (``signoff run signoff/etavel.toml``, 2026-12-19, extracted core: gate block, Cf and trim
-arrays from their extracted layouts, the other blocks schematic; the noise row a schematic estimate) met every row
-that has its part built, at every corner it names: function (126.0 mV worst, ss_cold), nonlinearity (2.60 %,
-ff_hot), residual (1.61 mV, ff_hot sample 2, 30 samples), settling (0.0086 mV, ss_cold), droop (0.080 mV, ff_hot),
+The whole sign-off run (``signoff run signoff/etavel.toml`` inside ``.ci/run`` in a fresh clone, 2026-12-19, verdict
+SIGNOFF OPEN; extracted core: gate block, Cf and trim arrays from their extracted layouts, the other blocks
+schematic; the noise row a schematic estimate) met every row that has its part built, at every corner it names:
+function (126.0 mV worst, ss_cold), nonlinearity (2.60 %, ff_hot), residual (1.61 mV, ff_hot sample 2, 30
+samples), settling (0.003 mV, ss_cold), droop (0.077 mV, ff_hot),
 noise estimate (377 uV, ff_hot, schematic), power (0.90 mW, tt), stability (68.0 deg, ss_cold), cm_stability
 (60.4 deg, tt), startup (1.57 us, ss_cold), and the project rows trim_step_tt (0.996 mV), trim_step (0.938 to
-1.062 mV over 30 samples), warmup (10.7 us, ss_cold), hold_kick (0.061 mV), hold_cm_drift (2.8 mV), sum_cap_match
+1.062 mV over 30 samples), warmup (10.7 us, ss_cold), hold_kick (0.008 mV), hold_cm_drift (2.7 mV), sum_cap_match
 (2.11 fF), trim_dac_dnl (0.015 LSB), rect_pair_headroom (0.032 V, ss_cold), rect_follower_headroom (0.378 V,
 ff_hot) and loops_stability (59.7 degrees, tt). Stretch rows missed: nonlinearity at tt (1.77 %) and ff_hot
 (2.60 %); residual at ff_hot (two of ten samples above 1.5 mV).
@@ -198,17 +200,16 @@ ff_hot) and loops_stability (59.7 degrees, tt). Stretch rows missed: nonlinearit
 Rows that the specification states at one corner, run at the others with ``signoff sim signoff/etavel.toml BENCH
 --corner C --samples 0`` on the same circuit (extracted core), for the record:
 
-- settling (worse of the gate at 750 and 870 ns): tt 0.038 mV, ff_hot 0.060 mV (the row's ss_cold: 0.0086 mV).
-- droop (whole hold, 5 ns means): tt 0.047 mV, ss_cold 0.037 mV (the row's ff_hot: 0.080 mV); kick_mv tt 0.048,
-  ss_cold 0.032 mV; common-mode drift tt 2.0, ss_cold 1.2 mV.
+- settling (worse of the gate at 750 and 870 ns): tt 0.034 mV, ff_hot 0.057 mV (the row's ss_cold: 0.003 mV).
+- droop (whole hold, 5 ns means): tt 0.050 mV, ss_cold 0.033 mV (the row's ff_hot: 0.077 mV); kick_mv tt 0.006,
+  ss_cold 0.009 mV; common-mode drift tt 2.1, ss_cold 1.0 mV.
 - power: ss_cold 0.59 mW, ff_hot 1.37 mW (the row's tt: 0.90 mW). At ff_hot the supply is 1.98 V and the PTAT bias
   lines run about 38% above their 10 uA, so the channel would exceed 1.1 mW there; the specification states power at
   the typical corner only.
 
 Lowest margins seen: the rectifier's input pair at ss_cold (VDS - VDSAT 0.032 V at 400 mV), the noise estimate at
 ff_hot (377 of 400 uV), the function row at ss_cold (126 mV against a 100 mV floor: the extracted Cf is about 4 %
-larger than the schematic's, item 33), the common-mode phase margin (60 degrees against 45), and hold_kick at ff_hot
-(0.061 of 0.1 mV; it is the integrator's last settling in the hold's first 100 ns, not a clock edge).
+larger than the schematic's, item 33) and the common-mode phase margin (60 degrees against 45).
 
 Clock kicks in the hold (third review, K1)
 ------------------------------------------
@@ -218,7 +219,12 @@ Clock kicks in the hold (third review, K1)
     the hold, so no safe distance from an edge exists. Fix: the column timing rests PH1/PH2 from the last gate's
     close through the hold and any comparison (PH2's last pulse ends before the last gate closes, then PH1 stays
     high: the refresh capacitors sit on their references and nothing switches at the outputs), and runs them
-    through reset and the gates. The droop bench now takes 5 ns means over the whole 5 us hold: at ff_hot on the
-    extracted core the largest change is 0.080 mV, the largest distance from the hold's straight line (kick_mv)
-    0.061 mV, and the outputs' common mode moves 2.8 mV with the CMFB at rest (rows droop, hold_kick,
-    hold_cm_drift). The settling bench runs the gate at 750 and 870 ns: 0.0025 and 0.0086 mV at ss_cold.
+    through reset and the gates. PH2's last pulse ends 20 ns before the last gate opens, in normal and test frames
+    alike (a first version ended it before the last gate closed, which in the test frame put a PH2 and a PH1 edge
+    in and just after the last gate). The droop bench now takes 5 ns means over the whole 5 us hold: at ff_hot on
+    the extracted core the largest change is 0.077 mV, the largest change between neighbouring means (kick_mv)
+    0.008 mV, and the outputs' common mode moves 2.7 mV with the CMFB at rest (rows droop, hold_kick,
+    hold_cm_drift). A first kick_mv, the distance from a line fitted through the hold, showed a step at half its
+    size, which the row could have missed; the neighbouring-means figure shows it in full (tests/test_hold.py).
+    The settling bench runs the gate at 750 and 870 ns and reads the frame's own hold start: 0.0014 and 0.0030 mV
+    at ss_cold.

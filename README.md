@@ -38,7 +38,7 @@ Channel pins: VDD VSS INP INN RST GATE SGN TRIMEN PH1 PH2 TM SWAP CMPCLK T4..T0 
 ## Results
 
 Made by the whole sign-off run `signoff run signoff/etavel.toml` (inside the README's test command, `make check`,
-2026-12-19) at the corners named: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res/cap high), ff_hot (ff, 1.98 V,
+run by `.ci/run` in a fresh clone, 2026-12-19) at the corners named: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res/cap high), ff_hot (ff, 1.98 V,
 85 C, res/cap low). "Extracted core" means the gate block, Cf and the trim arrays simulated from their extracted
 layouts (capacitance only) with the other blocks from their schematics; "schematic" means every block from its
 schematic; signoff's own table (build/signoff/etavel/spec/table.md) says "on the schematic" for a row while any block
@@ -55,13 +55,13 @@ samples" means the kit's mismatch models with signoff's fixed seeds at each corn
 | residual after trim, 10 samples (3 mV; stretch 1.5 mV) | 1.19 mV | 1.00 mV | 1.61 mV (stretch missed) | extracted core | residual |
 | trim step at V(VOP) - V(VON), 10 samples (0.95..1.05 mV at tt; 0.85..1.15 mV) | 0.986..1.007 mV | 1.043..1.062 mV | 0.938..0.958 mV | extracted core | residual |
 | trim range, codes 0 to 31, 10 samples (printed) | 30.6..31.2 mV | 32.3..32.9 mV | 29.1..29.7 mV | extracted core | residual |
-| offset before trim, 10 samples (printed) | -3.4..+3.7 mV | -3.3..+3.8 mV | -3.3..+3.6 mV | extracted core | residual |
+| offset before trim, 10 samples (printed) | -3.4..+3.8 mV | -3.3..+3.8 mV | -3.3..+3.6 mV | extracted core | residual |
 | comparator offset, 10 samples (printed) | -3.75..+2.0 mV | -3.75..+2.0 mV | -3.5..+2.0 mV | extracted core | residual |
 | kept code against the best code by the linear model (printed) | within 1 code | within 1 code | within 1 code | extracted core | residual |
-| settling 100 ns after the last gate, gate at 750 and 870 ns (0.5 mV; stated at ss_cold) | | 0.0086 mV | | extracted core | settling |
-| droop over the whole 5 us hold, 5 ns means (1 mV; stated at ff_hot) | | | 0.080 mV | extracted core | droop |
-| clock kicks in the hold: largest distance from the hold's line (project row, 0.1 mV) | | | 0.061 mV | extracted core | droop |
-| outputs' common-mode drift over the hold, CMFB clocks at rest (project row, 20 mV) | | | 2.8 mV | extracted core | droop |
+| settling 100 ns after the last gate, gate at 750 and 870 ns (0.5 mV; stated at ss_cold) | | 0.003 mV | | extracted core | settling |
+| droop over the whole 5 us hold, 5 ns means (1 mV; stated at ff_hot) | | | 0.077 mV | extracted core | droop |
+| clock kicks in the hold: largest change between neighbouring 5 ns means (project row, 0.1 mV) | | | 0.008 mV | extracted core | droop |
+| outputs' common-mode drift over the hold, CMFB clocks at rest (project row, 20 mV) | | | 2.7 mV | extracted core | droop |
 | output noise, an estimate from .noise and kT/C (400 uV) | 305 uV | 251 uV | 377 uV | schematic | noise |
 | power over a frame (1.1 mW; stated at tt) | 0.90 mW | | | extracted core | power |
 | differential phase margin, worse of hold and integrate (60 deg) | 75.5 deg | 68.0 deg | 71.2 deg | extracted Cf | stability |
@@ -245,7 +245,7 @@ alone: DRC in KLayout and Magic, LVS, extraction, and its rows on the extracted 
 held to the locked limits in `signoff/etavel.limits.toml`, and the planted faults of `tests/faults/`). The last line
 of each run is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
 stands on `signoff/pending`. `.ci/run` prints the CPU time of the whole test command: in a fresh clone with an
-empty HOME it took 11.8 minutes on 8 cores and 76 CPU-minutes (2026-12-19).
+empty HOME it took 11.8 and 13.8 minutes on 8 cores and 76 and 89 CPU-minutes in two rehearsals (2026-12-19).
 
 ## Set-up
 
