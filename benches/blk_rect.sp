@@ -1,10 +1,19 @@
 * blk_rect: etv_rect alone: rest levels, gain, bandwidth, output impedance, linearity at 14 MHz, noise
+.include ../cells/etv_bias.spice
 .include ../cells/etv_rect.spice
 vdd vdd 0 {vdd}
 * current into the block's VDD pin
 vmeas vdd vddb 0
-* IBR: 10 uA sourced into the block
-iibr vdd ibr 10u
+* IBR from the channel's own reference, as in the channel: its PTAT lines run from about 8 uA (ss_cold) to 15 uA
+* (ff_hot), and the rectifier's rest levels and headroom follow them (an ideal 10 uA read the input pair's headroom
+* at ff_hot as 0.255 V where the channel has about 0.05 V); IBO and IBB end in nfet diodes as in their blocks
+xbias vdd 0 ibr ibo ibb vocm vbc vtl vth etv_bias
+xdo ibo ibo 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdb ibb ibb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cvtl vtl 0 0.35p
+cvth vth 0 0.35p
+cvocm vocm 0 0.2p
+cvbc vbc 0 0.2p
 * input: common mode 0.9 V, differential v(sig) + v(amp).sin(2.pi.14MHz.t), 5 kOhm per side (the transducer's
 * source impedance)
 vcm cm 0 0.9
@@ -123,10 +132,11 @@ let nl_pct = 100*vecmax(abs(err))/means[7]
 let g_lin = 2*slope/0.8
 let m0 = means[0]*1e3
 let m7 = means[7]*1e3
+let icpt_mv = icpt*1e3
 echo "mean_40mv_mv = $&m0"
 echo "mean_400mv_mv = $&m7"
 echo "fit_slope = $&slope"
-echo "fit_intercept_mv = $&icpt"
+echo "fit_intercept_mv = $&icpt_mv"
 echo "nl_pct = $&nl_pct"
 print amps means err
 * ---- noise of RECT - REP at rest (default solver) ----

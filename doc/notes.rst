@@ -154,16 +154,20 @@ the plan's block table gives one block with the code pins.
     sides, so matching is unaffected, but the trim step (set on the extracted core) would be about 3.5 % lower in
     silicon if so, inside the K2 rows' margins. Open: not resolved here.
 
-Open for the trim logic
------------------------
+The trim search's half-step bias
+--------------------------------
 
 34. **The kept code sits half a step low.** Over the 31 residual runs the kept code is the best code or one below it,
     never one above: the SAR keeps a bit unless the comparator calls the output too high, so each search ends on the
     highest code below its trip point, and the mean (A + B + 1) // 2 does not undo that half step. With the residual
     frame's own signal-dependent shift (the normal frame at the kept code sits 0.4 to 0.6 mV more negative than the
     test frame predicts at tt) both errors take the same sign; that is most of the stretch row's miss at ff_hot
-    (1.61 mV). The rule is the trim logic's, which comes next: half a step of offset in the search's threshold, or
-    rounding toward the linear estimate, is the fix to try there.
+    (1.61 mV). The trim logic keeps the specification's rule (the mean of the two codes rounded half up), and the
+    model's record of 200 searches (``make model-search``) shows the same: 133 kept codes equal to the best, 36 one
+    below, 31 with two codes within 0.1 mV of zero, none above. Not fixed: half a step of offset in the search's
+    threshold needs a half-unit in the trim arrays (a code moves one unit on each array at once), and rounding
+    toward a linear estimate changes the rule that the specification states. The row trim_search (within one code)
+    holds; the bias stays in the residual's stretch miss.
 
 Bench cost (third review, K4)
 -----------------------------
@@ -228,3 +232,67 @@ Clock kicks in the hold (third review, K1)
     size, which the row could have missed; the neighbouring-means figure shows it in full (tests/test_hold.py).
     The settling bench runs the gate at 750 and 870 ns and reads the frame's own hold start: 0.0014 and 0.0030 mV
     at ss_cold.
+
+The real-number model
+---------------------
+
+``model/etv_chan.sv`` takes its parameters from block runs inside the model bench at each corner (rectifier, gate
+block, Cf, OTA, trim DAC, buffer; ``benches/inc/model_rect.inc`` and ``model_int.inc``) and is compared with the
+channel on the extracted core in the same bench (row model_gain). Its first versions missed as follows (the model
+bench at tt, run on the extracted netlists of an earlier run folder for items 35 and 36, and with
+``signoff sim signoff/etavel.toml model --corner tt`` for 37 and 38).
+
+35. **A soft maximum behind a linear gain stage missed the rectifier's curve.** Fitted to the mean of RECT - REP at
+    four sine amplitudes, it left 1.5 mV rms, and the model's held outputs were too low at 100 mV and too high at
+    400 mV (gain_err_pct 2.6). Causes: RECT - REP rests at -3.0 mV at tt (it cancels between the echo and background
+    gates of a frame, but it bent the fit), and the gain stage compresses: the slope of the mean falls by 5 % from
+    250 to 400 mV (two tails of 30 uA against 0.46 V of swing a side). Fix: the rest value taken off before the fit,
+    and a gain stage tanh(CSAT.GR.v)/CSAT fitted with NUT on eight amplitudes (40 to 400 mV): 0.055 mV rms
+    (GR 1.013, CSAT 1.04 /V, NUT 44.5 mV at tt).
+36. **The integrator lost 3 % of each gate's charge to the OTA's bandwidth.** With the OTA's DC gain alone the model
+    read 2.8 % high at tt: on the channel an echo gate moved V(OUTP) - V(OUTN) by 153.9 mV where the integral of
+    RECT - REP over R.Cf gives 159.2 mV. While a gate integrates, the summing nodes stand e = u/(1 + wu.R.Cf) off
+    their rest (3.6 % at fu = 48.5 MHz, R.Cf = 88 ns), and the charge not drawn through R then is never made up.
+    Fix: the model's OTA has a unity-gain frequency (one pole, FU from the open-loop gain at 1 MHz in the block run)
+    and the summing nodes their capacitance (CSF = Cs/Cf = 0.22): gain_err_pct 0.8 at tt.
+37. **R and the gate window read as chords.** The gate block's resistance from one level (RECT = REP + 0.2 V) was
+    21.36 kOhm and its charge filled 72.4 ns at that current: an offset current of about 0.1 uA and the switches'
+    edge charge do not follow the signal. Fix: slopes between RECT = REP + 0.1 V and REP + 0.3 V: 21.15 kOhm and
+    71.65 ns (the resistors' own capacitance empties into the summing nodes after the gate closes, 0.25 ns of
+    window); the model was 1.8 % low before, 0.8 % after.
+38. **The transducer's load.** Without the rectifier's input admittance the model's burst at the rectifier input was
+    1.9 % above the set amplitude, since the frames raise the drive by 2.9 % (kload) for the transistors' load. Fix:
+    the model bench measures the rectifier's input admittance at 14 MHz (61.5 fF and 4.5 uS a side at tt) and the
+    model's transducer carries it: 100.03 mV at the input for 100 mV set.
+
+Trim logic (etv_trim_ctrl)
+--------------------------
+
+39. **The reset test saw no unknown output with a register left out of the reset.** The first logic bench clocked
+    the logic for 20 ns with RST_N high before asserting it. Icarus takes ``if (!rst_nq)`` with an unknown rst_nq
+    as false, so that first clock edge loaded every register from its next-state logic, which was already known, and
+    a mode register left out of the reset branch (tried on a copy) still came out 0: reset_x stayed 0. Fix: the bench
+    starts with RST_N unknown and asserts it at 2 ns, before the first clock edge, as at power-up; the same copy now
+    gives reset_x = 20 (TM unknown in each of the 20 rows after the first reset) and 40 failures (logic bench).
+40. **Constant selects in always_comb.** Icarus 13 does not fully support a constant part-select inside an
+    always_* block (``sum[5:1]``: "sorry: constant selects in always_* processes are not fully supported") nor
+    ``unique case``, and Verilator -Wall flagged the 6-bit sum's unused bit 0. Fix: the mean and the shift's next
+    value are continuous assigns outside the process, and the case is a plain one with a default; Icarus, Verilator
+    (``--lint-only -Wall``, no waiver) and Yosys (read_slang) now read it with no message.
+41. **The long search record slowed down with all its rows in one run.** 200 rows in one Icarus run took 5 min 56 s
+    of CPU, about 1.8 s a row, against about 1.2 s a row in runs of 20 (the channel model steps every 0.1 ns in each
+    row). Fix: ``make model-search`` runs its rows 20 at a time (3 min 53 s); the figures are the same.
+42. **The slow corner was the hot one.** The flow first timed ss at 1.60 V and 100 C as its slow corner; at this
+    supply the cold library is slower (ss at 1.60 V and -40 C: setup slack 3.960 ns against 4.051 ns on the same
+    routed database). Fix: the slow corner is ss_n40C_1v60 (flow/config.mk); the fast one stays ff_n40C_1v95, whose
+    hold slack is 0.013 ns below ff_100C_1v95's.
+
+The trim bench (the logic with the transistors)
+-----------------------------------------------
+
+43. **The co-simulation steps back.** ngspice rejects a time step now and then after the logic has run to its end,
+    and Icarus, which cannot step back, reports ``Error: time reversal (T1->T2) in Icarus Shim VPI!``; an input event
+    in that interval then reaches the logic late by at most T1 - T2. The first trim run at tt saw three, the longest
+    0.42 ns, all before the first test frame. The bench reads every such line (etavel/cosim.py), prints their count
+    and the longest, and fails on one longer than 1 ns (CMPOUT is taken 35.7 ns after CMPCLK rises, and the
+    comparator decides within 10 ns) or on a line it can't read; any other error line fails the run as before.

@@ -50,8 +50,10 @@ def need(found, *names):
     return out
 
 
-def run(deck, folder, minutes=30):
-    """Run 'ngspice -b deck' in folder with one thread; return the log's text, raising on any error."""
+def run(deck, folder, minutes=30, accounted=None):
+    """Run 'ngspice -b deck' in folder with one thread; return the log's text, raising on any error. accounted: a
+    function that takes an error line and returns True where the caller checks that line itself (the co-simulation's
+    time reversals, etavel/cosim.py); every other error line raises."""
     folder = Path(folder)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
@@ -61,7 +63,7 @@ def run(deck, folder, minutes=30):
         raise SpiceError(f"ngspice ran over {minutes} minutes on {deck}") from None
     text = done.stdout + done.stderr
     (folder / (Path(deck).stem + ".log")).write_text(text)
-    bad = errors(text)
+    bad = [line for line in errors(text) if not (accounted and accounted(line))]
     if done.returncode != 0 or bad:
         raise SpiceError(f"ngspice failed on {deck} (exit {done.returncode}): {'; '.join(bad[:3])}")
     return text

@@ -98,3 +98,28 @@ def trip_point(levels, decisions, rising=True):
         raise TrimError(f"the comparator did not flip once from {want[0]} to {want[1]} over the staircase")
     k = flips[0]
     return (levels[k - 1] + levels[k]) / 2
+
+
+def nearest(held_by_code):
+    """The best code of a code sweep: the code whose measured held output is nearest zero (the first of equals)."""
+    if len(held_by_code) != TOP + 1:
+        raise TrimError(f"{len(held_by_code)} held outputs, not {TOP + 1} (codes 0 to {TOP})")
+    _finite(*held_by_code)
+    return min(range(TOP + 1), key=lambda code: abs(held_by_code[code]))
+
+
+def logic_level(volts, vdd):
+    """A pin's logic level from its voltage: 1 above 0.8 vdd, 0 below 0.2 vdd; anything between is an error."""
+    _finite(volts, vdd)
+    if volts > 0.8 * vdd:
+        return 1
+    if volts < 0.2 * vdd:
+        return 0
+    raise TrimError(f"{volts:.3f} V on a {vdd:.2f} V pin is neither 0 nor 1")
+
+
+def logic_code(pin_volts, vdd):
+    """The code on the pins T0..T4 (voltages, T0 first)."""
+    if len(pin_volts) != BITS:
+        raise TrimError(f"{len(pin_volts)} code pins, not {BITS}")
+    return sum(logic_level(v, vdd) << k for k, v in enumerate(pin_volts))

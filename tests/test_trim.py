@@ -114,3 +114,37 @@ def test_best_code_picks_the_nearer_zero_in_both_orders():
     for frac, expected in ((0.3, 12), (0.7, 13)):
         out0 = -(12 + frac) * STEP
         assert trim.best(out0, ideal()) == expected
+
+
+def test_nearest_code_of_a_sweep():
+    # an offset of +3.3 mV at code 15.5 and a 1 mV step, falling with the code: zero lies at code 18.8
+    held = [0.0033 - STEP * (code - 15.5) for code in range(32)]
+    assert trim.nearest(held) == 19
+    # the same offset with the opposite sign: zero at 12.2
+    assert trim.nearest([0.0033 + STEP * (code - 15.5) for code in range(32)]) == 12
+    # unequal magnitudes either side of zero, in both orders: the smaller magnitude wins
+    pair = [1.0] * 32
+    pair[7], pair[8] = -0.0002, 0.0004
+    assert trim.nearest(pair) == 7
+    pair[7], pair[8] = -0.0004, 0.0002
+    assert trim.nearest(pair) == 8
+
+
+def test_nearest_rejects_a_short_or_garbled_sweep():
+    with pytest.raises(trim.TrimError):
+        trim.nearest([0.0] * 31)
+    with pytest.raises(trim.TrimError):
+        trim.nearest([0.0] * 31 + [float("nan")])
+
+
+def test_logic_levels_and_code_from_pin_voltages():
+    # code 19 = 10011: T0, T1 and T4 high; pins given T0 first
+    pins = [1.79, 1.80, 0.01, 0.0, 1.78]
+    assert trim.logic_code(pins, 1.8) == 19
+    assert trim.logic_code(list(reversed(pins)), 1.8) == 25
+    assert trim.logic_level(1.5, 1.8) == 1
+    assert trim.logic_level(0.3, 1.8) == 0
+    with pytest.raises(trim.TrimError):
+        trim.logic_level(0.9, 1.8)
+    with pytest.raises(trim.TrimError):
+        trim.logic_code(pins[:4], 1.8)

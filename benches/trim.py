@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Trim bench: the trim logic in d_cosim around the transistor channel, from power-up; kept code against a sweep."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from etavel import cosim, spice, trim  # noqa: E402
+
+TCLK = 17.857e-9        # the logic's 56 MHz clock (benches/trim_tester.sv)
+DWELL = 8               # clocks the tester holds each swept code
+RAMP = 1e-6             # supply ramp from zero (the startup bench's)
+RELEASE = 1.5e-6        # the logic's reset is released once the supply is up
+# the longest step back of the co-simulation's time that the bench accepts (etavel/cosim.py): far below the 25 ns
+# between the comparator's decision and the clock edge where the logic takes CMPOUT
+REVERSAL = 1e-9
+STOP = 31e-6            # warm-up 18.3 us + test frame and searches about 3.5 us + sweep 4.6 us, from 1.5 us
+# the tester's outputs, in the order of its dout vector (most significant first)
+PINS = ["RST", "TRIMEN", "GATE", "SGN", "PH1", "PH2", "TM", "SWAP", "CMPCLK", "T4", "T3", "T2", "T1", "T0"]
+FLAGS = ["done", "sweep", "s5", "s4", "s3", "s2", "s1", "s0"]
+
+
+def deck_text(vdd):
+    """The channel from power-up (no seed on the CMFB, finding K5), its inputs at the transducer's common mode, and
+    the logic with its tester in d_cosim driving every control pin through a kit buffer."""
+    lines = [
+        f"* trim bench at {os.environ.get('SIGNOFF_CORNER')} sample {os.environ.get('SIGNOFF_SEED') or 'nominal'}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {ROOT}/cells/etv_chan.spice",
+        f".param vdd={vdd:g}",
+        "* one supply ramp from zero for the channel and the kit buffers",
+        f"vdd VDD 0 PWL(0 0 {RAMP:g} {vdd:g})",
+        "* the transducer at rest: 0.9 V through 5 kOhm (test mode shorts INP to INN)",
+        "vcmi cmi 0 0.9",
+        "rsp cmi INP 5k",
+        "rsn cmi INN 5k",
+        "* the logic's reset (power-on) and the comparator's decision into the logic",
+        f"vrstn rstn 0 PWL(0 0 {RELEASE:g} 0 {RELEASE + 1e-10:g} {vdd:g})",
+        "aadc [rstn CMPOUT] [d_rstn d_cmpout] adc1",
+        f".model adc1 adc_bridge(in_low={0.3 * vdd:g} in_high={0.7 * vdd:g} rise_delay=1p fall_delay=1p)",
+        "* the logic and its tester (benches/trim_tester.sv around rtl/etv_trim_ctrl.sv), one vector in, one out",
+        "adut [d_rstn d_cmpout] [" + " ".join(f"d_{p.lower()}" for p in PINS + FLAGS) + "] null tester",
+        '.model tester d_cosim simulation="ivlng" sim_args=["trim.vvp"]',
+        "adac [" + " ".join(f"d_{p.lower()}" for p in PINS + FLAGS) + "] [" +
+        " ".join(f"{p.lower()}_i" for p in PINS) + " " + " ".join(f"{f}_a" for f in FLAGS) + "] dac1",
+        f".model dac1 dac_bridge(out_low=0 out_high={vdd:g} t_rise=100p t_fall=100p)",
+    ]
+    lines += [f"r{f} {f}_a 0 100k" for f in FLAGS]
+    lines += [f"xb{p.lower()} {p.lower()}_i 0 0 VDD VDD {p} sky130_fd_sc_hd__buf_2" for p in PINS]
+    lines += [
+        "xchan VDD 0 INP INN RST GATE SGN TRIMEN PH1 PH2 TM SWAP CMPCLK T4 T3 T2 T1 T0 VOP VON CMPOUT etv_chan",
+        "* column bus and ADC sample capacitor on each output",
+        "cvop VOP 0 2p",
+        "cvon VON 0 2p",
+        ".end", ""]
+    return "\n".join(lines)
+
+
+def control_text(vdd):
+    """Measures: when the logic is done and the sweep starts, the code on the pins and through the shift-out, the
+    held output at the kept code, and at each swept code (a 45 ns mean ending 18 ns before the next code)."""
+    half = vdd / 2
+    out = ["save v(vop) v(von) v(T4) v(T3) v(T2) v(T1) v(T0) " + " ".join(f"v({f}_a)" for f in FLAGS),
+           f"tran 0.2n {STOP:g} 0 2n",
+           "let vdiff = v(vop) - v(von)",
+           f"meas tran tdone when v(done_a)={half:g} rise=1",
+           f"meas tran tsweep when v(sweep_a)={half:g} rise=1",
+           "let tk = tdone + 4*17.857n",
+           "let ta = tdone + 3*17.857n", "let tb = tdone + 7*17.857n"]
+    out += [f"meas tran pin{k} find v(T{k}) at=$&tk" for k in range(5)]
+    out += ["meas tran held_kept avg vdiff from=$&ta to=$&tb",
+            "let tq = tsweep - 1n"]
+    out += [f"meas tran bit{k} find v(s{k}_a) at=$&tq" for k in range(6)]
+    for k in range(32):
+        start = (k * DWELL + DWELL - 3.5) * TCLK
+        out += [f"let f{k} = tsweep + {start:.6g}", f"let e{k} = tsweep + {start + 2.5 * TCLK:.6g}",
+                f"meas tran held{k} avg vdiff from=$&f{k} to=$&e{k}"]
+    out.append(f"let tend = tsweep + {32 * DWELL * TCLK:.6g}")
+    out.append("print tend")
+    return out
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "trim.vvp"), str(ROOT / "rtl/etv_trim_ctrl.sv"),
+                            str(ROOT / "benches/trim_tester.sv")], capture_output=True, text=True)
+    if built.returncode != 0:
+        raise SystemExit(f"iverilog failed on the trim logic and its tester:\n{built.stdout}{built.stderr}")
+    deck = folder / "trim.sp"
+    deck.write_text(deck_text(vdd).replace(".end\n", ".control\n" + "\n".join(control_text(vdd)) + "\n.endc\n.end\n"))
+    text = spice.run(deck, folder, minutes=20, accounted=cosim.is_reversal)
+    back = cosim.longest(cosim.reversals(text), REVERSAL)
+    found = spice.values(text)
+    tdone, tsweep, tend, held_kept = spice.need(found, "tdone", "tsweep", "tend", "held_kept")
+    if not tdone + 7 * TCLK < tsweep or tend > STOP:
+        raise spice.SpiceError(f"the sweep does not fit: done {tdone:.4g} s, sweep {tsweep:.4g} to {tend:.4g} s")
+    pins = trim.logic_code(spice.need(found, *(f"pin{k}" for k in range(5))), vdd)
+    bits = [trim.logic_level(v, vdd) for v in spice.need(found, *(f"bit{k}" for k in range(6)))]
+    flag, shifted = bits[5], sum(b << k for k, b in enumerate(bits[:5]))
+    if shifted != pins:
+        raise spice.SpiceError(f"the shift-out gives code {shifted}, the code pins {pins}")
+    held = spice.need(found, *(f"held{k}" for k in range(32)))
+    best = trim.nearest(held)
+    # the sweep, for the datasheet's curve of the held output against the code (tools/plots.py)
+    (folder / "sweep.txt").write_text("".join(f"{k} {1000 * v:.5f}\n" for k, v in enumerate(held)))
+    print(f"kept = {pins}")
+    print(f"flag = {flag}")
+    print(f"best = {best}")
+    print(f"code_err = {abs(pins - best)}")
+    print(f"vos_before_mv = {1000 * (held[15] + held[16]) / 2:.4f}")
+    print(f"vos_after_mv = {1000 * held_kept:.4f}")
+    print(f"vos_best_mv = {1000 * held[best]:.4f}")
+    print(f"sweep_step_mv = {1000 * (held[31] - held[0]) / 31:.4f}")
+    print(f"t_done_us = {1e6 * tdone:.3f}")
+    print(f"reversals = {len(cosim.reversals(text))}")
+    print(f"reversal_max_ns = {1e9 * back:.3f}")
+
+
+if __name__ == "__main__":
+    main()

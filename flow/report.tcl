@@ -1,0 +1,40 @@
+# The routed trim logic's figures from the stock flow's final database. WHAT = slack: the slack at one Liberty corner
+# (CORNER slow or fast, its LIB alone), with the committed SDC (its 5 % derates), propagated clocks and the parasitics
+# that the flow extracted from the routing (OpenRCX); WHAT = route: the detailed router's violations kept in the
+# database. RESULTS is the flow's results folder. Anything that can't be read exits non-zero.
+set results $::env(RESULTS)
+read_db $results/6_final.odb
+
+if { $::env(WHAT) == "route" } {
+  set drc [[ord::get_db_block] findMarkerCategory "DRC"]
+  if { $drc == "NULL" } {
+    puts "flow: the final database holds no detailed-routing record"
+    exit 1
+  }
+  puts "route_violations = [$drc getMarkerCount]"
+  exit 0
+}
+
+set corner $::env(CORNER)
+read_liberty $::env(LIB)
+read_sdc $::env(SDC)
+set_propagated_clock [all_clocks]
+set sta_recovery_removal_checks_enabled 1
+read_spef $results/6_final.spef
+
+# every driver with a net annotated (the unannotated ones drive nothing), every endpoint constrained
+report_parasitic_annotation -report_unannotated
+if { ![check_setup -verbose] } {
+  puts "flow: the constraints leave paths unchecked"
+  exit 1
+}
+report_checks -path_delay max -format full_clock_expanded -digits 3
+report_checks -path_delay min -format full_clock_expanded -digits 3
+set setup [sta::worst_slack -max]
+set hold [sta::worst_slack -min]
+if { abs($setup) > 1e6 || abs($hold) > 1e6 } {
+  puts "flow: no timed path"
+  exit 1
+}
+puts "setup_slack_${corner}_ns = [format %.3f $setup]"
+puts "hold_slack_${corner}_ns = [format %.3f $hold]"

@@ -9,8 +9,14 @@ test mode, found with an on-row StrongARM comparator. Devices: nfet_01v8, pfet_0
 Every block is hand-written transistor SPICE, simulated over the three corners of the specification with mismatch
 where it matters. The core that the specification names (gate switches, input resistors, feedback capacitors and trim
 arrays) is drawn by a short Magic script, passes DRC, LVS and extraction, and every channel bench simulates its
-extracted netlist. The real-number model, the trim logic and the datasheet come next and stand on
-`signoff/pending`.
+extracted netlist. The trim logic (`rtl/etv_trim_ctrl.sv`, SystemVerilog) sequences the test frame, runs both
+searches in its hold and shifts the code out; it is routed on sky130hd by the kit's stock OpenROAD flow and runs in
+ngspice's d_cosim around the transistor channel in the trim bench. A real-number model (`model/etv_chan.sv`) takes
+its parameters from block runs at each corner and matches the transistors' conversion gain within 1.4 %.
+
+**Datasheet: [doc/datasheet.rst](doc/datasheet.rst)** (pins, frames and timing rules, electrical characteristics,
+the transfer and its intercept, the tester procedure, curves). Records too long for CI (the model's transfer, 200
+searches with the model, the crossed corners): [doc/records.rst](doc/records.rst).
 
 ## Block diagram
 
@@ -27,6 +33,9 @@ extracted netlist. The real-number model, the trim logic and the datasheet come 
                                                 [etv_buf: nfet followers] -- VOP / VON --> ADC bus (2 pF each)
                                                               |
                                     SWAP, CMPCLK --[etv_cmp: StrongARM + SR latch] -- CMPOUT (test mode)
+                                                              |
+ CLK, RST_N, TEST, SEN, FUSE[4:0], column timing --[etv_trim_ctrl]-- RST GATE SGN TRIMEN PH1 PH2 TM SWAP CMPCLK
+                                                                      T4..T0 to the channel; DONE FLAG SOUT
  [etv_bias]: beta-multiplier reference with start-up; IBR, IBO, IBB (10 uA each), VOCM = VDD - 0.5 V, VBC,
              VTL/VTH = a resistor ratio of a PTAT plus CTAT reference (0.23 V apart, flat over supply and temperature)
  Drawn and extracted: etv_gate, etv_cf, etv_trim (the arrays; their decoder etv_trimsw stays schematic).
