@@ -296,3 +296,26 @@ The trim bench (the logic with the transistors)
     0.42 ns, all before the first test frame. The bench reads every such line (etavel/cosim.py), prints their count
     and the longest, and fails on one longer than 1 ns (CMPOUT is taken 35.7 ns after CMPCLK rises, and the
     comparator decides within 10 ns) or on a line it can't read; any other error line fails the run as before.
+
+Crossed corners
+---------------
+
+Each block's shortest bench once at ten crossings of the specification's ranges that the locked corners do not cover
+(``make -j2 crossed``, ``benches/crossed.toml``; the record with every figure is in Records, the crossed corners).
+
+44. **blk_rect judged the rectifier at a bias current the channel does not have.** It fed IBR from an ideal 10 uA;
+    the channel's PTAT line runs from 8.2 uA (ss_cold) to 15.0 uA (ff_hot), so the row rect_pair_headroom read
+    0.255 V at ff_hot where the channel keeps 0.054 V. Fix: blk_rect takes IBR from etv_bias: 0.089 / 0.108 / 0.054 V
+    (tt / ss_cold / ff_hot), met.
+45. **The rectifier's input pair leaves saturation at a 400 mV burst at 85 C and 1.62 V** (-0.034 V at ss_hot_lv,
+    -0.067 V at ff_hot_lv). The pair's sources rest on the PTAT bias current through RTR while the drain's lowest
+    point follows VDD. The channel's nonlinearity there is 2.12 and 1.95 %, under 3 %. Not mended: RTR from 101.8 to
+    72 um restores +0.005 V at ff_hot_lv on a copy, at 2.64 % nonlinearity at ff_hot and 0.03 V left to the tails
+    at the cold corners; listed for the next change of the rectifier.
+46. **The integrator's common-mode loop at the slow pfet, -20 C and 1.62 V** (sf_cold_lv): 43.9 degrees in the
+    stability bench against 45, about 25 degrees at the channel's highest summing-node level (0.425 V after six
+    400 mV gates), and blk_ota latched there (its REP follows the supply alone, 0.15 V above the channel's). In the
+    kit's sf corner the pfet is slower than at ss, so the input pair needs 1.064 V of VSG and the tail nears triode.
+    The function row holds at both sf crossings. Not mended: a pair of 240 um, a chopper of 4 um and Miller
+    capacitors of 0.65 pF give 51.6 degrees at 0.425 V on copies, but change the residual, settling, droop and noise
+    rows, which were not rerun; listed.

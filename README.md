@@ -113,7 +113,7 @@ blk_buf, blk_bias); VDD is 1.62 to 1.98 V everywhere.
 | INN | in | as INP | the other side of the burst |
 | TM | in | 0 / VDD | test mode: high shorts INP to INN and the gain pair's gates |
 | RECT | out | rests at REP; RECT - REP about g.b.\|V(INP) - V(INN)\|/2 (g about 2.3, b about 0.8), up to about 0.45 V | rectified signal (max of the gain stage's outputs less a VGS), from a flipped follower; sources up to 20 uA into Ra |
-| REP | out | 0.27 V ss_cold, 0.41 V tt, 0.55 V ff_hot | replica of RECT's rest level: Rb's source and the summing nodes' reset level |
+| REP | out | 0.30 V ss_cold, 0.39 V tt, 0.48 V ff_hot (blk_rect, IBR from etv_bias) | replica of RECT's rest level: Rb's source and the summing nodes' reset level |
 | IBR | in | 10 uA sourced into the block | bias line from etv_bias |
 | VDD | supply | 1.62 to 1.98 V | 127 uA at tt |
 | VSS | ground | 0 V | |
@@ -123,7 +123,7 @@ blk_buf, blk_bias); VDD is 1.62 to 1.98 V everywhere.
 | Port | Dir | Level / range | Meaning |
 |---|---|---|---|
 | RECT | in | REP to REP + 0.45 V | rectified signal, through a bootstrapped switch and Ra (20.8 kOhm) |
-| REP | in | 0.27 to 0.55 V over corners | reference, through an identical switch and Rb |
+| REP | in | 0.30 to 0.48 V over corners | reference, through an identical switch and Rb |
 | GATE | in | 0 / VDD | high: both switches on (71.4 ns a gate) |
 | SGN | in | 0 / VDD | commutator: 1 (echo) Ra to SUMP and Rb to SUMN, 0 (background) crossed; changes only while GATE is low |
 | SUMP | out | virtual ground at about REP | integrator's summing node, current into it |
@@ -157,7 +157,7 @@ blk_buf, blk_bias); VDD is 1.62 to 1.98 V everywhere.
 | SUMN | inout | summing node | Cf = 4 pF from SUMN to OUTP |
 | OUTP | inout | VOCM +/- 0.25 V | OTA output |
 | OUTN | inout | VOCM +/- 0.25 V | OTA output |
-| REP | in | 0.27 to 0.55 V over corners | reset level of the summing nodes |
+| REP | in | 0.30 to 0.48 V over corners | reset level of the summing nodes |
 | RST | in | 0 / VDD | high: SUMP and SUMN to REP, OUTP shorted to OUTN |
 | VDD | supply | 1.62 to 1.98 V | reset inverter and pfet switch |
 | VSS | ground | 0 V | |
@@ -244,6 +244,22 @@ blk_buf, blk_bias); VDD is 1.62 to 1.98 V everywhere.
 | VOP | out | 0.3 to 1.1 V over corners | held output, V(VOP) - V(VON), read by the column ADC; 2 pF bus each |
 | VON | out | as VOP | the other output |
 | CMPOUT | out | 0 / VDD | comparator decision, test mode |
+
+**etv_trim_ctrl** (`rtl/etv_trim_ctrl.sv`, synthesisable SystemVerilog; timing in clocks: the datasheet's test mode)
+
+| Port | Dir | Level / range | Meaning |
+|---|---|---|---|
+| clk | in | 56 MHz (17.857 ns) | four clocks a 14 MHz carrier cycle; every register on its rising edge |
+| rst_n | in | 0 / VDD | asynchronous reset, active low; every output known after it |
+| test | in | 0 / VDD | 1: test mode (warm-up 18.3 us, one test frame, two searches in its hold, result); 0: normal mode |
+| sen | in | 0 / VDD | shift enable: once done, each clock with sen = 1 moves sout to the next bit |
+| cmpout | in | 0 / VDD | the channel's CMPOUT, taken where CMPCLK falls |
+| fuse[4:0] | in | 0 / VDD | the fused code, on t in normal mode |
+| rst_c, trimen_c, gate_c, sgn_c, ph1_c, ph2_c | in | 0 / VDD | the column timing's pins, passed to the channel in normal mode |
+| rst, trimen, gate, sgn, ph1, ph2 | out | 0 / VDD | to the channel's RST, TRIMEN, GATE, SGN, PH1, PH2 |
+| tm, swap, cmpclk | out | 0 / VDD | to the channel's TM, SWAP, CMPCLK; 0 in normal mode |
+| t[4:0] | out | 0 / VDD | to T4..T0: fuse in normal mode; the trial code, then the kept code in test mode |
+| done, flag, sout | out | 0 / VDD | result ready; a search ended at code 0 or 31; shift-out (flag, then the code MSB first) |
 
 ## Sign-off
 
