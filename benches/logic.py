@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from etavel import logic  # noqa: E402
 
-STEP = 1.0e-3        # the model's trim step, V a code (its default, the plan's 1 mV)
+STEP = 1.0e-3        # the trim step given to the model, V a code: the plan's 1 mV (the model's own default is the tt figure)
 MARGIN = 0.1e-3      # a trip point nearer than this to a code's held output is not judged: the model's integrator
                      # leaks y.6.71.4 ns/(RCF.AOTA) over the frame, at most 0.06 mV at 36 mV
 SEED = 20261219

@@ -177,8 +177,10 @@ decisions run in the one test frame's hold: a code step moves the held output at
 Electrical characteristics
 --------------------------
 
-Least, typical (tt) and greatest over the three corners and, where stated, mismatch samples. Run: ``signoff run
-signoff/etavel.toml`` (inside ``make check``); see the README for the date of the run.
+Least, typical (tt) and greatest over the corners and mismatch samples where each row runs. Run: ``signoff run
+signoff/etavel.toml`` inside ``make check`` (``.ci/run`` in a fresh clone, 2026-12-20), the table generated from its
+figures by ``make plots``. Rows that the specification states at one corner run there alone. The model's parameters,
+the logic and the flow: see the README's results.
 
 .. include:: datasheet_table.rst
 
@@ -203,7 +205,14 @@ Held output and hold
 Trim and residual
 -----------------
 
+The trim bench (``signoff run signoff/etavel.toml``, bench trim, tt, 5 samples, extracted core): the logic runs in
+ngspice's d_cosim from power-up, keeps its code, and a tester model then sweeps codes 0 to 31 in the same hold. The
+kept code equals the best code in four samples and lies one below it in one (the search's half-step bias).
+
 .. image:: curve_trim.png
+
+The residual bench (extracted core, 10 samples a corner): the offset before trim and the residual after it, with the
+code found at 27 C and 1.8 V by the search's rule.
 
 .. image:: curve_residual.png
 
@@ -219,21 +228,24 @@ terms come from .noise densities at the frame's operating points, weighted by th
 Tester procedure
 ----------------
 
-1. Power up: VDD 1.62 to 1.98 V; hold RST_N low until the supply is up, then release it. Run CLK at 56 MHz.
-2. Enter test mode: TEST = 1. The logic gives the channel 18.3 us of PH1/PH2 clocks (the warm-up), runs one test
-   frame with the inputs shorted (TM), and runs both searches in that frame's hold. Keep the PMUT transmitter off.
-3. Wait for DONE (about 22 us after TEST rises).
-4. Read the result: while DONE is high, read SOUT, then set SEN = 1 for five more clocks, reading SOUT after each:
-   FLAG, then T4, T3, T2, T1, T0.
-5. Reject the row if FLAG = 1 (a search ended at code 0 or 31: the offset may lie outside the trim's range of about
-   +/-15.5 mV). Treat a kept code of 0 or 31 with FLAG = 0 the same way: it lies on the range's edge.
-6. Check the offset after trim: with DONE high the channel holds the test frame at the kept code; sample V(VOP) -
-   V(VON) with the ADC. Accept it within +/-3 mV (the specification's residual) and reject it beyond.
-7. Fuse the code into FUSE[4:0], set TEST = 0 (normal mode: T4..T0 = FUSE), and run a normal frame with the
+1. Power up: VDD 1.62 to 1.98 V, CLK running at 56 MHz; hold RST_N low until the supply is up, then release it.
+2. Enter test mode: TEST = 1, the \*_C pins low, the PMUT transmitter off. The logic gives the channel 1024 clocks
+   (18.3 us) of PH1/PH2 (the warm-up, K5), runs one test frame with the inputs shorted (TM), and runs both searches
+   in that frame's hold.
+3. Wait for DONE: 21.3 us after TEST rises (1192 clocks after TM rises).
+4. Read the result: read SOUT (FLAG), then six times: one CLK with SEN = 1, read SOUT. The reads give FLAG, T4, T3,
+   T2, T1, T0, then 0; a seventh read that is not 0 marks a bad read.
+5. Reject the row if FLAG = 1: a search ended at code 0 or 31, so the offset may lie outside the trim's range (about
+   +/-15.5 mV at the output). Also reject a kept code of 0 or 31.
+6. Check the offset after trim: with DONE high the channel holds the test frame at the kept code (TRIMEN high, PH1/PH2
+   at rest); sample V(VOP) - V(VON) with the column ADC. In the trim bench (extracted core, tt, 5 samples) it lay
+   within -0.66 to +0.22 mV. Reject the row beyond +/-3 mV (the specification's residual).
+7. Fuse the code into FUSE[4:0], set TEST = 0 (normal mode: T4..T0 = FUSE) and run a normal frame with the
    transmitter off: the held output is the offset after trim in the normal frame.
 
-The code is found at 27 C and the supply of the test; it holds over supply and temperature because the trim step
-is a resistor ratio of a PTAT plus CTAT reference (step drift within the 0.85 to 1.15 mV rows over corners).
+The code is found at the tester's temperature and supply (27 C and 1.8 V in the specification) and holds over supply
+and temperature because the trim step is a resistor ratio of a PTAT plus CTAT reference: the step stays within 0.85 to
+1.15 mV over corners and samples (extracted core), and the residual after trim within the 3 mV row at every corner.
 
 Layout of the drawn core
 ------------------------
@@ -247,6 +259,9 @@ Layout of the drawn core
 Open points
 -----------
 
-Listed in the design notes (doc/notes.rst): the stretch rows missed, the rectifier's bandwidth (71 to 91 MHz
-against the plan's 100 MHz), the comparator at a 1.1 V common mode, power at ff_hot, the extraction of the MIM
-capacitors.
+Listed in the design notes: the stretch rows missed (nonlinearity at tt and ff_hot; residual at ff_hot, where the
+search's half-step bias adds to the normal frame's own shift, item 34), the rectifier's bandwidth (72 to 89 MHz
+against the plan's 100 MHz), the comparator at a 1.1 V common mode, power at ff_hot (1.37 mW; the specification
+states power at tt), the extraction of the MIM capacitors (item 33). At crossed corners outside the locked three
+(Records, the crossed corners) the rectifier's input pair leaves saturation at 85 C and 1.62 V and the integrator's
+common-mode margin falls to about 25 degrees at the slow pfet, -20 C and 1.62 V; the specification's rows hold there.

@@ -3,8 +3,8 @@ Design review
 
 The project's own table of the faults found in the plan before any design work, and of the cases of the second
 reading of the plan, and of the review of the first channel. Each row gives the failing case as it was worked by hand, its severity, the fix that the plan
-or the circuit took (or the reason for none), and the bench, row or test that covers it now. "Pending" means that
-the part that covers it comes later and stands on signoff/pending.
+or the circuit took (or the reason for none), and the bench, row or test that covers it now. Every part named here
+is built; none stands on signoff/pending.
 
 First review of the plan
 ------------------------
@@ -24,8 +24,8 @@ First review of the plan
        the reset's release adds 1.15 x Vos, so 3 sigma reaches 21 mV against a +/-15.5 mV trim range.
      - The OTA is chopped by SGN in step with the commutator (input pair gates and first-stage outputs swapped), so
        its offset cancels over three background and three echo gates; only the hold term stays.
-     - residual bench prints the offset before trim (vos_mv) for every sample and corner; rows residual, trim_search
-       (trim_search pending)
+     - residual bench prints the offset before trim (vos_mv) for every sample and corner; trim bench prints the
+       offset before and after trim for each sample; rows residual, trim_search
    * - R2
      - serious
      - CPU: the plan's first caps needed about 186 CPU-minutes against 120.
@@ -59,8 +59,8 @@ First review of the plan
      - serious
      - A 2 um2 comparator pair (5.9 mV sigma) pushes one search to code 0 and leaves the mean two codes off.
      - Comparator input devices of 20 um2 or more (1.8 mV sigma); the logic flags a search ending at 0 or 31.
-     - residual bench prints the comparator's offset (vcmp_mv) and the flag; trim_search row and logic flag test
-       pending
+     - residual bench prints the comparator's offset (vcmp_mv) and the flag; trim_search row; the logic bench
+       checks the flag on seven rows whose offset lies at or beyond the range's ends (row logic_bench)
    * - R8
      - serious
      - A trim step from a plain self-biased reference moves x0.84 to x1.19 over temperature: a 10 mV correction found
@@ -134,7 +134,9 @@ Cases found by reading the plan and the specification, each checked here by the 
        OTA's offset with the other sign than a normal frame does, so the code found in test mode is off by about
        twice the OTA's offset (1.3 to 5.1 mV seen).
      - SGN holds its last (echo) level from the sixth cycle through the hold and the comparison, in both frames.
-     - residual row (the bench's test frames keep SGN high); to be a rule of the trim logic (pending)
+     - residual row (the bench's test frames keep SGN high); the trim logic holds SGN high from the sixth cycle
+       through every comparison, checked on every run of the logic bench (row logic_bench) and simulated with the
+       transistors in the trim bench (row trim_search)
 
 Third review: the first channel and the remaining plan
 ------------------------------------------------------
@@ -181,8 +183,9 @@ arrays drawn and extracted; the other blocks schematic) unless said otherwise.
        absorbs and a zero background does not cancel.
      - Inherent to a source-coupled max pair at this gain; recorded in doc/notes.rst (22). Intercept 33.3 / 29.0 /
        38.2 mV, input-referred (tt / ss_cold / ff_hot).
-     - linearity bench prints intercept_mv (etavel.fit, with a known-answer test); the model and the datasheet
-       (pending) state it
+     - linearity bench prints intercept_mv (etavel.fit, with a known-answer test); the model reproduces it with a
+       soft maximum (model bench: 37.7 / 34.0 / 41.9 mV against the transistors' 37.8 / 32.6 / 43.9 mV over its two
+       frames); the datasheet states it (Transfer and intercept)
    * - K4
      - serious
      - CPU: the first channel took 106 CPU-minutes against 120, and the rest of the plan adds the extracted core,
@@ -190,7 +193,9 @@ arrays drawn and extracted; the other blocks schematic) unless said otherwise.
      - The residual bench takes the five bit weights from one test frame by stepping the code in its hold, and the
        corner's step from one more; the circuit's fault aims at the trim DAC's block bench and the layout's at LVS.
        doc/notes.rst keeps the seconds of each bench from the last whole run.
-     - .ci/run prints its CPU time; doc/notes.rst (bench cost)
+     - .ci/run prints its CPU time (96 CPU-minutes, about 15 minutes on 8 cores, with the model, logic, flow
+       and trim benches and four faults, 2026-12-20); the logic's ten decisions and the trim bench's sweep each run in
+       one hold; the design notes keep the seconds of each bench (bench cost)
    * - K5
      - serious
      - After power-up the SC CMFB has no DC path and the outputs sit at a rail for about 25 refreshes; every bench
@@ -198,15 +203,20 @@ arrays drawn and extracted; the other blocks schematic) unless said otherwise.
      - A run from power-up with no seed and PH1/PH2 running: the outputs' common mode is within 1 mV after 9.9 /
        10.7 / 9.9 us (tt / ss_cold / ff_hot). Power-up rule: 15 us of PH1/PH2 clocks before the first frame, for a
        tester and for the trim logic.
-     - project row warmup (startup.t_cm_us at most 15 us, every corner); the trim bench starting from power-up
-       comes with the logic (pending)
+     - project row warmup (startup.t_cm_us at most 15 us, every corner); the trim logic gives 1024 clocks
+       (18.3 us) of PH1/PH2 before the test frame, and the logic bench fails a CMPCLK before 15 us; the trim bench
+       starts from a supply ramp with no seed on the CMFB and keeps a code within one of the best in 5 of 5 samples
+       (row trim_search)
    * - K6
      - serious
      - A slip in a block whose parameter the model reads moves the model and the transistors alike, so model_gain
        stays near zero and the planned model fault would be caught by nothing.
-     - Pending with the model: project rows on the model's parameters from their block benches, and the model's
-       fault aimed at one of them.
-     - pending (signoff/pending: model)
+     - Project rows on the model's parameters from their block benches, bounds a little outside the corners'
+       spread: rect_gain and rect_bandwidth (blk_rect), buf_gain (blk_buf), input_resistance (etv_gate's
+       configuration) and feedback_cap (etv_cf's). The model's fault, RS of the rectifier typed 12.10 um for
+       10.12 um, moves the model's GR from 1.013 to 0.895 and both gains by 11 % while gain_err_pct stays 0.80 %;
+       rect_gain catches it at every corner (0.494 to 0.506 against 0.545).
+     - [[fault]] rect_degeneration_digits (fails spec:rect_gain); the parameter rows
    * - K7
      - serious
      - Summing-node straps over the other array's 10 fF units would add 0.14 to 0.35 fF to them, unequally from

@@ -178,28 +178,35 @@ frame stepped 0 to 31 at once: two frames where there were eight. The circuit's 
 block bench (row trim_dac_dnl) and the layout's at LVS of the trim array, never at a sampled channel row.
 
 Simulation seconds of each bench in the last whole run (``signoff run signoff/etavel.toml`` inside ``.ci/run``,
-2026-12-19, extracted core; the sum of its runs' wall times, one ngspice thread each on 8 shared cores, read from
-the run folders' file times): residual 2716 (31 runs), linearity 1191 (3), blk_trim 244 (3), function 242 (3),
-startup 204 (3), droop 106 (1), settling 85 (1), power 53 (1), blk_rect 43 (3), noise 13 (3), loops 4 (3),
-stability 2 (3), core_caps 1 (3): about 82 minutes, and the planted fault's rerun of blk_trim about 4 more. The three blocks' own configurations take
-about 2 CPU-minutes together (etv_gate 1.9, etv_cf 0.2, etv_trim 0.1). The whole of ``.ci/run`` in a fresh clone took
-76 and 89 CPU-minutes and 11.8 and 13.8 minutes on 8 cores in two rehearsals, against the plan's 120 CPU-minutes and
-30 minutes.
+2026-12-20, extracted core; the sum of its runs' wall times, one ngspice thread each on 8 shared cores, read from
+the run folders' file times): residual 2259 (31 runs), linearity 945 (3), trim 578 (5 samples at tt, about 115 s each:
+18.3 us of warm-up, the test frame, both searches and a 32-code sweep, from power-up), model 325 (3; the bench's own
+count is 100 to 107 CPU-seconds a corner), function 204 (3), blk_trim 204 (3), startup 178 (3), flow 126 (1, the
+stock flow on two threads), droop 97 (1), blk_rect 83 (3), settling 75 (1), logic 55 (1), power 41 (1), blk_buf 11
+(3), noise 9 (3), loops 4 (3), stability 2 (3), core_caps 1 (3): about 87 minutes, and the three planted faults'
+reruns (trim_decoder_bit1 on blk_trim, rect_degeneration_digits on blk_rect, logic_mean_rounds_down on the logic
+bench) 113 s of signoff's time. The three blocks' own configurations take about 2 CPU-minutes together. The whole of
+``.ci/run`` in a fresh clone took 96 CPU-minutes and about 15 minutes on 8 cores (2026-12-20), against the plan's 120
+CPU-minutes and 30 minutes.
 
 Rows by corner
 --------------
 
-The whole sign-off run (``signoff run signoff/etavel.toml`` inside ``.ci/run`` in a fresh clone, 2026-12-19, verdict
-SIGNOFF OPEN; extracted core: gate block, Cf and trim arrays from their extracted layouts, the other blocks
-schematic; the noise row a schematic estimate) met every row that has its part built, at every corner it names:
+The whole sign-off run (``signoff run signoff/etavel.toml`` inside ``.ci/run`` in a fresh clone, 2026-12-20, verdict
+SIGNOFF PASS; extracted core: gate block, Cf and trim arrays from their extracted layouts, the other blocks
+schematic; the noise row a schematic estimate) met every row at every corner it names:
 function (126.0 mV worst, ss_cold), nonlinearity (2.60 %, ff_hot), residual (1.61 mV, ff_hot sample 2, 30
 samples), settling (0.003 mV, ss_cold), droop (0.077 mV, ff_hot),
-noise estimate (377 uV, ff_hot, schematic), power (0.90 mW, tt), stability (68.0 deg, ss_cold), cm_stability
-(60.4 deg, tt), startup (1.57 us, ss_cold), and the project rows trim_step_tt (0.996 mV), trim_step (0.938 to
-1.062 mV over 30 samples), warmup (10.7 us, ss_cold), hold_kick (0.008 mV), hold_cm_drift (2.7 mV), sum_cap_match
-(2.11 fF), trim_dac_dnl (0.015 LSB), rect_pair_headroom (0.032 V, ss_cold), rect_follower_headroom (0.378 V,
-ff_hot) and loops_stability (59.7 degrees, tt). Stretch rows missed: nonlinearity at tt (1.77 %) and ff_hot
-(2.60 %); residual at ff_hot (two of ten samples above 1.5 mV).
+noise estimate (377 uV, ff_hot, schematic), trim_search (code_err 0, 1, 0, 0, 0 over 5 samples at tt, the logic in
+d_cosim), power (0.90 mW, tt), stability (68.0 deg, ss_cold), cm_stability (60.4 deg, tt), startup (1.57 us,
+ss_cold), model_gain (0.80 / 0.36 / 1.38 %), logic_bench (0 failures), logic_reset (0), the flow's slack (setup
+3.962 / 5.259 ns, hold 0.255 / 0.089 ns, slow / fast) and flow_route (0), and the project rows trim_step_tt
+(0.996 mV), trim_step (0.938 to 1.062 mV over 30 samples), warmup (10.7 us, ss_cold), hold_kick (0.008 mV),
+hold_cm_drift (2.7 mV), sum_cap_match (2.11 fF), trim_dac_dnl (0.015 LSB), rect_pair_headroom (0.054 V, ff_hot, IBR
+from etv_bias), rect_follower_headroom (0.511 V, ff_hot), rect_gain (0.560 to 0.571), rect_bandwidth (72.1 to
+88.7 MHz), buf_gain (0.826 to 0.847) and loops_stability (59.7 degrees, tt); in the drawn blocks' configurations
+input_resistance (18.79 to 23.42 kOhm) and feedback_cap (3.68 to 4.67 pF). Stretch rows missed: nonlinearity at tt
+(1.77 %) and ff_hot (2.60 %); residual at ff_hot (two of ten samples above 1.5 mV).
 
 Rows that the specification states at one corner, run at the others with ``signoff sim signoff/etavel.toml BENCH
 --corner C --samples 0`` on the same circuit (extracted core), for the record:
@@ -211,7 +218,8 @@ Rows that the specification states at one corner, run at the others with ``signo
   lines run about 38% above their 10 uA, so the channel would exceed 1.1 mW there; the specification states power at
   the typical corner only.
 
-Lowest margins seen: the rectifier's input pair at ss_cold (VDS - VDSAT 0.032 V at 400 mV), the noise estimate at
+Lowest margins seen: the rectifier's input pair at ff_hot (VDS - VDSAT 0.054 V at 400 mV with IBR from etv_bias;
+negative at 85 C and 1.62 V, item 45), the flow's fast hold slack (0.089 ns), the noise estimate at
 ff_hot (377 of 400 uV), the function row at ss_cold (126 mV against a 100 mV floor: the extracted Cf is about 4 %
 larger than the schematic's, item 33) and the common-mode phase margin (60 degrees against 45).
 

@@ -14,9 +14,9 @@ searches in its hold and shifts the code out; it is routed on sky130hd by the ki
 ngspice's d_cosim around the transistor channel in the trim bench. A real-number model (`model/etv_chan.sv`) takes
 its parameters from block runs at each corner and matches the transistors' conversion gain within 1.4 %.
 
-**Datasheet: [doc/datasheet.rst](doc/datasheet.rst)** (pins, frames and timing rules, electrical characteristics,
+**The datasheet: [Etavel: per-row echo demodulator and hold](doc/datasheet.rst)** (pins, frames and timing rules, electrical characteristics,
 the transfer and its intercept, the tester procedure, curves). Records too long for CI (the model's transfer, 200
-searches with the model, the crossed corners): [doc/records.rst](doc/records.rst).
+searches with the model, the crossed corners): [Records](doc/records.rst).
 
 ## Block diagram
 
@@ -47,13 +47,14 @@ Channel pins: VDD VSS INP INN RST GATE SGN TRIMEN PH1 PH2 TM SWAP CMPCLK T4..T0 
 ## Results
 
 Made by the whole sign-off run `signoff run signoff/etavel.toml` (inside the README's test command, `make check`,
-run by `.ci/run` in a fresh clone, 2026-12-19) at the corners named: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res/cap high), ff_hot (ff, 1.98 V,
+run by `.ci/run` in a fresh clone, 2026-12-20; verdict SIGNOFF PASS) at the corners named: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res/cap high), ff_hot (ff, 1.98 V,
 85 C, res/cap low). "Extracted core" means the gate block, Cf and the trim arrays simulated from their extracted
 layouts (capacitance only) with the other blocks from their schematics; "schematic" means every block from its
 schematic; signoff's own table (build/signoff/etavel/spec/table.md) says "on the schematic" for a row while any block
 of the channel has no layout, and each run folder's cells.spice shows the drawn blocks "extracted by Magic". "10
 samples" means the kit's mismatch models with signoff's fixed seeds at each corner. Figures marked
-(printed) are printed by the bench beside its row and judged by no row.
+(printed) are printed by the bench beside its row and judged by no row. "Model" means the real-number model
+(`model/etv_chan.sv`) with its parameters from block runs at that corner inside the model bench.
 
 | Row (limit) | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|
@@ -81,23 +82,38 @@ samples" means the kit's mismatch models with signoff's fixed seeds at each corn
 | output common mode within 1 mV after power-up, no seed (project row, 15 us) | 9.9 us | 10.7 us | 9.9 us | extracted core | startup |
 | \|C(SUMP) - C(SUMN)\| on the drawn core, hold (project row, 10 fF) | 2.11 fF | 2.11 fF | 2.10 fF | extracted core | core_caps |
 | trim DAC's step from code 15 to 16 less one step (project row, +/-0.5 LSB) | 0.012 LSB | 0.010 LSB | 0.015 LSB | extracted core | blk_trim |
-| rectifier input pair's VDS - VDSAT at 400 mV (project row, 0 V) | 0.128 V | 0.032 V | 0.255 V | schematic | blk_rect |
-| flipped followers' headroom above RECT at 400 mV (project row, 0.1 V) | 0.557 V | 0.701 V | 0.378 V | schematic | blk_rect |
-| trim search within one code of the best, 5 samples | pending: needs the trim logic | | | | trim |
-| model's conversion gain against the transistors (3 %) | pending: needs the model | | | | model |
-| logic bench, reset test, flow slack and routing | pending: needs the logic | | | | logic, flow |
+| rectifier input pair's VDS - VDSAT at 400 mV, IBR from etv_bias (project row, 0 V) | 0.089 V | 0.108 V | 0.054 V | schematic | blk_rect |
+| flipped followers' headroom above RECT at 400 mV (project row, 0.1 V) | 0.583 V | 0.643 V | 0.511 V | schematic | blk_rect |
+| rectifier's gain: slope of mean(RECT - REP) against the burst's amplitude (project row, K6: 0.545..0.585) | 0.571 | 0.566 | 0.560 | schematic | blk_rect |
+| rectifier's gain stage, upper -3 dB frequency (project row, K6: 65..100 MHz) | 79.3 MHz | 72.1 MHz | 88.7 MHz | schematic | blk_rect |
+| buffer's gain over a 0.5 V step (project row, K6: 0.81..0.86) | 0.838 | 0.826 | 0.847 | schematic | blk_buf |
+| trim search: kept code less the best code of a sweep, logic in d_cosim from power-up, 5 samples (1 code) | 0, 1, 0, 0, 0 | | | extracted core and logic | trim |
+| offset before trim; held output at the kept code, 5 samples (printed) | -1.93..+3.74 mV; -0.66..+0.22 mV | | | extracted core and logic | trim |
+| model's conversion gain against the transistors, frames of 100 and 400 mV (3 %) | 0.80 % | 0.36 % | 1.38 % | model against extracted core | model |
+| conversion gain, model; transistors (printed) | 1.075; 1.083 | 0.851; 0.848 | 1.355; 1.373 | model; extracted core | model |
+| input-referred intercept, model; transistors (printed) | 37.7; 37.8 mV | 34.0; 32.6 mV | 41.9; 43.9 mV | model; extracted core | model |
+| logic bench: failed checks, 20 rows of offsets around the model (0) | 0 | | | logic and model, Icarus | logic |
+| logic outputs unknown after reset, Icarus (0) | 0 | | | logic, Icarus | logic |
+| routed logic: setup slack slow / fast, 5 % derate (0 ns) | 3.962 / 5.259 ns | | | sky130hd, routed | flow |
+| routed logic: hold slack slow / fast, 5 % derate (0 ns) | 0.255 / 0.089 ns | | | sky130hd, routed | flow |
+| routed logic: detailed-routing violations (0) | 0 | | | sky130hd, routed | flow |
 
 The drawn blocks, each signed off alone on its extracted layout (`signoff run signoff/CELL.toml`, SIGNOFF PASS):
 
 | Block (configuration) | Rows (limit): tt / ss_cold / ff_hot | Area | Layout |
 |---|---|---|---|
-| etv_gate (`signoff/etv_gate.toml`) | commutator Ron (210 Ohm = R/100): 155 / 103 / 96 Ohm; switch Ron change over RECT 0.3..0.9 V (42 Ohm): 20 / 33 / 14 Ohm | 4308 um2 | `doc/layout_etv_gate.png` |
-| etv_cf (`signoff/etv_cf.toml`) | Cf mismatch (0.5 %): 0.003 / 0.003 / 0.003 %; with 10 samples at tt: 0.032 % | 19164 um2 | `doc/layout_etv_cf.png` |
+| etv_gate (`signoff/etv_gate.toml`) | commutator Ron (210 Ohm = R/100): 155 / 103 / 96 Ohm; switch Ron change over RECT 0.3..0.9 V (42 Ohm): 20 / 33 / 14 Ohm; R, RECT to SUMP (K6: 18.0..24.5 kOhm): 21.14 / 23.42 / 18.79 kOhm | 4308 um2 | `doc/layout_etv_gate.png` |
+| etv_cf (`signoff/etv_cf.toml`) | Cf mismatch (0.5 %): 0.003 / 0.003 / 0.003 %; with 10 samples at tt: 0.032 %; Cf (K6: 3.55..4.80 pF): 4.16 / 4.67 / 3.68 pF | 19164 um2 | `doc/layout_etv_cf.png` |
 | etv_trim (`signoff/etv_trim.toml`) | bit-weight error (1 %): 0.14 / 0.11 / 0.16 %; strap to the other array (0.05 fF): 0.007 fF | 2824 um2 | `doc/layout_etv_trim.png` |
 
-Rows that the specification states at one corner leave the other cells empty; `doc/notes.rst` gives those rows'
-figures at the other corners from `signoff sim` runs. The verdict of the channel is SIGNOFF OPEN: every failing item
-stands on `signoff/pending` (the parts not built yet).
+The trim logic (`rtl/etv_trim_ctrl.sv`), routed by the kit's stock OpenROAD flow on sky130hd (`make flow`): 127 x 127
+um, 71 registers, 32 % utilisation; picture `doc/layout_etv_trim_ctrl.png`.
+
+Rows that the specification states at one corner leave the other cells empty; the design notes give those rows'
+figures at the other corners from `signoff sim` runs. Every configuration ends SIGNOFF PASS and `signoff/pending`
+holds no row. Stretch rows missed (printed, gating nothing): nonlinearity at tt and ff_hot, residual at ff_hot (two
+of ten samples above 1.5 mV; the search's half-step bias, design notes item 34). The crossed corners, run once outside
+CI, miss two project rows at crossings that the locked corners do not cover (Records, the crossed corners).
 
 ## Pins
 
@@ -267,35 +283,48 @@ The project is judged by `signoff`, a tool installed on the machine that the pro
 check` runs it on four configurations: `signoff/etv_gate.toml`, `etv_cf.toml` and `etv_trim.toml` (each drawn block
 alone: DRC in KLayout and Magic, LVS, extraction, and its rows on the extracted netlist), then
 `signoff/etavel.toml` (every row of the specification at every corner and with mismatch, on the extracted core,
-held to the locked limits in `signoff/etavel.limits.toml`, and the planted faults of `tests/faults/`). The last line
-of each run is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
-stands on `signoff/pending`. `.ci/run` prints the CPU time of the whole test command: in a fresh clone with an
-empty HOME it took 11.8 and 13.8 minutes on 8 cores and 76 and 89 CPU-minutes in two rehearsals (2026-12-19).
+the model bench, the trim logic's bench, reset test and flow, the trim bench with the logic in d_cosim, held to the
+locked limits in `signoff/etavel.limits.toml`, and the planted faults of `tests/faults/`: a trim-decoder slip and a
+rectifier resistor typed with its digits swapped in circuits, a trim unit on the wrong bit in the layout, a mean that
+rounds down in the logic). The last line of each run is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF
+OPEN means that everything that failed stands on `signoff/pending`. `.ci/run` prints the CPU time of the whole test
+command: in a fresh clone with an empty HOME it took about 15 minutes on 8 cores and 96 CPU-minutes (2026-12-20).
 
 ## Set-up
 
-Tools: ngspice 45, Magic and KLayout with sky130A under `$PDK_ROOT`, `signoff`, Python 3 with numpy and pytest
-(`.ci/run` installs the Python packages).
+Tools: ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog, Magic and KLayout with sky130A
+under `$PDK_ROOT`, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, `signoff`, Python 3 with
+numpy and pytest (`.ci/run` installs the Python packages; `make plots` also needs matplotlib).
 
     make layout   # draws the core: build/gds/etv_gate.gds, etv_cf.gds, etv_trim.gds (never committed)
     make frame    # one normal frame of the whole channel at typical; prints the held output (vout_mv)
     make check    # the tests: known-answer tests, the drawn core, the four sign-off runs, then signoff/pending
 
-Other targets: `make plots` (the layout pictures in doc/, rendered from the built GDS by `layout/plot.py` with
-KLayout's Python module), `make gmid` (gm/ID tables into build/gmid, used by `tools/gmid.py size`), `make blocks`
-(each block's own bench at typical).
+Other targets: `make logic` (the trim logic's self-checking bench and reset test in Icarus), `make flow` (the logic
+through the stock OpenROAD flow; slack and routing violations), `make model-check` (the model bench at typical),
+`make plots` (the layout pictures, the datasheet's curves and its table, from the last `make signoff` and `make
+flow`), `make gmid` (gm/ID tables into build/gmid, used by `tools/gmid.py size`), `make blocks` (each block's own
+bench at typical). Records too long for CI, with their results in Records: `make model-transfer` (the
+model's transfer at 100 amplitudes), `make model-search` (200 searches of the logic with the model), `make -j2
+crossed` (each block's bench at ten crossed corners, about 50 CPU-minutes).
 
 ## Layout of the repository
 
 - `cells/` one block a file (etv_rect, etv_gate, etv_ota, etv_cf, etv_trim, etv_trimsw, etv_buf, etv_cmp, etv_bias)
   and the channel `etv_chan.spice`
+- `rtl/etv_trim_ctrl.sv` the trim logic; `flow/` its OpenROAD flow (config.mk, the SDC, flow.sh, report.tcl)
+- `model/etv_chan.sv` the real-number model (one module a block; top etv_chan with the channel's pins) and its frame
+  bench `etv_frame_tb.sv`
 - `benches/` sign-off benches (function, linearity, residual, settling, droop, noise, power, stability, startup,
-  loops, core_caps), block benches (`blk_*.sp`) and the frame generator with the transducer model
-  (`benches/inc/frame.inc`)
+  loops, core_caps, model, trim, logic), block benches (`blk_*.sp`), the frame generator with the transducer model
+  (`benches/inc/frame.inc`), the model bench's block runs (`benches/inc/model_*.inc`), the trim bench's tester
+  (`trim_tester.sv`), the logic bench (`logic_tb.sv`) and the crossed corners' configuration (`crossed.toml`)
 - `layout/` the drawn core: `core.tcl` runs each block's script (`etv_gate.tcl`, `etv_cf.tcl`, `etv_trim.tcl`);
   `plot.py` renders the pictures
-- `etavel/` measurement code (line fit, the trim search's rule, noise sums, hold means, ngspice driver); `tests/` its
-  tests; `tests/faults/` planted faults
-- `tools/gmid.py` gm/ID tables from ngspice sweeps
+- `etavel/` measurement code (line fit, the trim search's rule, noise sums, hold means, ngspice driver, the model's
+  fits and runner, the logic bench's expectations, the co-simulation's reversals); `tests/` its tests;
+  `tests/cases/` test inputs; `tests/faults/` planted faults
+- `tools/gmid.py` gm/ID tables from ngspice sweeps; `tools/plots.py` the datasheet's curves and table
 - `signoff/` the configurations, the locked limits' copy and `pending`
-- `doc/` design review, design notes, layout pictures
+- `doc/` datasheet (`datasheet.rst`, its table `datasheet_table.rst`, generated), records, design review, design
+  notes, curves and layout pictures
