@@ -143,33 +143,33 @@ Rules:
 **Test mode** (sequenced by the trim logic; clock counts from the CLK edge where TM rises, at 56 MHz; the
 tester holds the \*_C pins low; each output changes on a rising CLK edge):
 
-=====================  ==================  ==========================================================================
-Clock                  Time                Event
-=====================  ==================  ==========================================================================
-0                      0                   TM and RST rise, code 0, TRIMEN, GATE, SGN low; PH1/PH2 start: a 16-clock
-                                           period (3.5 MHz), PH1 high 7 clocks, one low, PH2 high 7, one low (the
-                                           warm-up: 64 refreshes of the SC CMFB before RST falls, K5)
-1036                   18.50 us            RST falls (1024 clocks of warm-up, then RST held 12 clocks, 214 ns)
-1040                   18.57 us            TRIMEN rises at code 0 (71 ns after RST falls)
-1044 + 11 (k - 1)      18.64 us + 196.4    test cycle k = 1..6 starts; SGN low in cycles 1, 3, 5 and high in 2, 4, 6,
-                       ns x (k - 1)        changing at the cycle start
-1048 + 11 (k - 1)                          GATE high for 4 clocks (71.4 ns)
-1088                   19.43 us            PH1 rises for the last time and stays high, PH2 stays low: no PH edge from
-                                           here to the end of test mode (268 ns before the last gate opens, K1)
-1103, 1107             19.70, 19.77 us     the sixth gate opens and closes; SGN stays high from the sixth cycle to
-                                           the end of test mode (S2)
-1110 + 8 j                                 search A (SWAP = 0), trial j = 0..4: T set to the trial code, MSB first
-                                           from code 0
-1116 + 8 j             first at 19.93 us   CMPCLK high for 2 clocks (107 ns after the code; the first 160 ns after
-                                           the last gate closes); CMPOUT taken where it falls: the bit stays when
-                                           CMPOUT = 0
-1150                   20.54 us            SWAP rises, T = 0 for 2 clocks
-1152 + 8 j, 1158 + 8 j                     search B (SWAP = 1), trial j: code, then CMPCLK; the bit stays when
-                                           CMPOUT = 1
-1192                   21.29 us            DONE rises; T = kept code = (A + B + 1) / 2 rounded down (the mean rounded
-                                           half up); SWAP low; FLAG valid; SOUT = FLAG. TRIMEN and SGN stay high and
-                                           PH1/PH2 at rest, so V(VOP) - V(VON) shows the offset after trim
-=====================  ==================  ==========================================================================
+=========================  ==================  ==========================================================================
+Clock                      Time                Event
+=========================  ==================  ==========================================================================
+0                          0                   TM and RST rise, code 0, TRIMEN, GATE, SGN low; PH1/PH2 start: a 16-clock
+                                               period (3.5 MHz), PH1 high 7 clocks, one low, PH2 high 7, one low (the
+                                               warm-up: 64 refreshes of the SC CMFB before RST falls, K5)
+1036                       18.50 us            RST falls (1024 clocks of warm-up, then RST held 12 clocks, 214 ns)
+1040                       18.57 us            TRIMEN rises at code 0 (71 ns after RST falls)
+1044 + 11 (k - 1)          18.64 us + 196.4    test cycle k = 1..6 starts; SGN low in cycles 1, 3, 5 and high in 2, 4, 6,
+                           ns x (k - 1)        changing at the cycle start
+1048 + 11 (k - 1)                              GATE high for 4 clocks (71.4 ns)
+1088                       19.43 us            PH1 rises for the last time and stays high, PH2 stays low: no PH edge from
+                                               here to the end of test mode (268 ns before the last gate opens, K1)
+1103, 1107                 19.70, 19.77 us     the sixth gate opens and closes; SGN stays high from the sixth cycle to
+                                               the end of test mode (S2)
+1110 + 8 j                                     search A (SWAP = 0), trial j = 0..4: T set to the trial code, MSB first
+                                               from code 0
+1116 + 8 j                 first at 19.93 us   CMPCLK high for 2 clocks (107 ns after the code; the first 160 ns after
+                                               the last gate closes); CMPOUT taken where it falls: the bit stays when
+                                               CMPOUT = 0
+1150                       20.54 us            SWAP rises, T = 0 for 2 clocks
+1152 + 8 j, 1158 + 8 j                         search B (SWAP = 1), trial j: code, then CMPCLK; the bit stays when
+                                               CMPOUT = 1
+1192                       21.29 us            DONE rises; T = kept code = (A + B + 1) / 2 rounded down (the mean rounded
+                                               half up); SWAP low; FLAG valid; SOUT = FLAG. TRIMEN and SGN stay high and
+                                               PH1/PH2 at rest, so V(VOP) - V(VON) shows the offset after trim
+=========================  ==================  ==========================================================================
 
 TM rises 2 to 3 clocks after TEST, so a test run takes 21.3 us from TEST to DONE, then 6 clocks of shift-out. All ten
 decisions run in the one test frame's hold: a code step moves the held output at once while TRIMEN is high (K4).

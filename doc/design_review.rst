@@ -223,6 +223,6 @@ arrays drawn and extracted; the other blocks schematic) unless said otherwise.
        bit to bit, inside the trim step's +/-1.8 % of design-centre room.
      - The arrays are interleaved by column pairs and each met4 strap runs over its own array's units only: the
        largest strap-to-other-array capacitance is 7 aF; each bit's weight is within 0.16 % of 2^k units, and the
-       two arrays' weights are equal. |C(SUMP) - C(SUMN)| on the whole drawn core is 2.1 fF [R10].
+       two arrays' weights are equal. abs(C(SUMP) - C(SUMN)) on the whole drawn core is 2.1 fF [R10].
      - etv_trim's rows trim_weight_err and trim_cross; core_caps prints each strap's capacitance to every
        bottom-plate net; project row sum_cap_match (at most 10 fF); the K2 rows on the extracted core

@@ -103,7 +103,7 @@ Transfer (third review, K3)
     while 300 mV echoes over 200 mV backgrounds held 115 mV: the best-fit line of the held output against the burst
     peak crosses zero at 33.3 mV of input at tt, 29.0 mV at ss_cold and 38.2 mV at ff_hot (linearity bench's
     intercept_mv, extracted core). Cause: the rectifier's weak-inversion max pair gives max(OA, OB) + n.UT.ln(1 +
-    exp(-|OA - OB|/n.UT)), which is n.UT.ln 2 above the larger input when the two are equal and falls to the larger
+    exp(-abs(OA - OB)/n.UT)), which is n.UT.ln 2 above the larger input when the two are equal and falls to the larger
     input as they part; its replica rests REP at M + n.UT.ln 2, so a small burst loses about n.UT.ln 2 (about 25 mV
     at the max pair) that a large one does not. Referred to the input through the gain stage (g = 2.3) and the
     integration over one carrier cycle, that is the 29 to 38 mV above. It is inherent to a source-coupled max pair at

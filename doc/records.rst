@@ -81,21 +81,21 @@ code with TRIMEN high, 200 ns after DONE.
 
 Command: ``make model-search`` (``python3 benches/logic.py --search 200``), 3 min 53 s of CPU on this machine.
 
-=====================================================  =====================
-Figure                                                 Model, 200 rows
-=====================================================  =====================
-searches within one code of the best code              200 of 200 (100.0 %)
-kept code equal to the best code                       133
-kept code one below the best code                      36
-best code spans two codes within 0.1 mV; kept is one   31
-kept code above the best code                          0
-rows flagged (a search ended at 0 or 31)               0
-failed checks of the bench (each run checks the rules) 0
-output bits unknown after reset                        0
-residual after trim: mean                              -0.235 mV
-residual after trim: sigma                             0.328 mV
-residual after trim: least, greatest                   -0.921 mV, +0.429 mV
-=====================================================  =====================
+===========================================================  =====================
+Figure                                                       Model, 200 rows
+===========================================================  =====================
+searches within one code of the best code                    200 of 200 (100.0 %)
+kept code equal to the best code                             133
+kept code one below the best code                            36
+best code spans two codes within 0.1 mV; kept is one         31
+kept code above the best code                                0
+rows flagged (a search ended at 0 or 31)                     0
+failed checks of the bench (each run checks the rules)       0
+output bits unknown after reset                              0
+residual after trim: mean                                    -0.235 mV
+residual after trim: sigma                                   0.328 mV
+residual after trim: least, greatest                         -0.921 mV, +0.429 mV
+===========================================================  =====================
 
 The residual's negative mean is the search rule's half-step bias (design notes, the kept code sits half a step low):
 each search ends on the highest code at or below its trip point, and the mean rounded half up does not undo that
