@@ -63,11 +63,12 @@ def control_text(vdd):
     """Measures: when the logic is done and the sweep starts, the code on the pins and through the shift-out, the
     held output at the kept code, and at each swept code (a 45 ns mean ending 18 ns before the next code)."""
     half = vdd / 2
-    out = ["save v(vop) v(von) v(T4) v(T3) v(T2) v(T1) v(T0) " + " ".join(f"v({f}_a)" for f in FLAGS),
+    out = ["save v(vop) v(von) v(TRIMEN) v(T4) v(T3) v(T2) v(T1) v(T0) " + " ".join(f"v({f}_a)" for f in FLAGS),
            f"tran 0.2n {STOP:g} 0 2n",
            "let vdiff = v(vop) - v(von)",
            f"meas tran tdone when v(done_a)={half:g} rise=1",
            f"meas tran tsweep when v(sweep_a)={half:g} rise=1",
+           f"meas tran ttrimen when v(TRIMEN)={half:g} rise=1",
            "let tk = tdone + 4*17.857n",
            "let ta = tdone + 3*17.857n", "let tb = tdone + 7*17.857n"]
     out += [f"meas tran pin{k} find v(T{k}) at=$&tk" for k in range(5)]
@@ -78,6 +79,8 @@ def control_text(vdd):
         start = (k * DWELL + DWELL - 3.5) * TCLK
         out += [f"let f{k} = tsweep + {start:.6g}", f"let e{k} = tsweep + {start + 2.5 * TCLK:.6g}",
                 f"meas tran held{k} avg vdiff from=$&f{k} to=$&e{k}"]
+        # the code on the pins inside the window, so that the sweep's timing is checked, not assumed
+        out += [f"meas tran sw{k}_{b} find v(T{b}) at=$&e{k}" for b in range(5)]
     out.append(f"let tend = tsweep + {32 * DWELL * TCLK:.6g}")
     out.append("print tend")
     return out
@@ -93,9 +96,10 @@ def main():
     deck = folder / "trim.sp"
     deck.write_text(deck_text(vdd).replace(".end\n", ".control\n" + "\n".join(control_text(vdd)) + "\n.endc\n.end\n"))
     text = spice.run(deck, folder, minutes=20, accounted=cosim.is_reversal)
-    back = cosim.longest(cosim.reversals(text), REVERSAL)
     found = spice.values(text)
-    tdone, tsweep, tend, held_kept = spice.need(found, "tdone", "tsweep", "tend", "held_kept")
+    tdone, tsweep, tend, held_kept, ttrimen = spice.need(found, "tdone", "tsweep", "tend", "held_kept", "ttrimen")
+    # a reversal is accepted only before the test frame, while the logic's inputs rest, and only a short one
+    back = cosim.longest(cosim.all_before(cosim.reversals(text), ttrimen), REVERSAL)
     if not tdone + 7 * TCLK < tsweep or tend > STOP:
         raise spice.SpiceError(f"the sweep does not fit: done {tdone:.4g} s, sweep {tsweep:.4g} to {tend:.4g} s")
     pins = trim.logic_code(spice.need(found, *(f"pin{k}" for k in range(5))), vdd)
@@ -103,6 +107,12 @@ def main():
     flag, shifted = bits[5], sum(b << k for k, b in enumerate(bits[:5]))
     if shifted != pins:
         raise spice.SpiceError(f"the shift-out gives code {shifted}, the code pins {pins}")
+    for k in range(32):
+        on_pins = trim.logic_code(spice.need(found, *(f"sw{k}_{b}" for b in range(5))), vdd)
+        if on_pins != k:
+            raise spice.SpiceError(f"the sweep's window {k} holds code {on_pins} on the pins")
+    if flag:
+        raise spice.SpiceError(f"the search was flagged (a search ended at code 0 or 31; kept {pins})")
     held = spice.need(found, *(f"held{k}" for k in range(32)))
     best = trim.nearest(held)
     # the sweep, for the datasheet's curve of the held output against the code (tools/plots.py)
@@ -111,6 +121,7 @@ def main():
     print(f"flag = {flag}")
     print(f"best = {best}")
     print(f"code_err = {abs(pins - best)}")
+    print(f"kept_minus_best = {pins - best}")
     print(f"vos_before_mv = {1000 * (held[15] + held[16]) / 2:.4f}")
     print(f"vos_after_mv = {1000 * held_kept:.4f}")
     print(f"vos_best_mv = {1000 * held[best]:.4f}")

@@ -131,7 +131,8 @@ Rules:
 
 - **PH1/PH2 rest in the hold** (design review K1): they run through the reset and the gates, PH2's last pulse ends at
   least 20 ns before the last gate opens, then PH1 stays high and PH2 low through the whole hold and any comparison.
-  A PH2 edge in the hold would move the held output by 8 to 16 mV for 10 to 15 ns.
+  A PH2 edge in the hold would move the held output by about 5 mV at tt and up to 16 mV over corners for 10 to
+  15 ns (blk_ota; design review K1).
 - **The ADC samples in the hold**, from 100 ns after the last gate's close, at any time: the hold is free of clock
   kicks (largest change between neighbouring 5 ns means: 0.008 mV, extracted core, ff_hot) and droops at most
   0.077 mV over 5 us.
@@ -264,4 +265,5 @@ search's half-step bias adds to the normal frame's own shift, item 34), the rect
 against the plan's 100 MHz), the comparator at a 1.1 V common mode, power at ff_hot (1.37 mW; the specification
 states power at tt), the extraction of the MIM capacitors (item 33). At crossed corners outside the locked three
 (Records, the crossed corners) the rectifier's input pair leaves saturation at 85 C and 1.62 V and the integrator's
-common-mode margin falls to about 25 degrees at the slow pfet, -20 C and 1.62 V; the specification's rows hold there.
+common-mode margin falls to about 25 degrees at the slow pfet, -20 C and 1.62 V (the row cm_stability reads 43.9
+degrees against 45 there); the nonlinearity and function rows hold at those crossings.

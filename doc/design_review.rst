@@ -184,7 +184,7 @@ arrays drawn and extracted; the other blocks schematic) unless said otherwise.
      - Inherent to a source-coupled max pair at this gain; recorded in doc/notes.rst (22). Intercept 33.3 / 29.0 /
        38.2 mV, input-referred (tt / ss_cold / ff_hot).
      - linearity bench prints intercept_mv (etavel.fit, with a known-answer test); the model reproduces it with a
-       soft maximum (model bench: 37.7 / 34.0 / 41.9 mV against the transistors' 37.8 / 32.6 / 43.9 mV over its two
+       soft maximum (model bench: 38.2 / 33.1 / 44.1 mV against the transistors' 37.8 / 32.6 / 43.9 mV over its two
        frames); the datasheet states it (Transfer and intercept)
    * - K4
      - serious
@@ -214,8 +214,9 @@ arrays drawn and extracted; the other blocks schematic) unless said otherwise.
      - Project rows on the model's parameters from their block benches, bounds a little outside the corners'
        spread: rect_gain and rect_bandwidth (blk_rect), buf_gain (blk_buf), input_resistance (etv_gate's
        configuration) and feedback_cap (etv_cf's). The model's fault, RS of the rectifier typed 12.10 um for
-       10.12 um, moves the model's GR from 1.013 to 0.895 and both gains by 11 % while gain_err_pct stays 0.80 %;
-       rect_gain catches it at every corner (0.494 to 0.506 against 0.545).
+       10.12 um, moves the model's GR from 1.016 to 0.898 and both gains by 11 % while gain_err_pct reads 0.73 %
+       (model bench at tt on a patched copy); rect_gain catches it at every corner (0.493 to 0.505 against 0.545,
+       signoff's fault run).
      - [[fault]] rect_degeneration_digits (fails spec:rect_gain); the parameter rows
    * - K7
      - serious

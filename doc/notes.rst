@@ -185,7 +185,7 @@ count is 100 to 107 CPU-seconds a corner), function 204 (3), blk_trim 204 (3), s
 stock flow on two threads), droop 97 (1), blk_rect 83 (3), settling 75 (1), logic 55 (1), power 41 (1), blk_buf 11
 (3), noise 9 (3), loops 4 (3), stability 2 (3), core_caps 1 (3): about 87 minutes, and the three planted faults'
 reruns (trim_decoder_bit1 on blk_trim, rect_degeneration_digits on blk_rect, logic_mean_rounds_down on the logic
-bench) 113 s of signoff's time. The three blocks' own configurations take about 2 CPU-minutes together. The whole of
+bench) 216 s (their logs' times). The three blocks' own configurations take about 2 CPU-minutes together. The whole of
 ``.ci/run`` in a fresh clone took 96 CPU-minutes and about 15 minutes on 8 cores (2026-12-20), against the plan's 120
 CPU-minutes and 30 minutes.
 
@@ -215,7 +215,7 @@ Rows that the specification states at one corner, run at the others with ``signo
 - droop (whole hold, 5 ns means): tt 0.050 mV, ss_cold 0.033 mV (the row's ff_hot: 0.077 mV); kick_mv tt 0.006,
   ss_cold 0.009 mV; common-mode drift tt 2.1, ss_cold 1.0 mV.
 - power: ss_cold 0.59 mW, ff_hot 1.37 mW (the row's tt: 0.90 mW). At ff_hot the supply is 1.98 V and the PTAT bias
-  lines run about 38% above their 10 uA, so the channel would exceed 1.1 mW there; the specification states power at
+  lines run about 50 % above their 10 uA (15.0 uA), so the channel would exceed 1.1 mW there; the specification states power at
   the typical corner only.
 
 Lowest margins seen: the rectifier's input pair at ff_hot (VDS - VDSAT 0.054 V at 400 mV with IBR from etv_bias;
@@ -327,3 +327,18 @@ Each block's shortest bench once at ten crossings of the specification's ranges 
     The function row holds at both sf crossings. Not mended: a pair of 240 um, a chopper of 4 um and Miller
     capacitors of 0.65 pF give 51.6 degrees at 0.425 V on copies, but change the residual, settling, droop and noise
     rows, which were not rerun; listed.
+
+Found in the review of the change
+---------------------------------
+
+47. **The model bench biased its block copies from an ideal 10 uA**, as blk_rect did (item 44): the rectifier's
+    copies read REP at 0.555 V at ff_hot where the channel has 0.484 V, and the model's GR, CSAT, NUT, FR and the
+    buffer's gain came from that bias. Fix: each copy takes its bias lines from an etv_bias of its own. model_gain
+    went from 0.80 / 0.36 / 1.38 % to 0.63 / 0.21 / 0.99 % (tt / ss_cold / ff_hot, model bench), and the model's
+    defaults are now that run's tt figures (they had kept an earlier R.Cf of 88.8 ns and a window stretch of 1.0 ns,
+    the chords of item 37); the model's transfer record was rerun.
+48. **The trim bench took the sweep's timing on trust and the flag unread.** Which code sat in each window rested on
+    two constants copied between the bench and its tester, a time reversal was accepted at any time, and a flagged
+    search within one code would have passed. Fix: the bench reads the code on the pins at the end of each window and
+    fails unless it is that window's code, accepts a time reversal only before TRIMEN rises (the inputs of the logic
+    rest then), and fails a flagged search.

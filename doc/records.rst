@@ -21,16 +21,17 @@ admittance). The model's parameters are the frame bench's defaults: the model be
 which it measured from block runs on the extracted core (gate block, Cf and trim arrays from their extracted layouts,
 the other blocks from their schematics) with ``signoff sim signoff/etavel.toml model --corner tt --samples 0``. The
 held outputs are fitted against the burst peaks at the rectifier's input, as the linearity bench fits them
-(``etavel.fit.nonlinearity``). The run took 256 CPU-seconds.
+(``etavel.fit.nonlinearity``). The run takes about 4 CPU-minutes. The model bench's block runs take IBR and IBB
+from etv_bias, as the channel does (run of 2026-12-20).
 
 Result (model, tt)
 ~~~~~~~~~~~~~~~~~~
 
 =============================== ===============
-conversion gain (best-fit line)  1.0581 V/V
-input-referred intercept         35.74 mV
-nonlinearity, share of FS        2.53 % (worst at 40 mV)
-held output at 400 mV (FS)       385.5 mV
+conversion gain (best-fit line)  1.0697 V/V
+input-referred intercept         36.12 mV
+nonlinearity, share of FS        2.59 % (worst at 40 mV)
+held output at 400 mV (FS)       389.4 mV
 =============================== ===============
 
 Over 100 points the line weighs the rectifier's knee near 40 mV and the gain stage's compression near 400 mV
@@ -41,10 +42,10 @@ compare as follows:
 =============================== ============== ================
 figure, tt                       model          transistors
 =============================== ============== ================
-conversion gain                  1.0475 V/V     1.0673 V/V
-intercept                        33.13 mV       33.31 mV
-nonlinearity                     1.83 %         1.77 %
-held output at 400 mV            385.5 mV       392.4 mV
+conversion gain                  1.0587 V/V     1.0673 V/V
+intercept                        33.46 mV       33.31 mV
+nonlinearity                     1.88 %         1.77 %
+held output at 400 mV            389.4 mV       392.4 mV
 =============================== ============== ================
 
 Model: ``python3 -c "from etavel import rnm; print(rnm.transfer('build/model_transfer8', count=8))"``.
@@ -61,12 +62,19 @@ channel on the extracted core, all at corner C): two frames with echoes of 100 a
 ========= ============ ============ ============= ================ ================ ==========
 corner    gain_model   gain_tran    gain_err_pct  intercept model  intercept trans  CPU
 ========= ============ ============ ============= ================ ================ ==========
-tt        1.0747       1.0834       0.80 %        37.74 mV         37.84 mV         118 s
-ss_cold   0.8506       0.8476       0.36 %        34.01 mV         32.58 mV         111 s
-ff_hot    1.3545       1.3734       1.38 %        41.92 mV         43.86 mV         102 s
+tt        1.0766       1.0834       0.63 %        38.19 mV         37.84 mV         157 s
+ss_cold   0.8457       0.8476       0.21 %        33.06 mV         32.58 mV         152 s
+ff_hot    1.3598       1.3734       0.99 %        44.08 mV         43.86 mV         155 s
 ========= ============ ============ ============= ================ ================ ==========
 
-(Limit: 3 % at every corner. CPU: the bench's own count of its ngspice and Icarus processes.)
+(Limit: 3 % at every corner. CPU: the bench's own count of its ngspice and Icarus processes, on a machine shared
+with other runs.)
+
+With the planted fault rect_degeneration_digits applied to a copy of the tree (RS of the rectifier 12.10 um for
+10.12 um), the same bench at tt reads GR 0.898 (1.016 without it), gain_model 0.957 and gain_tran 0.964 (1.077 and
+1.083 without it): both fall by 11 %, and gain_err_pct is 0.73 % (0.63 % without it), so model_gain cannot catch
+the slip; the row rect_gain on blk_rect does (0.493 to 0.505 against at least 0.545 at the three corners, signoff's
+fault run inside ``make check``).
 
 Trim search over 200 seeded offsets (model)
 -------------------------------------------
@@ -652,7 +660,9 @@ Rows
 
 Every copied row was met at every crossing but two:
 
-- **rect_pair_headroom** (at least 0 V) missed at ss_hot_lv: -0.011 V (blk_rect).
+- **rect_pair_headroom** (at least 0 V) missed at ss_hot_lv: -0.011 V (blk_rect with an ideal 10 uA IBR, as it then
+  was); with IBR from etv_bias, as blk_rect now takes it, at ss_hot_lv (-0.034 V) and ff_hot_lv (-0.067 V) (Notes on
+  the benches, below).
 - **cm_stability** (at least 45 degrees) missed at sf_cold_lv: 43.9 degrees (stability).
 
 Met everywhere: stability (64.1 degrees worst, ss_cold_hv), rect_follower_headroom (0.430 V, ff_hot_lv),
@@ -668,10 +678,11 @@ common mode, below).
 What failed, the cause, the mend
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Not mended in this release: items 1 and 2 stand as listed misses at the crossings (the specification's rows hold
-there: nonlinearity 1.95 and 2.12 % at the hot low-supply crossings, the function row at both sf crossings), each
-with the mend proposed and checked on copies, to be taken with its full rerun of the residual, settling, droop,
-noise and linearity rows. Items 3 to 6 are plan targets that are no rows.
+Not mended in this release: items 1 and 2 stand as listed misses at the crossings, each with the mend proposed and
+checked on copies, to be taken with its full rerun of the residual, settling, droop, noise and linearity rows. Item 2
+misses a row of the specification (cm_stability, at a crossing that its locked corners do not include); the
+nonlinearity row holds at the hot low-supply crossings (1.95 and 2.12 %) and the function row at both sf crossings.
+Items 3 to 6 are plan targets that are no rows.
 
 Diagnosis runs on modified copies of a bench or of a cell are not kept in the project; each is described where it is
 used, and all use the same kit, corners and extracted core as the record.

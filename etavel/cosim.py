@@ -37,6 +37,16 @@ def reversals(text):
     return found
 
 
+def all_before(found, when):
+    """Raise if a reversal starts at or after when (seconds): the bench accepts them only before the logic's test
+    frame, while the logic's inputs still rest; returns found."""
+    late = [start for start, _ in found if start >= when]
+    if late:
+        raise CosimError(f"a time reversal at {late[0] * 1e6:.4f} us, inside the test frame or after it "
+                         f"(from {when * 1e6:.4f} us)")
+    return found
+
+
 def longest(found, bound):
     """The longest step back of found reversals (0 for none); one longer than bound (seconds) raises."""
     worst = max((start - end for start, end in found), default=0.0)

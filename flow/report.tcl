@@ -22,8 +22,32 @@ set_propagated_clock [all_clocks]
 set sta_recovery_removal_checks_enabled 1
 read_spef $results/6_final.spef
 
-# every driver with a net annotated (the unannotated ones drive nothing), every endpoint constrained
+# every driver that drives a load has its net annotated (a SPEF whose names do not match would leave the nets bare and
+# the slack optimistic); every endpoint constrained
+sta::redirect_string_begin
 report_parasitic_annotation -report_unannotated
+set annotation [sta::redirect_string_end]
+puts $annotation
+if { ![regexp {Found ([0-9]+) unannotated drivers} $annotation -> unannotated] } {
+  puts "flow: no parasitic annotation report"
+  exit 1
+}
+set bare 0
+foreach line [split $annotation "\n"] {
+  set pin [string trim $line]
+  if { ![regexp {^[^ ]+/[^ ]+$} $pin] } { continue }
+  set net [get_nets -quiet -of_objects [get_pins $pin]]
+  if { $net == "" } { continue }
+  set loads [get_pins -quiet -of_objects $net -filter "direction == input"]
+  if { [llength $loads] > 0 } {
+    puts "flow: $pin drives [llength $loads] loads through a net with no parasitics"
+    incr bare
+  }
+}
+if { $bare > 0 } {
+  puts "flow: $bare driven nets have no parasitics"
+  exit 1
+}
 if { ![check_setup -verbose] } {
   puts "flow: the constraints leave paths unchecked"
   exit 1

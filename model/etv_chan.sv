@@ -12,10 +12,10 @@
 // |INP - INN|; NUT: n.UT of the max pair at RECT, V. TM shorts the inputs.
 module etv_rect #(
   parameter real DT = 0.1,        // time step, ns
-  parameter real GR = 1.0,        // small-signal gain, V/V
-  parameter real CSAT = 1.0,      // the gain stage's compression, 1/V (0: none)
-  parameter real NUT = 0.045,     // n.UT of the max pair, V
-  parameter real FR = 80e6        // the gain stage's pole, Hz
+  parameter real GR = 1.016,        // small-signal gain, V/V
+  parameter real CSAT = 1.041,      // the gain stage's compression, 1/V (0: none)
+  parameter real NUT = 0.0453,     // n.UT of the max pair, V
+  parameter real FR = 79.3e6        // the gain stage's pole, Hz
 ) (
   input  real  inp, inn,
   input  logic tm,
@@ -43,7 +43,7 @@ endmodule
 // The output vg is the voltage across R; gon tells the integrator that R is connected.
 module etv_gate #(
   parameter real DT = 0.1,        // time step, ns
-  parameter real TWX = 0.0        // window stretch, ns
+  parameter real TWX = 0.243        // window stretch, ns
 ) (
   input  real  vr,
   input  logic gate, sgn,
@@ -70,7 +70,7 @@ endmodule
 // P array and the others of the N array move to VTH, so the output moves by STEP.(code - 15.5) at VOP - VON. The
 // charge moves in when TRIMEN rises and at once on a code change while TRIMEN is high.
 module etv_trim #(
-  parameter real STEP = 1.0e-3    // the trim step at VOP - VON, V a code
+  parameter real STEP = 0.996e-3    // the trim step at VOP - VON, V a code
 ) (
   input  logic       trimen,
   input  logic [4:0] t,
@@ -93,14 +93,14 @@ endmodule
 // after power-up, finding K5); each rising edge of PH2 removes KCMFB of its error. Each output is clipped to VOL..VOH.
 module etv_ota #(
   parameter real DT = 0.1,        // time step, ns
-  parameter real RCF = 88e-9,     // R.Cf, s (Ra with its switch and commutator, Cf = 4 pF)
-  parameter real CSF = 0.15,      // the summing nodes' capacitance to ground over Cf
-  parameter real AOTA = 6000.0,   // the OTA's DC gain, V/V
-  parameter real FU = 50e6,       // the OTA's unity-gain frequency with its loads, Hz
-  parameter real ABUF = 0.84,     // the buffer's gain
-  parameter real VOS = -15.5e-3,  // held VOP - VON at code 0 with TRIMEN high, V
-  parameter real STEP = 1.0e-3,   // trim step at VOP - VON, V
-  parameter real VOCM = 1.3,      // the CMFB's target common mode, V (VDD - 0.5 V)
+  parameter real RCF = 87.87e-9,     // R.Cf, s (Ra with its switch and commutator, Cf = 4 pF)
+  parameter real CSF = 0.215,      // the summing nodes' capacitance to ground over Cf
+  parameter real AOTA = 6681.0,   // the OTA's DC gain, V/V
+  parameter real FU = 48.5e6,       // the OTA's unity-gain frequency with its loads, Hz
+  parameter real ABUF = 0.838,     // the buffer's gain
+  parameter real VOS = -15.44e-3,  // held VOP - VON at code 0 with TRIMEN high, V
+  parameter real STEP = 0.996e-3,   // trim step at VOP - VON, V
+  parameter real VOCM = 1.297,      // the CMFB's target common mode, V (VDD - 0.5 V)
   parameter real KCMFB = 0.25,    // share of the common-mode error removed by one PH2 refresh
   parameter real ECM0 = -1.3,     // the common-mode error at power-up, V (outputs at VSS: -VOCM)
   parameter real VOL = 0.05,      // lowest output, V
@@ -150,9 +150,9 @@ endmodule
 // ---- etv_buf: two source followers -------------------------------------------------------------------------------
 // V(VOP) = VOB + ABUF.(V(OUTP) - VOCM), at or above VSS (the sink pulls a follower that is off to VSS).
 module etv_buf #(
-  parameter real ABUF = 0.84,     // gain, V(VOP) - V(VON) over V(OUTP) - V(OUTN) within +/-0.5 V, into 2 pF a side
-  parameter real VOB = 0.54,      // the follower's output at OUTP = VOCM, V
-  parameter real VOCM = 1.3
+  parameter real ABUF = 0.838,     // gain, V(VOP) - V(VON) over V(OUTP) - V(OUTN) within +/-0.5 V, into 2 pF a side
+  parameter real VOB = 0.533,      // the follower's output at OUTP = VOCM, V
+  parameter real VOCM = 1.297
 ) (
   input  real outp, outn,
   output real vop, von
@@ -194,17 +194,17 @@ endmodule
 // PH1 is taken and unused: the model's CMFB refreshes on PH2's rising edge alone.
 module etv_chan #(
   parameter real DT = 0.1,        // time step, ns
-  parameter real GR = 1.013,      // rectifier: small-signal gain, V of RECT - REP per V of |INP - INN|
-  parameter real CSAT = 1.044,    // rectifier: the gain stage's compression, 1/V
-  parameter real NUT = 0.0445,    // rectifier: n.UT of the max pair, V
-  parameter real FR = 79.8e6,     // rectifier: the gain stage's pole, Hz
-  parameter real TWX = 1.0,       // gate: window stretch, ns
-  parameter real RCF = 88.8e-9,   // integrator: R.Cf, s
+  parameter real GR = 1.016,      // rectifier: small-signal gain, V of RECT - REP per V of |INP - INN|
+  parameter real CSAT = 1.041,    // rectifier: the gain stage's compression, 1/V
+  parameter real NUT = 0.0453,    // rectifier: n.UT of the max pair, V
+  parameter real FR = 79.3e6,     // rectifier: the gain stage's pole, Hz
+  parameter real TWX = 0.243,       // gate: window stretch, ns
+  parameter real RCF = 87.87e-9,   // integrator: R.Cf, s
   parameter real CSF = 0.215,     // integrator: summing-node capacitance over Cf
-  parameter real AOTA = 6700.0,   // integrator: the OTA's DC gain
+  parameter real AOTA = 6681.0,   // integrator: the OTA's DC gain
   parameter real FU = 48.5e6,     // integrator: the OTA's unity-gain frequency, Hz
   parameter real ABUF = 0.838,    // buffer: gain
-  parameter real VOB = 0.537,     // buffer: output at OUTP = VOCM, V
+  parameter real VOB = 0.533,     // buffer: output at OUTP = VOCM, V
   parameter real VOS = -15.44e-3, // held V(VOP) - V(VON) at code 0 with TRIMEN high, V (-15.5 steps: no own offset)
   parameter real STEP = 0.996e-3, // trim step at V(VOP) - V(VON), V
   parameter real VOCM = 1.297,    // CMFB: target common mode, V

@@ -22,8 +22,8 @@ module etv_xdcr #(
   parameter real QT = 4.0,
   parameter real NB = 4.0,
   parameter real KLOAD = 1.029,
-  parameter real CIN = 0.0,       // F a side
-  parameter real GIN = 0.0        // S a side
+  parameter real CIN = 61.5e-15,       // F a side
+  parameter real GIN = 4.54e-6        // S a side
 ) (
   output real inp, inn
 );
@@ -76,17 +76,17 @@ module etv_frame_tb #(
   parameter real GIN = 4.54e-6,
   // the model's parameters (etv_chan), overridden per corner
   parameter real DT = 0.1,
-  parameter real GR = 1.013,
-  parameter real CSAT = 1.044,
-  parameter real NUT = 0.0445,
-  parameter real FR = 79.8e6,
-  parameter real TWX = 1.0,
-  parameter real RCF = 88.8e-9,
+  parameter real GR = 1.016,
+  parameter real CSAT = 1.041,
+  parameter real NUT = 0.0453,
+  parameter real FR = 79.3e6,
+  parameter real TWX = 0.243,
+  parameter real RCF = 87.87e-9,
   parameter real CSF = 0.215,
-  parameter real AOTA = 6700.0,
+  parameter real AOTA = 6681.0,
   parameter real FU = 48.5e6,
   parameter real ABUF = 0.838,
-  parameter real VOB = 0.537,
+  parameter real VOB = 0.533,
   parameter real VOS = -15.44e-3,
   parameter real STEP = 0.996e-3,
   parameter real VOCM = 1.297,

@@ -68,7 +68,9 @@ def test_mean_rounds_half_up():
     out0 = -0.0155
     # A lands on 16 (out > +0.6 mV from 17 on), B on 15
     result = trim.searches(out0, ideal(), 0.0012, -0.0003)
-    assert (result["a"], result["b"]) == (17, 15) or result["kept"] == (result["a"] + result["b"] + 1) // 2
+    assert (result["a"], result["b"]) == (16, 15)
+    # the mean 15.5 rounds up to 16, not down to 15
+    assert result["kept"] == 16
 
 
 def test_flag_at_range_ends():

@@ -183,7 +183,7 @@ TABLE = [
     ("startup", "Bias start-up", "1 us supply ramp from zero", "schematic"),
     ("warmup", "Outputs' common mode within 1 mV after power-up", "PH1/PH2 running, no seed", "extracted core"),
     ("sum_cap_match", "abs(C(SUMP) - C(SUMN))", "drawn core", "extracted core"),
-    ("trim_search", "Kept code less the best code of a sweep", "logic in d_cosim, from power-up", "extracted core"),
+    ("trim_search", "Distance of the kept code from the best code of a sweep", "logic in d_cosim, from power-up", "extracted core"),
     ("model_gain", "Model's conversion gain against the transistors", "", "model and extracted core"),
 ]
 

@@ -63,7 +63,14 @@ bbp bip 0 v = v(vocmo) + 0.5*v(bd)
 bbn bin 0 v = v(vocmo) - 0.5*v(bd)
 rbp bip boutp 500
 rbn bin boutn 500
-ibbb vdd ibbb 10u
+* IBB from the channel's own reference (PTAT), as in the channel
+xbiasbb vdd 0 ibrbb ibobb ibbb vocmbb vbcbb vtlbb vthbb etv_bias
+xdobb ibobb ibobb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdrbb ibrbb ibrbb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cvtlbb vtlbb 0 0.35p
+cvthbb vthbb 0 0.35p
+cvocmbb vocmbb 0 0.2p
+cvbcbb vbcbb 0 0.2p
 xbb boutp boutn bvop bvon ibbb vdd 0 etv_buf
 cbp bvop 0 2p
 cbn bvon 0 2p

@@ -11,7 +11,14 @@ vlo lo 0 0
 * mean of RECT - REP and the peak of V(INP) - V(INN) over 0.3..0.8 us (seven periods, once the coupling caps have
 * settled)
 .subckt mrect INP INN RECT REP VDD TM AMP=0.1
-iibr VDD ibr 10u
+* IBR from the channel's own reference (PTAT: about 8 uA at ss_cold, 15 uA at ff_hot), as in the channel
+xbias VDD 0 ibr ibo ibb vocm vbc vtl vth etv_bias
+xdo ibo ibo 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdb ibb ibb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cvtl vtl 0 0.35p
+cvth vth 0 0.35p
+cvocm vocm 0 0.2p
+cvbc vbc 0 0.2p
 bsp sp 0 v = 0.9 + 0.5*{AMP}*sin(2*3.14159265358979*14e6*time)
 bsn sn 0 v = 0.9 - 0.5*{AMP}*sin(2*3.14159265358979*14e6*time)
 rsp sp INP 5k
@@ -35,7 +42,14 @@ xr8 inp8 inn8 rect8 rep8 vdd lo mrect AMP=0.4
 * ---- RA: the rectifier at rest, driven at its pins by the AC sources (vipa, vina; AC 0 until model.py sets them):
 * its input admittance (which loads the transducer's tank), the gain stage's bandwidth, V(OA) - V(OB), and the rest
 * value of RECT - REP
-iibra vdd ibra 10u
+* IBR from the channel's own reference, as in the channel
+xbiasa vdd 0 ibra iboa ibba vocma vbca vtla vtha etv_bias
+xdoa iboa iboa 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdba ibba ibba 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cvtla vtla 0 0.35p
+cvtha vtha 0 0.35p
+cvocma vocma 0 0.2p
+cvbca vbca 0 0.2p
 vipa inpa 0 dc 0.9 ac 0
 vina inna 0 dc 0.9 ac 0 180
 xra inpa inna lo recta repa ibra vdd 0 etv_rect

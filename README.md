@@ -12,7 +12,7 @@ arrays) is drawn by a short Magic script, passes DRC, LVS and extraction, and ev
 extracted netlist. The trim logic (`rtl/etv_trim_ctrl.sv`, SystemVerilog) sequences the test frame, runs both
 searches in its hold and shifts the code out; it is routed on sky130hd by the kit's stock OpenROAD flow and runs in
 ngspice's d_cosim around the transistor channel in the trim bench. A real-number model (`model/etv_chan.sv`) takes
-its parameters from block runs at each corner and matches the transistors' conversion gain within 1.4 %.
+its parameters from block runs at each corner and matches the transistors' conversion gain within 1 %.
 
 **The datasheet: [Etavel: per-row echo demodulator and hold](doc/datasheet.rst)** (pins, frames and timing rules, electrical characteristics,
 the transfer and its intercept, the tester procedure, curves). Records too long for CI (the model's transfer, 200
@@ -87,11 +87,11 @@ samples" means the kit's mismatch models with signoff's fixed seeds at each corn
 | rectifier's gain: slope of mean(RECT - REP) against the burst's amplitude (project row, K6: 0.545..0.585) | 0.571 | 0.566 | 0.560 | schematic | blk_rect |
 | rectifier's gain stage, upper -3 dB frequency (project row, K6: 65..100 MHz) | 79.3 MHz | 72.1 MHz | 88.7 MHz | schematic | blk_rect |
 | buffer's gain over a 0.5 V step (project row, K6: 0.81..0.86) | 0.838 | 0.826 | 0.847 | schematic | blk_buf |
-| trim search: kept code less the best code of a sweep, logic in d_cosim from power-up, 5 samples (1 code) | 0, 1, 0, 0, 0 | | | extracted core and logic | trim |
+| trim search: distance of the kept code from the best code of a sweep, logic in d_cosim from power-up, 5 samples (1 code) | 0, 1, 0, 0, 0 (kept less best: 0, -1, 0, 0, 0) | | | extracted core and logic | trim |
 | offset before trim; held output at the kept code, 5 samples (printed) | -1.93..+3.74 mV; -0.66..+0.22 mV | | | extracted core and logic | trim |
-| model's conversion gain against the transistors, frames of 100 and 400 mV (3 %) | 0.80 % | 0.36 % | 1.38 % | model against extracted core | model |
-| conversion gain, model; transistors (printed) | 1.075; 1.083 | 0.851; 0.848 | 1.355; 1.373 | model; extracted core | model |
-| input-referred intercept, model; transistors (printed) | 37.7; 37.8 mV | 34.0; 32.6 mV | 41.9; 43.9 mV | model; extracted core | model |
+| model's conversion gain against the transistors, frames of 100 and 400 mV (3 %) | 0.63 % | 0.21 % | 0.99 % | model against extracted core | model |
+| conversion gain, model; transistors (printed) | 1.077; 1.083 | 0.846; 0.848 | 1.360; 1.373 | model; extracted core | model |
+| input-referred intercept, model; transistors (printed) | 38.2; 37.8 mV | 33.1; 32.6 mV | 44.1; 43.9 mV | model; extracted core | model |
 | logic bench: failed checks, 20 rows of offsets around the model (0) | 0 | | | logic and model, Icarus | logic |
 | logic outputs unknown after reset, Icarus (0) | 0 | | | logic, Icarus | logic |
 | routed logic: setup slack slow / fast, 5 % derate (0 ns) | 3.962 / 5.259 ns | | | sky130hd, routed | flow |
@@ -113,7 +113,9 @@ Rows that the specification states at one corner leave the other cells empty; th
 figures at the other corners from `signoff sim` runs. Every configuration ends SIGNOFF PASS and `signoff/pending`
 holds no row. Stretch rows missed (printed, gating nothing): nonlinearity at tt and ff_hot, residual at ff_hot (two
 of ten samples above 1.5 mV; the search's half-step bias, design notes item 34). The crossed corners, run once outside
-CI, miss two project rows at crossings that the locked corners do not cover (Records, the crossed corners).
+CI, miss two rows at crossings that the locked corners do not cover: the project's rect_pair_headroom at 85 C and
+1.62 V, and the specification's cm_stability (43.9 degrees against 45) at the slow pfet, -20 C and 1.62 V (Records,
+the crossed corners; design notes items 45 and 46).
 
 ## Pins
 
