@@ -16,21 +16,21 @@ xmb1 IBO IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps
 xmb2 vbp IBO VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; mirror 1:0.5, 5 uA into the pfet diode (current budget)
 xmb3 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58   ; gm/ID 14, L 2: 0.083 uA/um at 5 uA, same density as the tail
 
-* tail: 20 uA, moderate inversion so that it saturates with 0.2 V at ss_cold, input at 0.4 V. At ss_cold it keeps
-* 0.19 V at 0.4 V of input common mode and 0.14 V at 0.45 V; above about 0.45 V it leaves saturation and the
-* common-mode loop fails (doc/notes.rst)
+* tail: 20 uA, moderate inversion so that it saturates with 0.2 V at ss_cold, input at 0.4 V. With the 240 um pair
+* it keeps 0.22 V at ss_cold and 0.19 V at sf_cold_lv (slow pfet, -20 C, 1.62 V) at 0.4 V of input common mode, and
+* 0.14 V at sf_cold_lv at 0.45 V, where the common-mode margin is down to 41 degrees (design notes, items 9 and 46)
 xmt tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; gm/ID 14, L 2, 20 uA: high ro, so the summing nodes' common mode barely moves the tail current
 
 * input chopper: SGN=1 SUMP->g1 SUMN->g2; SGN=0 crossed. nfets, the node is at 0.2-0.85 V. The pair's gates and the
 * first stage's outputs swap together, so the first stage's offset changes sign with SGN and the signal's does not [R1]
-xc1 SUMP SGN g1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; Ron 1.3 k at ss_cold: pole with the pair's Cgg far above GBW
-xc2 SUMN SGN g2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; matched to xc1
-xc3 SUMP sgnb g2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; matched to xc1
-xc4 SUMN sgnb g1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    ; matched to xc1
+xc1 SUMP SGN g1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; W 4: Ron halved for the 240 um pair's Cgg, pole far above GBW (diff. PM +1.5 deg against W 2)
+xc2 SUMN SGN g2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; matched to xc1
+xc3 SUMP sgnb g2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; matched to xc1
+xc4 SUMN sgnb g1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; matched to xc1
 
-* input pair, n-well tied to the common source (no body effect: |VGS| 1.02 V at ss_cold)
-xmp1 x1 g1 tail tail sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; gm/ID 17 (tt), L 0.5, 60 um2: offset budget 1.17 mV
-xmp2 x2 g2 tail tail sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; matched to xmp1
+* input pair, n-well tied to the common source (no body effect: |VGS| 1.00 V at ss_cold, 1.03 V at sf_cold_lv)
+xmp1 x1 g1 tail tail sky130_fd_pr__pfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; W 240, L 0.5, 120 um2: deeper weak inversion, VSG 34 mV lower for the tail's headroom (CM loop at sf_cold_lv); offset sigma 0.83 mV
+xmp2 x2 g2 tail tail sky130_fd_pr__pfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; matched to xmp1
 
 * first-stage loads; their gates at the common mode of x1, x2 (resistive sense): defines the
 * first stage's common mode at the VGS of a 1 uA/um nfet, about 0.66 V tt, 0.72 V ss_cold
@@ -56,9 +56,9 @@ xmp3 OUTP VCTL VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150
 xmp4 OUTN VCTL VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 ; matched to xmp3
 
 * Miller compensation with nulling resistors
-xcc1 y1 z1 sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5      ; 0.55 pF: loop crossover 48-77 MHz over corners (need 34), PM 66 deg or more
-xcc2 y2 z2 sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5      ; matched to xcc1
-xrz1 z1 OUTP VSS sky130_fd_pr__res_high_po w=1 l=16        ; about 5.5 k: LHP zero near the output pole; PM 66-82 deg over corners
+xcc1 y1 z1 sky130_fd_pr__cap_mim_m3_1 w=18 l=18          ; 0.65 pF: with the 240 um pair, GBW 47-77 MHz over corners (need 40), PM 70 deg or more
+xcc2 y2 z2 sky130_fd_pr__cap_mim_m3_1 w=18 l=18          ; matched to xcc1
+xrz1 z1 OUTP VSS sky130_fd_pr__res_high_po w=1 l=16        ; about 5.5 k: LHP zero near the output pole; PM 70-85 deg over corners
 xrz2 z2 OUTN VSS sky130_fd_pr__res_high_po w=1 l=16        ; matched to xrz1
 
 * estimated wire loads

@@ -322,11 +322,17 @@ Each block's shortest bench once at ten crossings of the specification's ranges 
     at the cold corners; listed for the next change of the rectifier.
 46. **The integrator's common-mode loop at the slow pfet, -20 C and 1.62 V** (sf_cold_lv): 43.9 degrees in the
     stability bench against 45, about 25 degrees at the channel's highest summing-node level (0.425 V after six
-    400 mV gates), and blk_ota latched there (its REP follows the supply alone, 0.15 V above the channel's). In the
-    kit's sf corner the pfet is slower than at ss, so the input pair needs 1.064 V of VSG and the tail nears triode.
-    The function row holds at both sf crossings. Not mended: a pair of 240 um, a chopper of 4 um and Miller
-    capacitors of 0.65 pF give 51.6 degrees at 0.425 V on copies, but change the residual, settling, droop and noise
-    rows, which were not rerun; listed.
+    400 mV gates) and -7.9 degrees at 0.45 V, and blk_ota latched there (its REP follows the supply alone, 0.15 V
+    above the channel's). In the kit's sf corner the pfet is slower than at ss, so the input pair needs 1.064 V of
+    VSG and the tail nears triode. Fix: the input pair from 120 to 240 um (deeper weak inversion, 34 mV less VSG),
+    the input chopper from 2 to 4 um (its Ron against the doubled gate capacitance) and the Miller capacitors from
+    0.55 to 0.65 pF (the differential margin): at sf_cold_lv the common-mode margin is 56.4 degrees at the bench's
+    REP, 51.6 at 0.425 V and 41.2 at 0.45 V, the differential margin 72.3 degrees (``signoff sim
+    benches/crossed.toml stability --corner sf_cold_lv``, with ``--at rep=...``). Cost: GBW 8 to 10 % lower, settling
+    at ss_cold 0.021 mV (was 0.003), the noise estimate at ff_hot 381 uV (was 377), and the residual at ff_hot
+    about 0.3 mV higher (drift of the offset from 27 C and 1.8 V; about 0.1 mV of it from the wider chopper); the
+    offset sigma of the pair falls from 1.17 to 0.83 mV. A low-threshold pfet pair kept the margin flat at about 61
+    degrees from 0.3 to 0.5 V but lost the OTA's gain at ff_hot (67.5 dB against 70) and was not kept.
 
 Found in the review of the change
 ---------------------------------

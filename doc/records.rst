@@ -80,7 +80,7 @@ Trim search over 200 seeded offsets (model)
 -------------------------------------------
 
 A record too long for CI: the trim logic (``rtl/etv_trim_ctrl.sv``) and the real-number channel model
-(``model/etv_chan.sv``, typical defaults: step 1.0 mV at V(VOP) - V(VON)) in Icarus, one test run a row, 200 rows in
+(``model/etv_chan.sv``, with the step set to the plan's 1.0 mV at V(VOP) - V(VON)) in Icarus, one test run a row, 200 rows in
 batches of 20. Each row's offset with the arrays balanced is drawn from N(0, 2.0 mV) at the output and its comparator
 offset from N(0, 1.8 mV) (the plan's budgets), seed 20261219 (Python's ``random.Random``). The best code is the code
 whose held output lies nearest zero by the model's own linear law (offset + step.(code - 15.5)); where an error of
@@ -678,11 +678,11 @@ common mode, below).
 What failed, the cause, the mend
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Not mended in this release: items 1 and 2 stand as listed misses at the crossings, each with the mend proposed and
-checked on copies, to be taken with its full rerun of the residual, settling, droop, noise and linearity rows. Item 2
-misses a row of the specification (cm_stability, at a crossing that its locked corners do not include); the
-nonlinearity row holds at the hot low-supply crossings (1.95 and 2.12 %) and the function row at both sf crossings.
-Items 3 to 6 are plan targets that are no rows.
+After this record, item 2 was mended as proposed (the OTA's pair 240 um, chopper 4 um, Miller capacitors 0.65 pF;
+design notes, item 46): at sf_cold_lv the common-mode margin is 56.4 degrees at the stability bench's REP and 51.6
+degrees at the channel's highest summing-node level, and the channel's rows were rerun at the locked corners by the
+whole sign-off run. Item 1 stands as a listed miss of the project's row rect_pair_headroom at the two hot low-supply
+crossings (the nonlinearity row holds there: 1.95 and 2.12 %). Items 3 to 6 are plan targets that are no rows.
 
 Diagnosis runs on modified copies of a bench or of a cell are not kept in the project; each is described where it is
 used, and all use the same kit, corners and extracted core as the record.
