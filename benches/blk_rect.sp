@@ -90,7 +90,7 @@ destroy all
 alter iload ac = 0
 alter vsig ac = 1
 * ---- linearity: 8 amplitudes 40..400 mV, mean of RECT - REP over 7 whole periods ----
-save v(rect) v(rep) v(xdut.oa) v(xdut.ob) v(xdut.sa) v(xdut.sb) v(xdut.x) v(xdut.m) @m.xdut.xm1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm1b.msky130_fd_pr__nfet_01v8[vdsat]
+save v(rect) v(rep) v(xdut.oa) v(xdut.ob) v(xdut.sa) v(xdut.sb) v(xdut.x) v(xdut.m) @m.xdut.xm1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm1b.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmta.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmtb.msky130_fd_pr__nfet_01v8[vdsat]
 let amps = vector(8)
 let means = vector(8)
 let k = 0
@@ -119,6 +119,16 @@ while k < 8
       let pair_vds_vdsat_min = h2
     end
     echo "pair_vds_minus_vdsat_400mv = $&pair_vds_vdsat_min"
+* the tails' room on the falling side: each tail's VDS (its source node SA or SB) less its VDSAT, lowest of the two
+    let td1 = v(xdut.sa) - @m.xdut.xmta.msky130_fd_pr__nfet_01v8[vdsat]
+    let td2 = v(xdut.sb) - @m.xdut.xmtb.msky130_fd_pr__nfet_01v8[vdsat]
+    meas tran t1 min td1 from=0.5u to=1u
+    meas tran t2 min td2 from=0.5u to=1u
+    let tail_vds_vdsat_min = t1
+    if t2 < t1
+      let tail_vds_vdsat_min = t2
+    end
+    echo "tail_vds_minus_vdsat_400mv = $&tail_vds_vdsat_min"
     echo "x_minus_rect_min_400mv = $&hxm"
   end
   let k = k + 1

@@ -20,11 +20,14 @@ xcca INP ga sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xccb INN gb sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xrba ga vgcm VSS sky130_fd_pr__res_high_po w=0.35 l=204.6
 xrbb gb vgcm VSS sky130_fd_pr__res_high_po w=0.35 l=204.6
-* replica of one input device at 1/12 of its current (MG, RTR): VGCM = VGS + 2.5 uA x 100 kOhm, so the pair's
-* sources rest near 0.25 V (tail headroom on the falling side at 400 mV) at every corner
-xmpg vgcm vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2.17 l=1 ad={0.29*2.17} as={0.29*2.17} pd={2*2.17+0.58} ps={2*2.17+0.58}
+* replica of one input device at about 1/12 of its current (MG, RTR), fed from VDD through RTP: the pair's sources
+* rest at VS = VGCM - VGS(M1), about (VDD - VGCM).RTR/(RTP + RTR), a ratio of matched resistors times a level that
+* follows VDD as the drains' lowest point (0.6.VDD less the swing) does, with no PTAT part: 0.23..0.24 V at 1.62 V,
+* 0.28 V at tt, 0.32..0.34 V at 1.98 V. That keeps the pair saturated above and the tails below at a 400 mV burst
+* (a PTAT current from IBR here put the sources at 0.26 V cold but 0.39 V hot at 1.62 V, and the pair left saturation)
+xrtp VDD vgcm VSS sky130_fd_pr__res_high_po w=0.35 l=306
 xmg vgcm vgcm srp VSS sky130_fd_pr__nfet_01v8 w=1.82 l=0.5 ad={0.29*1.82} as={0.29*1.82} pd={2*1.82+0.58} ps={2*1.82+0.58}
-xrtr srp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=101.8
+xrtr srp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * ---- gain stage ----------------------------------------------------------------------------
 * input pair: gm/ID 18, L 0.5, 30 uA each (gm 540 uS, 1/gm 1.9 kOhm against RS/2 = 7 kOhm)
@@ -39,14 +42,15 @@ xrlb VDD ob VSS sky130_fd_pr__res_high_po w=0.35 l=23.68
 * common-mode sense: 2 x 60 kOhm between the outputs; M feeds the CM loop and the replica pair
 xrca oa m VSS sky130_fd_pr__res_high_po w=0.35 l=153.2
 xrcb ob m VSS sky130_fd_pr__res_high_po w=0.35 l=153.2
-* tails: gm/ID 18, L 1, 30 uA each (Vdsat 0.08 V: the falling source at 400 mV sits at 0.2 V)
-xmta sa qt VSS VSS sky130_fd_pr__nfet_01v8 w=40.6 l=1 ad={0.29*40.6} as={0.29*40.6} pd={2*40.6+0.58} ps={2*40.6+0.58}
-xmtb sb qt VSS VSS sky130_fd_pr__nfet_01v8 w=40.6 l=1 ad={0.29*40.6} as={0.29*40.6} pd={2*40.6+0.58} ps={2*40.6+0.58}
-* tail master (1/3): its current is 4 uA from RQ (tracks VDD/R, as the needed 0.4.VDD/RL does),
+* tails: gm/ID 20, L 1, 30 uA each (Vdsat 0.065 V at tt, 0.08 V at ff 85 C with 35 uA): at gm/ID 18 (40.6 um) the
+* hot low-supply corners left no room between the tails' VDSAT and the pair's at a 400 mV burst
+xmta sa qt VSS VSS sky130_fd_pr__nfet_01v8 w=81.2 l=1 ad={0.29*81.2} as={0.29*81.2} pd={2*81.2+0.58} ps={2*81.2+0.58}
+xmtb sb qt VSS VSS sky130_fd_pr__nfet_01v8 w=81.2 l=1 ad={0.29*81.2} as={0.29*81.2} pd={2*81.2+0.58} ps={2*81.2+0.58}
+* tail master (1/3 of a tail, same gm/ID): its current is 4 uA from RQ (tracks VDD/R, as the needed 0.4.VDD/RL does),
 * 2 uA fixed from MPQ and 4 uA from the CM amplifier
-xdt q q VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=1 ad={0.29*13.5} as={0.29*13.5} pd={2*13.5+0.58} ps={2*13.5+0.58}
-* RC filter to the tails' gates (50 kOhm, 1 pF: 3.2 MHz): keeps the master's and mirrors' noise
-* off the outputs at 14 MHz and is the CM loop's dominant pole
+xdt q q VSS VSS sky130_fd_pr__nfet_01v8 w=27.1 l=1 ad={0.29*27.1} as={0.29*27.1} pd={2*27.1+0.58} ps={2*27.1+0.58}
+* RC filter to the tails' gates (50 kOhm into 1 pF and the tails' 0.7 pF of gate: 1.8 MHz): keeps the master's
+* and mirrors' noise off the outputs at 14 MHz and is the CM loop's dominant pole
 xrf q qt VSS sky130_fd_pr__res_high_po w=0.35 l=50.4
 xcf qt VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xrq VDD q VSS sky130_fd_pr__res_high_po w=0.35 l=307.3
