@@ -13,9 +13,12 @@ TCLK = 17.857e-9        # the logic's 56 MHz clock (benches/trim_tester.sv)
 DWELL = 8               # clocks the tester holds each swept code
 RAMP = 1e-6             # supply ramp from zero (the startup bench's)
 RELEASE = 1.5e-6        # the logic's reset is released once the supply is up
-# the longest step back of the co-simulation's time that the bench accepts (etavel/cosim.py): far below the 25 ns
-# between the comparator's decision and the clock edge where the logic takes CMPOUT
-REVERSAL = 1e-9
+# the longest step back of the co-simulation's time that the bench accepts (etavel/cosim.py): a fifth of the 25 ns
+# between the comparator's decision (within 10 ns of CMPCLK's rise) and the clock edge where the logic takes CMPOUT;
+# the pulses on the pins are checked whole besides (cosim.pulse_train)
+REVERSAL = 5e-9
+GATES = 6               # gates of the test frame, each four clocks (71.4 ns), one every 11 clocks
+DECISIONS = 10          # two searches of five decisions, each CMPCLK two clocks high
 STOP = 31e-6            # warm-up 18.3 us + test frame and searches about 3.5 us + sweep 4.6 us, from 1.5 us
 # the tester's outputs, in the order of its dout vector (most significant first)
 PINS = ["RST", "TRIMEN", "GATE", "SGN", "PH1", "PH2", "TM", "SWAP", "CMPCLK", "T4", "T3", "T2", "T1", "T0"]
@@ -63,14 +66,26 @@ def control_text(vdd):
     """Measures: when the logic is done and the sweep starts, the code on the pins and through the shift-out, the
     held output at the kept code, and at each swept code (a 45 ns mean ending 18 ns before the next code)."""
     half = vdd / 2
-    out = ["save v(vop) v(von) v(TRIMEN) v(T4) v(T3) v(T2) v(T1) v(T0) " + " ".join(f"v({f}_a)" for f in FLAGS),
+    out = ["save v(vop) v(von) v(TRIMEN) v(GATE) v(SGN) v(PH1) v(PH2) v(CMPCLK) v(T4) v(T3) v(T2) v(T1) v(T0) "
+           + " ".join(f"v({f}_a)" for f in FLAGS),
            f"tran 0.2n {STOP:g} 0 2n",
            "let vdiff = v(vop) - v(von)",
            f"meas tran tdone when v(done_a)={half:g} rise=1",
-           f"meas tran tsweep when v(sweep_a)={half:g} rise=1",
-           f"meas tran ttrimen when v(TRIMEN)={half:g} rise=1",
-           "let tk = tdone + 4*17.857n",
-           "let ta = tdone + 3*17.857n", "let tb = tdone + 7*17.857n"]
+           f"meas tran tsweep when v(sweep_a)={half:g} rise=1"]
+    # the pulses that the logic drives, as they reach the channel's pins (cosim.pulse_train checks them): six gates,
+    # ten comparator clocks, each pin's whole high time from the logic's reset release on (during the supply ramp the
+    # bridges and buffers are not yet driven); and the levels that must rest from 20 ns before the last
+    # gate opens (K1: PH1 high, PH2 low; S2: SGN high; TRIMEN high) to the end of the sweep
+    out += [f"meas tran g{e}{k} when v(GATE)={half:g} {e}={k}" for e in ("rise", "fall") for k in range(1, GATES + 1)]
+    out += [f"meas tran c{e}{k} when v(CMPCLK)={half:g} {e}={k}" for e in ("rise", "fall")
+            for k in range(1, DECISIONS + 1)]
+    out += ["let trest = grise6 - 20n", f"let tlast = tsweep + {32 * DWELL * TCLK:.6g}",
+            f"meas tran gate_int integ v(GATE) from={RELEASE:g} to=$&tlast",
+            f"meas tran cmp_int integ v(CMPCLK) from={RELEASE:g} to=$&tlast",
+            "meas tran ph1_min min v(PH1) from=$&trest to=$&tlast", "meas tran ph2_max max v(PH2) from=$&trest to=$&tlast",
+            "meas tran sgn_min min v(SGN) from=$&trest to=$&tlast",
+            "meas tran trimen_min min v(TRIMEN) from=$&trest to=$&tlast"]
+    out += ["let tk = tdone + 4*17.857n", "let ta = tdone + 3*17.857n", "let tb = tdone + 7*17.857n"]
     out += [f"meas tran pin{k} find v(T{k}) at=$&tk" for k in range(5)]
     out += ["meas tran held_kept avg vdiff from=$&ta to=$&tb",
             "let tq = tsweep - 1n"]
@@ -97,9 +112,22 @@ def main():
     deck.write_text(deck_text(vdd).replace(".end\n", ".control\n" + "\n".join(control_text(vdd)) + "\n.endc\n.end\n"))
     text = spice.run(deck, folder, minutes=20, accounted=cosim.is_reversal)
     found = spice.values(text)
-    tdone, tsweep, tend, held_kept, ttrimen = spice.need(found, "tdone", "tsweep", "tend", "held_kept", "ttrimen")
-    # a reversal is accepted only before the test frame, while the logic's inputs rest, and only a short one
-    back = cosim.longest(cosim.all_before(cosim.reversals(text), ttrimen), REVERSAL)
+    tdone, tsweep, tend, held_kept = spice.need(found, "tdone", "tsweep", "tend", "held_kept")
+    back = cosim.longest(cosim.reversals(text), REVERSAL)
+    # the logic's pulses reached the pins whole: six gates of 71.4 ns every 196.4 ns, ten comparator clocks of 35.7 ns,
+    # and no more high time on either pin than those pulses; PH1/PH2, SGN and TRIMEN at rest in the hold
+    cosim.pulse_train(spice.need(found, *(f"grise{k}" for k in range(1, GATES + 1))),
+                      spice.need(found, *(f"gfall{k}" for k in range(1, GATES + 1))), 4 * TCLK, 1e-9, 11 * TCLK)
+    cosim.pulse_train(spice.need(found, *(f"crise{k}" for k in range(1, DECISIONS + 1))),
+                      spice.need(found, *(f"cfall{k}" for k in range(1, DECISIONS + 1))), 2 * TCLK, 1e-9)
+    gate_int, cmp_int, ph1_min, ph2_max, sgn_min, trimen_min = spice.need(
+        found, "gate_int", "cmp_int", "ph1_min", "ph2_max", "sgn_min", "trimen_min")
+    for name, high, pulses in (("GATE", gate_int, GATES * 4 * TCLK), ("CMPCLK", cmp_int, DECISIONS * 2 * TCLK)):
+        if abs(high / vdd - pulses) > 2e-9:
+            raise spice.SpiceError(f"{name} was high {1e9 * high / vdd:.2f} ns in all, not {1e9 * pulses:.2f} ns")
+    if min(ph1_min, sgn_min, trimen_min) < 0.9 * vdd or ph2_max > 0.1 * vdd:
+        raise spice.SpiceError(f"the hold is not at rest: PH1 min {ph1_min:.3f} V, PH2 max {ph2_max:.3f} V, SGN min "
+                               f"{sgn_min:.3f} V, TRIMEN min {trimen_min:.3f} V")
     if not tdone + 7 * TCLK < tsweep or tend > STOP:
         raise spice.SpiceError(f"the sweep does not fit: done {tdone:.4g} s, sweep {tsweep:.4g} to {tend:.4g} s")
     pins = trim.logic_code(spice.need(found, *(f"pin{k}" for k in range(5))), vdd)

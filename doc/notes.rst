@@ -302,7 +302,7 @@ The trim bench (the logic with the transistors)
     and Icarus, which cannot step back, reports ``Error: time reversal (T1->T2) in Icarus Shim VPI!``; an input event
     in that interval then reaches the logic late by at most T1 - T2. The first trim run at tt saw three, the longest
     0.42 ns, all before the first test frame. The bench reads every such line (etavel/cosim.py), prints their count
-    and the longest, and fails on one longer than 1 ns (CMPOUT is taken 35.7 ns after CMPCLK rises, and the
+    and the longest, and fails on one longer than 5 ns (CMPOUT is taken 35.7 ns after CMPCLK rises, and the
     comparator decides within 10 ns) or on a line it can't read; any other error line fails the run as before.
 
 Crossed corners
@@ -316,10 +316,17 @@ Each block's shortest bench once at ten crossings of the specification's ranges 
     0.255 V at ff_hot where the channel keeps 0.054 V. Fix: blk_rect takes IBR from etv_bias: 0.089 / 0.108 / 0.054 V
     (tt / ss_cold / ff_hot), met.
 45. **The rectifier's input pair leaves saturation at a 400 mV burst at 85 C and 1.62 V** (-0.034 V at ss_hot_lv,
-    -0.067 V at ff_hot_lv). The pair's sources rest on the PTAT bias current through RTR while the drain's lowest
-    point follows VDD. The channel's nonlinearity there is 2.12 and 1.95 %, under 3 %. Not mended: RTR from 101.8 to
-    72 um restores +0.005 V at ff_hot_lv on a copy, at 2.64 % nonlinearity at ff_hot and 0.03 V left to the tails
-    at the cold corners; listed for the next change of the rectifier.
+    -0.067 V at ff_hot_lv, blk_rect). The pair's sources rested on a PTAT current (a mirror of IBR) through RTR, so
+    they rose when hot (0.26 V cold, 0.39 V hot at 1.62 V), while the drains' lowest point follows VDD alone. The
+    channel's nonlinearity there was 2.12 and 1.95 %, under 3 %. A smaller RTR alone (72 um) gave +0.005 V at
+    ff_hot_lv but left 0.03 V to the tails at the cold corners. Fix: the replica is fed from VDD through RTP
+    (res_high_po, 306 um), so the sources rest at a ratio of matched resistors times a level that follows VDD as the
+    drains do, with no PTAT share (0.23 to 0.24 V at 1.62 V, 0.28 V at tt, 0.32 to 0.34 V at 1.98 V), and the tails
+    are twice as wide (gm/ID 20, VDSAT 0.065 V at tt). The pair keeps at least +0.050 V and the tails +0.071 V at the
+    ten crossings and the three locked corners (both lowest at ff_hot_lv); the tails' room is now the row
+    rect_tail_headroom. Cost: the channel's nonlinearity at the hot low-supply crossings rises to 2.45 % (ff_hot_lv)
+    and 2.30 % (ss_hot_lv), since the gain stage's compression at 400 mV no longer tilts the fitted line; 2.63 % at
+    ff_hot (was 2.60).
 46. **The integrator's common-mode loop at the slow pfet, -20 C and 1.62 V** (sf_cold_lv): 43.9 degrees in the
     stability bench against 45, about 25 degrees at the channel's highest summing-node level (0.425 V after six
     400 mV gates) and -7.9 degrees at 0.45 V, and blk_ota latched there (its REP follows the supply alone, 0.15 V
@@ -344,7 +351,10 @@ Found in the review of the change
     defaults are now that run's tt figures (they had kept an earlier R.Cf of 88.8 ns and a window stretch of 1.0 ns,
     the chords of item 37); the model's transfer record was rerun.
 48. **The trim bench took the sweep's timing on trust and the flag unread.** Which code sat in each window rested on
-    two constants copied between the bench and its tester, a time reversal was accepted at any time, and a flagged
-    search within one code would have passed. Fix: the bench reads the code on the pins at the end of each window and
-    fails unless it is that window's code, accepts a time reversal only before TRIMEN rises (the inputs of the logic
-    rest then), and fails a flagged search.
+    two constants copied between the bench and its tester, a time reversal could have cost an output event unseen,
+    and a flagged search within one code would have passed. Fix: the bench reads the code on the pins at the end of
+    each window and fails unless it is that window's code; it checks the logic's pulses as they reach the channel's
+    pins (six gates of 71.4 ns every 196.4 ns, ten comparator clocks of 35.7 ns, no other high time on either pin,
+    PH1 high, PH2 low, SGN and TRIMEN high from 20 ns before the last gate opens to the end of the sweep); and it
+    fails a flagged search. A first version accepted a time reversal only before TRIMEN rose: a whole run failed on
+    one of 7 fs inside the test frame (sample 1 at tt), so the bound is on the length alone, with the pins checked.

@@ -678,11 +678,14 @@ common mode, below).
 What failed, the cause, the mend
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After this record, item 2 was mended as proposed (the OTA's pair 240 um, chopper 4 um, Miller capacitors 0.65 pF;
-design notes, item 46): at sf_cold_lv the common-mode margin is 56.4 degrees at the stability bench's REP and 51.6
-degrees at the channel's highest summing-node level, and the channel's rows were rerun at the locked corners by the
-whole sign-off run. Item 1 stands as a listed miss of the project's row rect_pair_headroom at the two hot low-supply
-crossings (the nonlinearity row holds there: 1.95 and 2.12 %). Items 3 to 6 are plan targets that are no rows.
+After this record both items were mended (design notes, items 45 and 46). Item 1: the pair's sources now rest on a
+VDD-tracking replica level (RTP from VDD, no PTAT share) and the tails are twice as wide; with IBR from etv_bias the
+pair keeps at least +0.050 V and the tails +0.071 V at every crossing and locked corner (both lowest at ff_hot_lv),
+and the channel's nonlinearity is 2.45 % at ff_hot_lv and 2.30 % at ss_hot_lv. Item 2: the OTA's pair is 240 um,
+its chopper 4 um and its Miller capacitors 0.65 pF; at sf_cold_lv the common-mode margin is 56.4 degrees at the
+stability bench's REP and 51.6 degrees at the channel's highest summing-node level (41.2 at 0.45 V). The figures of
+the table above are those of the first run, before both mends; the block benches rerun after them are in the section
+that follows. Items 3 to 6 are plan targets that are no rows.
 
 Diagnosis runs on modified copies of a bench or of a cell are not kept in the project; each is described where it is
 used, and all use the same kit, corners and extracted core as the record.

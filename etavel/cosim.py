@@ -4,7 +4,8 @@ When ngspice rejects a time step after the Verilog side has run to its end, it s
 reports 'Error: time reversal (T1->T2) in Icarus Shim VPI!'. An input event inside that interval then reaches the
 logic late by at most T1 - T2. The trim bench accepts a reversal no longer than a set bound, far below the logic's
 margins (CMPOUT is taken 35.7 ns after CMPCLK rises, and the comparator decides within 10 ns), and fails on a longer
-one or on a line it can't read.
+one or on a line it can't read; it also checks that the pulses the logic drives reached the channel's pins whole
+(pulse_train), so that a lost or shifted output event fails too.
 """
 import re
 
@@ -37,14 +38,23 @@ def reversals(text):
     return found
 
 
-def all_before(found, when):
-    """Raise if a reversal starts at or after when (seconds): the bench accepts them only before the logic's test
-    frame, while the logic's inputs still rest; returns found."""
-    late = [start for start, _ in found if start >= when]
-    if late:
-        raise CosimError(f"a time reversal at {late[0] * 1e6:.4f} us, inside the test frame or after it "
-                         f"(from {when * 1e6:.4f} us)")
-    return found
+def pulse_train(rises, falls, width, tolerance, period=None):
+    """Check that a pin carried the pulses the logic meant: as many falls as rises, each fall after its rise and before
+    the next rise, each pulse width within tolerance of width (seconds) and, with period, each rise that far after the
+    last within tolerance. Returns the widths; anything else raises (a lost, doubled or shifted edge)."""
+    if not rises or len(rises) != len(falls):
+        raise CosimError(f"{len(rises)} rising and {len(falls)} falling edges")
+    widths = []
+    for k, (up, down) in enumerate(zip(rises, falls)):
+        if not up < down or (k + 1 < len(rises) and not down < rises[k + 1]):
+            raise CosimError(f"pulse {k + 1}: edges out of order ({up:.6g} s, {down:.6g} s)")
+        if abs(down - up - width) > tolerance:
+            raise CosimError(f"pulse {k + 1} is {1e9 * (down - up):.3f} ns wide, not {1e9 * width:.3f} ns")
+        if period is not None and k and abs(up - rises[k - 1] - period) > tolerance:
+            raise CosimError(f"pulse {k + 1} starts {1e9 * (up - rises[k - 1]):.3f} ns after the last, not "
+                             f"{1e9 * period:.3f} ns")
+        widths.append(down - up)
+    return widths
 
 
 def longest(found, bound):

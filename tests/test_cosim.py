@@ -37,14 +37,33 @@ def test_only_reversal_lines_are_accounted_for(tmp_path):
     assert spice.errors(LOG) and all(cosim.is_reversal(line) for line in spice.errors(LOG))
 
 
-def test_reversals_are_accepted_only_before_the_test_frame():
-    found = cosim.reversals(LOG)
-    assert cosim.all_before(found, 18.5e-6) == found
-    # the later of the two (1.866 us) falls after a frame that would start at 1.7 us; either order
+NS = 1e-9
+
+
+def test_a_whole_pulse_train_passes_and_gives_its_widths():
+    rises = [k * 196.4 * NS for k in range(6)]
+    falls = [r + 71.4 * NS for r in rises]
+    widths = cosim.pulse_train(rises, falls, 71.4 * NS, 1 * NS, period=196.4 * NS)
+    assert widths == pytest.approx([71.4 * NS] * 6)
+
+
+@pytest.mark.parametrize("case", ["narrow", "wide", "late", "lost", "swapped"])
+def test_a_broken_pulse_train_fails(case):
+    rises = [k * 196.4 * NS for k in range(6)]
+    falls = [r + 71.4 * NS for r in rises]
+    if case == "narrow":
+        falls[2] -= 35.7 * NS            # half a pulse
+    elif case == "wide":
+        falls[5] += 35.7 * NS
+    elif case == "late":
+        rises[3] += 17.9 * NS            # one clock late, width kept
+        falls[3] += 17.9 * NS
+    elif case == "lost":
+        del falls[4]
+    elif case == "swapped":
+        rises[1], falls[1] = falls[1], rises[1]
     with pytest.raises(cosim.CosimError):
-        cosim.all_before(found, 1.7e-6)
-    with pytest.raises(cosim.CosimError):
-        cosim.all_before(list(reversed(found)), 1.7e-6)
+        cosim.pulse_train(rises, falls, 71.4 * NS, 1 * NS, period=196.4 * NS)
 
 
 def test_a_real_error_beside_reversals_still_fails(tmp_path):
