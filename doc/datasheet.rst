@@ -134,8 +134,8 @@ Rules:
   A PH2 edge in the hold would move the held output by about 5 mV at tt and up to 16 mV over corners for 10 to
   15 ns (blk_ota; design review K1).
 - **The ADC samples in the hold**, from 100 ns after the last gate's close, at any time: the hold is free of clock
-  kicks (largest change between neighbouring 5 ns means: 0.008 mV, extracted core, ff_hot) and droops at most
-  0.077 mV over 5 us.
+  kicks (largest change between neighbouring 5 ns means: 0.006 mV, extracted core, ff_hot) and droops at most
+  0.060 mV over 5 us.
 - **SGN** changes only while GATE is low and stays high from the sixth cycle to the end of the hold.
 - **Warm-up after power-up** (design review K5): the switched-capacitor CMFB has no DC path; give the channel at least
   15 us of PH1/PH2 clocks after the supply is up before its first frame (the outputs' common mode is within 1 mV
@@ -240,7 +240,7 @@ Tester procedure
    +/-15.5 mV at the output). Also reject a kept code of 0 or 31.
 6. Check the offset after trim: with DONE high the channel holds the test frame at the kept code (TRIMEN high, PH1/PH2
    at rest); sample V(VOP) - V(VON) with the column ADC. In the trim bench (extracted core, tt, 5 samples) it lay
-   within -0.66 to +0.22 mV. Reject the row beyond +/-3 mV (the specification's residual).
+   within -0.67 to +0.12 mV. Reject the row beyond +/-3 mV (the specification's residual).
 7. Fuse the code into FUSE[4:0], set TEST = 0 (normal mode: T4..T0 = FUSE) and run a normal frame with the
    transmitter off: the held output is the offset after trim in the normal frame.
 
@@ -261,9 +261,9 @@ Open points
 -----------
 
 Listed in the design notes: the stretch rows missed (nonlinearity at tt and ff_hot; residual at ff_hot, where the
-search's half-step bias adds to the normal frame's own shift, item 34), the rectifier's bandwidth (72 to 89 MHz
-against the plan's 100 MHz), the comparator at a 1.1 V common mode, power at ff_hot (1.37 mW; the specification
-states power at tt), the extraction of the MIM capacitors (item 33). At crossed corners outside the locked three
-(Records, the crossed corners) the rectifier's input pair leaves saturation at 85 C and 1.62 V and the integrator's
-common-mode margin falls to about 25 degrees at the slow pfet, -20 C and 1.62 V (the row cm_stability reads 43.9
-degrees against 45 there); the nonlinearity and function rows hold at those crossings.
+search's half-step bias adds to the normal frame's own shift, item 34), the rectifier's bandwidth (74 to 90 MHz
+against the plan's 100 MHz), the comparator at a 1.1 V common mode, power at ff_hot (about 1.4 mW; the specification
+states power at tt), the extraction of the MIM capacitors (item 33). The block benches were also run once at ten
+crossed corners outside the locked three (Records, the crossed corners): the rectifier's headroom at 85 C and 1.62 V
+and the integrator's common-mode margin at the slow pfet, -20 C and 1.62 V failed there at first and are mended
+(items 45 and 46).

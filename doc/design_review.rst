@@ -125,7 +125,9 @@ Cases found by reading the plan and the specification, each checked here by the 
        compresses.
      - The inputs are AC-coupled through MIM caps and re-biased by a replica, so the pair's sources rest about
        0.3 V above VSS at every corner whatever the input common mode; the output common mode is 0.6 VDD (1.21 V at
-       ff_hot). At 400 mV and ff_hot the pair keeps VDS - VDSAT = 0.255 V; the squeeze moved to ss_cold (0.032 V).
+       ff_hot). With IBR from etv_bias and the pair's sources on a VDD-tracking level (design notes, item 45) the pair
+       keeps VDS - VDSAT = 0.137 / 0.136 / 0.141 V at 400 mV (tt / ss_cold / ff_hot) and the tails 0.113 / 0.084 /
+       0.143 V.
        REP rests at 0.27 / 0.41 / 0.56 V (ss_cold / tt / ff_hot), inside the OTA's input range.
      - project row rect_pair_headroom (blk_rect bench, every corner); rect_follower_headroom; nonlinearity row
    * - S2
@@ -163,9 +165,9 @@ arrays drawn and extracted; the other blocks schematic) unless said otherwise.
        edges.
      - PH1/PH2 run through reset and the gates and rest (PH1 high, PH2 low) from the last gate's close through the
        hold and any comparison (PH2's last pulse ends 20 ns before the last gate opens); the pin table says so. On
-       the extracted core at ff_hot the held difference moves 0.077 mV over 5 us in 5 ns means, at most 0.008 mV
-       from one mean to the next, and the outputs' common mode 2.7 mV with the CMFB at rest. Settling with the gate
-       at 750 and 870 ns: 0.0014 and 0.0030 mV (ss_cold).
+       the extracted core at ff_hot the held difference moves 0.060 mV over 5 us in 5 ns means, at most 0.006 mV
+       from one mean to the next, and the outputs' common mode 2.2 mV with the CMFB at rest. Settling with the gate
+       at 750 and 870 ns: 0.021 and 0.020 mV (ss_cold).
      - rows droop (5 ns means over the whole hold), hold_kick (droop.kick_mv, the largest change between
        neighbouring 5 ns means, at most 0.1 mV), hold_cm_drift;
        settling prints both gate delays and is judged on the worse
@@ -181,10 +183,10 @@ arrays drawn and extracted; the other blocks schematic) unless said otherwise.
      - minor
      - The transfer's line crosses zero near 38 mV of input: the max pair's n.UT.ln 2, which the best-fit line
        absorbs and a zero background does not cancel.
-     - Inherent to a source-coupled max pair at this gain; recorded in doc/notes.rst (22). Intercept 33.3 / 29.0 /
-       38.2 mV, input-referred (tt / ss_cold / ff_hot).
+     - Inherent to a source-coupled max pair at this gain; recorded in the design notes (item 22). Intercept 33.3 / 28.9 /
+       38.3 mV, input-referred (tt / ss_cold / ff_hot).
      - linearity bench prints intercept_mv (etavel.fit, with a known-answer test); the model reproduces it with a
-       soft maximum (model bench: 38.2 / 33.1 / 44.1 mV against the transistors' 37.8 / 32.6 / 43.9 mV over its two
+       soft maximum (model bench: 38.2 / 33.0 / 44.1 mV against the transistors' 37.8 / 32.5 / 44.0 mV over its two
        frames); the datasheet states it (Transfer and intercept)
    * - K4
      - serious
@@ -192,7 +194,7 @@ arrays drawn and extracted; the other blocks schematic) unless said otherwise.
        three analog configurations, the trim, model, logic and flow benches and three faults.
      - The residual bench takes the five bit weights from one test frame by stepping the code in its hold, and the
        corner's step from one more; the circuit's fault aims at the trim DAC's block bench and the layout's at LVS.
-       doc/notes.rst keeps the seconds of each bench from the last whole run.
+       the design notes keep the seconds of each bench from the last whole run.
      - .ci/run prints its CPU time (96 CPU-minutes, about 15 minutes on 8 cores, with the model, logic, flow
        and trim benches and four faults, 2026-12-20); the logic's ten decisions and the trim bench's sweep each run in
        one hold; the design notes keep the seconds of each bench (bench cost)

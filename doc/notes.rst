@@ -25,7 +25,8 @@ Rectifier (etv_rect)
    near 0.7 V against a threshold of about 0.75 V with body effect; the tail would need its source below 0 V (hand
    arithmetic from the gm/ID tables). Fix: MIM coupling caps and a replica gate bias, so that the pair's sources
    rest about 0.28 to 0.31 V above VSS at every corner; the output common mode is 0.6 VDD. This also settles the
-   second review's case 1 (the input pair now keeps VDS - VDSAT = 0.255 V at 400 mV at ff_hot, blk_rect).
+   second review's case 1 (the input pair then kept VDS - VDSAT = 0.255 V at 400 mV at ff_hot in blk_rect, with an
+   ideal 10 uA IBR; items 44 and 45 give the figures with the channel's own bias).
 4. **The follower could not source 20 uA.** With an L = 0.15 max pair the loop gain was low: 173 Ohm at rest and
    10 kOhm at 19 uA. Fix: max pair L = 0.5 and 45 uA of source current: 23 to 53 Ohm.
 5. **Noise rose when REP's gates were filtered.** The tails' common-mode noise stopped cancelling (65 nV/rtHz, 182
@@ -193,35 +194,36 @@ Rows by corner
 --------------
 
 The whole sign-off run (``signoff run signoff/etavel.toml`` inside ``.ci/run`` in a fresh clone, 2026-12-20, verdict
-SIGNOFF PASS; extracted core: gate block, Cf and trim arrays from their extracted layouts, the other blocks
-schematic; the noise row a schematic estimate) met every row at every corner it names:
-function (126.0 mV worst, ss_cold), nonlinearity (2.60 %, ff_hot), residual (1.61 mV, ff_hot sample 2, 30
-samples), settling (0.003 mV, ss_cold), droop (0.077 mV, ff_hot),
-noise estimate (377 uV, ff_hot, schematic), trim_search (code_err 0, 1, 0, 0, 0 over 5 samples at tt, the logic in
-d_cosim), power (0.90 mW, tt), stability (68.0 deg, ss_cold), cm_stability (60.4 deg, tt), startup (1.57 us,
-ss_cold), model_gain (0.80 / 0.36 / 1.38 %), logic_bench (0 failures), logic_reset (0), the flow's slack (setup
-3.962 / 5.259 ns, hold 0.255 / 0.089 ns, slow / fast) and flow_route (0), and the project rows trim_step_tt
-(0.996 mV), trim_step (0.938 to 1.062 mV over 30 samples), warmup (10.7 us, ss_cold), hold_kick (0.008 mV),
-hold_cm_drift (2.7 mV), sum_cap_match (2.11 fF), trim_dac_dnl (0.015 LSB), rect_pair_headroom (0.054 V, ff_hot, IBR
-from etv_bias), rect_follower_headroom (0.511 V, ff_hot), rect_gain (0.560 to 0.571), rect_bandwidth (72.1 to
-88.7 MHz), buf_gain (0.826 to 0.847) and loops_stability (59.7 degrees, tt); in the drawn blocks' configurations
-input_resistance (18.79 to 23.42 kOhm) and feedback_cap (3.68 to 4.67 pF). Stretch rows missed: nonlinearity at tt
-(1.77 %) and ff_hot (2.60 %); residual at ff_hot (two of ten samples above 1.5 mV).
+SIGNOFF PASS, with the mends of items 45 and 46; extracted core: gate block, Cf and trim arrays from their extracted
+layouts, the other blocks schematic; the noise row a schematic estimate) met every row at every corner it names:
+function (125.4 mV worst, ss_cold), nonlinearity (2.63 %, ff_hot), residual (1.92 mV, ff_hot, 30 samples), settling
+(0.021 mV, ss_cold), droop (0.060 mV, ff_hot), noise estimate (381 uV, ff_hot, schematic), trim_search (code_err 0,
+0, 1, 0, 0 over 5 samples at tt, the logic in d_cosim), power (0.90 mW, tt), stability (70.8 deg, ss_cold),
+cm_stability (62.7 deg, tt), startup (1.57 us, ss_cold), model_gain (0.60 / 0.03 / 1.09 %), logic_bench (0
+failures), logic_reset (0), the flow's slack (setup 3.962 / 5.259 ns, hold 0.255 / 0.089 ns, slow / fast) and
+flow_route (0), and the project rows trim_step_tt (0.996 mV), trim_step (0.938 to 1.062 mV over 30 samples), warmup
+(10.7 us, ss_cold), hold_kick (0.006 mV), hold_cm_drift (2.2 mV), sum_cap_match (2.11 fF), trim_dac_dnl (0.015 LSB),
+rect_pair_headroom (0.136 V, ss_cold), rect_tail_headroom (0.084 V, ss_cold), rect_follower_headroom (0.506 V,
+ff_hot), rect_gain (0.563 to 0.573), rect_bandwidth (74.3 to 90.3 MHz), buf_gain (0.826 to 0.847) and
+loops_stability (59.9 degrees, tt); in the drawn blocks' configurations input_resistance (18.79 to 23.42 kOhm) and
+feedback_cap (3.68 to 4.67 pF). Stretch rows missed: nonlinearity at tt (1.78 %) and ff_hot (2.63 %); residual at
+ff_hot (three of ten samples above 1.5 mV).
 
 Rows that the specification states at one corner, run at the others with ``signoff sim signoff/etavel.toml BENCH
---corner C --samples 0`` on the same circuit (extracted core), for the record:
+--corner C --samples 0`` on the same circuit (extracted core, with the mends of items 45 and 46), for the record:
 
-- settling (worse of the gate at 750 and 870 ns): tt 0.034 mV, ff_hot 0.057 mV (the row's ss_cold: 0.003 mV).
-- droop (whole hold, 5 ns means): tt 0.050 mV, ss_cold 0.033 mV (the row's ff_hot: 0.077 mV); kick_mv tt 0.006,
-  ss_cold 0.009 mV; common-mode drift tt 2.1, ss_cold 1.0 mV.
+- settling (worse of the gate at 750 and 870 ns): tt 0.015 mV, ff_hot 0.044 mV (the row's ss_cold: 0.021 mV).
+- droop (whole hold, 5 ns means): tt 0.024 mV, ss_cold 0.044 mV (the row's ff_hot: 0.060 mV); kick_mv tt 0.008,
+  ss_cold 0.010 mV; common-mode drift tt 1.1, ss_cold 1.5 mV.
 - power: ss_cold 0.59 mW, ff_hot 1.37 mW (the row's tt: 0.90 mW). At ff_hot the supply is 1.98 V and the PTAT bias
   lines run about 50 % above their 10 uA (15.0 uA), so the channel would exceed 1.1 mW there; the specification states power at
   the typical corner only.
 
-Lowest margins seen: the rectifier's input pair at ff_hot (VDS - VDSAT 0.054 V at 400 mV with IBR from etv_bias;
-negative at 85 C and 1.62 V, item 45), the flow's fast hold slack (0.089 ns), the noise estimate at
-ff_hot (377 of 400 uV), the function row at ss_cold (126 mV against a 100 mV floor: the extracted Cf is about 4 %
-larger than the schematic's, item 33) and the common-mode phase margin (60 degrees against 45).
+Lowest margins seen: the rectifier's tails at ss_cold (VDS - VDSAT 0.084 V at 400 mV, IBR from etv_bias; 0.071 V
+at ff_hot_lv, item 45), the flow's fast hold slack (0.089 ns), the noise estimate at ff_hot (381 of 400 uV), the
+function row at ss_cold (125 mV against a 100 mV floor: the extracted Cf is about 4 %
+larger than the schematic's, item 33) and the common-mode phase margin (62.7 degrees against 45 at tt; about 52 degrees at the slow pfet, -20 C and
+1.62 V at the channel's highest summing-node level, item 46).
 
 Clock kicks in the hold (third review, K1)
 ------------------------------------------
@@ -236,10 +238,10 @@ Clock kicks in the hold (third review, K1)
     in and just after the last gate). The droop bench now takes 5 ns means over the whole 5 us hold: at ff_hot on
     the extracted core the largest change is 0.077 mV, the largest change between neighbouring means (kick_mv)
     0.008 mV, and the outputs' common mode moves 2.7 mV with the CMFB at rest (rows droop, hold_kick,
-    hold_cm_drift). A first kick_mv, the distance from a line fitted through the hold, showed a step at half its
+    hold_cm_drift; 0.060, 0.006 and 2.2 mV since the OTA's mend of item 46). A first kick_mv, the distance from a line fitted through the hold, showed a step at half its
     size, which the row could have missed; the neighbouring-means figure shows it in full (tests/test_hold.py).
     The settling bench runs the gate at 750 and 870 ns and reads the frame's own hold start: 0.0014 and 0.0030 mV
-    at ss_cold.
+    at ss_cold (0.021 and 0.020 mV since item 46, with the OTA's GBW 8 to 10 % lower).
 
 The real-number model
 ---------------------

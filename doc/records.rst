@@ -28,10 +28,10 @@ Result (model, tt)
 ~~~~~~~~~~~~~~~~~~
 
 =============================== ===============
-conversion gain (best-fit line)  1.0697 V/V
-input-referred intercept         36.12 mV
+conversion gain (best-fit line)  1.0673 V/V
+input-referred intercept         36.10 mV
 nonlinearity, share of FS        2.59 % (worst at 40 mV)
-held output at 400 mV (FS)       389.4 mV
+held output at 400 mV (FS)       388.7 mV
 =============================== ===============
 
 Over 100 points the line weighs the rectifier's knee near 40 mV and the gain stage's compression near 400 mV
@@ -42,10 +42,10 @@ compare as follows:
 =============================== ============== ================
 figure, tt                       model          transistors
 =============================== ============== ================
-conversion gain                  1.0587 V/V     1.0673 V/V
-intercept                        33.46 mV       33.31 mV
-nonlinearity                     1.88 %         1.77 %
-held output at 400 mV            389.4 mV       392.4 mV
+conversion gain                  1.0564 V/V     1.0642 V/V
+intercept                        33.45 mV       33.29 mV
+nonlinearity                     1.88 %         1.78 %
+held output at 400 mV            388.7 mV       391.4 mV
 =============================== ============== ================
 
 Model: ``python3 -c "from etavel import rnm; print(rnm.transfer('build/model_transfer8', count=8))"``.
@@ -55,20 +55,22 @@ core (gain, intercept_mv, nl_pct).
 The model against the transistors at each corner (row model_gain)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench (``signoff sim signoff/etavel.toml model --corner C --samples 0``; block runs, the model and the
-channel on the extracted core, all at corner C): two frames with echoes of 100 and 400 mV, no background, gate at
+The model bench inside the whole sign-off run (``.ci/run`` in a fresh clone, 2026-12-20, with the mends of the
+crossed corners; the same bench as ``signoff sim signoff/etavel.toml model --corner C --samples 0``: block runs, the
+model and the channel on the extracted core, all at corner C): two frames with echoes of 100 and 400 mV, no background, gate at
 750 ns, code 16; the gain is the slope between them, the intercept where that line crosses zero.
 
 ========= ============ ============ ============= ================ ================ ==========
 corner    gain_model   gain_tran    gain_err_pct  intercept model  intercept trans  CPU
 ========= ============ ============ ============= ================ ================ ==========
-tt        1.0766       1.0834       0.63 %        38.19 mV         37.84 mV         157 s
-ss_cold   0.8457       0.8476       0.21 %        33.06 mV         32.58 mV         152 s
-ff_hot    1.3598       1.3734       0.99 %        44.08 mV         43.86 mV         155 s
+tt        1.0741       1.0805       0.60 %        38.17 mV         37.82 mV         217 s
+ss_cold   0.8422       0.8425       0.03 %        32.99 mV         32.49 mV         222 s
+ff_hot    1.3611       1.3761       1.09 %        44.13 mV         43.95 mV         233 s
 ========= ============ ============ ============= ================ ================ ==========
 
-(Limit: 3 % at every corner. CPU: the bench's own count of its ngspice and Icarus processes, on a machine shared
-with other runs.)
+(Limit: 3 % at every corner. CPU: the bench's own count of its ngspice and Icarus processes, eight runs sharing the
+machine; the bench's rectifier copies now share one reference through current copies, which took 147 s at tt
+alone with the same figures.)
 
 With the planted fault rect_degeneration_digits applied to a copy of the tree (RS of the rectifier 12.10 um for
 10.12 um), the same bench at tt reads GR 0.898 (1.016 without it), gain_model 0.957 and gain_tran 0.964 (1.077 and
@@ -774,6 +776,34 @@ the buffer's tau 2.4 to 3.2 ns (plan 5 ns); the rectifier's noise 54.5 nV/rtHz a
 ff_hot). The rectifier's bandwidth (67 to 97 MHz) stays under the plan's 100 MHz as at the locked corners (Design
 notes, item 7). With 400 mV applied in test mode RECT - REP moves by 37.9 mV at ss_cold_plo and 47.9 mV at sf_cold_lv
 (7.3 mV at ss_cold; Design notes, item 6); test frames apply no burst.
+
+The block benches rerun after the mends
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the mends of items 1 and 2 (design notes, items 45 and 46), the benches that they touch were run again at the
+ten crossings: ``make -j4`` of ``build/signoff/crossed/C/B.log`` for B in blk_rect, stability, loops and blk_ota,
+2026-12-20, 40 runs, every row met (blk_rect with IBR from etv_bias). Figures (V, degrees):
+
+============= ============== ============== ================ ========== ============= ==========
+Crossing      pair headroom  tail headroom  follower room    stability  cm_stability  loops
+============= ============== ============== ================ ========== ============= ==========
+ss_hot_lv     0.063          0.076          0.616            80.0       66.3          59.3
+ss_cold_hv    0.226          0.154          0.647            65.7       59.6          65.9
+ff_hot_lv     0.050          0.071          0.530            70.4       67.3          64.8
+ff_cold_hv    0.213          0.152          0.546            70.6       60.8          61.7
+ss_cold_plo   0.148          0.077          0.674            66.4       69.0          62.0
+ff_hot_phi    0.133          0.152          0.458            78.4       62.2          59.3
+sf_cold       0.162          0.121          0.522            71.8       57.3          64.7
+fs_cold       0.180          0.113          0.670            74.1       62.1          65.0
+sf_cold_lv    0.122          0.087          0.526            72.3       56.4          65.9
+fs_cold_lv    0.137          0.078          0.668            71.8       70.6          73.4
+============= ============== ============== ================ ========== ============= ==========
+
+Limits: pair and tail headroom at least 0 V, the followers' room at least 0.1 V, stability at least 60 degrees,
+cm_stability at least 45, loops at least 45. blk_ota no longer latches at sf_cold_lv: 0.0057 mV of error 100 ns after
+its gate, DC gain 74.5 dB. The other benches of the record (blk_bias, blk_gate, blk_cf, blk_trim, blk_trimcap,
+blk_buf, blk_cmp, startup) were not rerun; neither mend touches their blocks, but startup simulates the whole channel
+and its figures above are from before the mends.
 
 Notes on the benches
 ~~~~~~~~~~~~~~~~~~~~

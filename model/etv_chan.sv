@@ -12,10 +12,10 @@
 // |INP - INN|; NUT: n.UT of the max pair at RECT, V. TM shorts the inputs.
 module etv_rect #(
   parameter real DT = 0.1,        // time step, ns
-  parameter real GR = 1.016,        // small-signal gain, V/V
-  parameter real CSAT = 1.041,      // the gain stage's compression, 1/V (0: none)
-  parameter real NUT = 0.0453,     // n.UT of the max pair, V
-  parameter real FR = 79.3e6        // the gain stage's pole, Hz
+  parameter real GR = 1.017,        // small-signal gain, V/V
+  parameter real CSAT = 1.023,      // the gain stage's compression, 1/V (0: none)
+  parameter real NUT = 0.0452,     // n.UT of the max pair, V
+  parameter real FR = 81.2e6        // the gain stage's pole, Hz
 ) (
   input  real  inp, inn,
   input  logic tm,
@@ -94,9 +94,9 @@ endmodule
 module etv_ota #(
   parameter real DT = 0.1,        // time step, ns
   parameter real RCF = 87.87e-9,     // R.Cf, s (Ra with its switch and commutator, Cf = 4 pF)
-  parameter real CSF = 0.215,      // the summing nodes' capacitance to ground over Cf
-  parameter real AOTA = 6681.0,   // the OTA's DC gain, V/V
-  parameter real FU = 48.5e6,       // the OTA's unity-gain frequency with its loads, Hz
+  parameter real CSF = 0.267,      // the summing nodes' capacitance to ground over Cf
+  parameter real AOTA = 6637.0,   // the OTA's DC gain, V/V
+  parameter real FU = 41.5e6,       // the OTA's unity-gain frequency with its loads, Hz
   parameter real ABUF = 0.838,     // the buffer's gain
   parameter real VOS = -15.44e-3,  // held VOP - VON at code 0 with TRIMEN high, V
   parameter real STEP = 0.996e-3,   // trim step at VOP - VON, V
@@ -194,15 +194,15 @@ endmodule
 // PH1 is taken and unused: the model's CMFB refreshes on PH2's rising edge alone.
 module etv_chan #(
   parameter real DT = 0.1,        // time step, ns
-  parameter real GR = 1.016,      // rectifier: small-signal gain, V of RECT - REP per V of |INP - INN|
-  parameter real CSAT = 1.041,    // rectifier: the gain stage's compression, 1/V
-  parameter real NUT = 0.0453,    // rectifier: n.UT of the max pair, V
-  parameter real FR = 79.3e6,     // rectifier: the gain stage's pole, Hz
+  parameter real GR = 1.017,      // rectifier: small-signal gain, V of RECT - REP per V of |INP - INN|
+  parameter real CSAT = 1.023,    // rectifier: the gain stage's compression, 1/V
+  parameter real NUT = 0.0452,    // rectifier: n.UT of the max pair, V
+  parameter real FR = 81.2e6,     // rectifier: the gain stage's pole, Hz
   parameter real TWX = 0.243,       // gate: window stretch, ns
   parameter real RCF = 87.87e-9,   // integrator: R.Cf, s
-  parameter real CSF = 0.215,     // integrator: summing-node capacitance over Cf
-  parameter real AOTA = 6681.0,   // integrator: the OTA's DC gain
-  parameter real FU = 48.5e6,     // integrator: the OTA's unity-gain frequency, Hz
+  parameter real CSF = 0.267,     // integrator: summing-node capacitance over Cf
+  parameter real AOTA = 6637.0,   // integrator: the OTA's DC gain
+  parameter real FU = 41.5e6,     // integrator: the OTA's unity-gain frequency, Hz
   parameter real ABUF = 0.838,    // buffer: gain
   parameter real VOB = 0.533,     // buffer: output at OUTP = VOCM, V
   parameter real VOS = -15.44e-3, // held V(VOP) - V(VON) at code 0 with TRIMEN high, V (-15.5 steps: no own offset)

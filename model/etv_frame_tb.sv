@@ -23,7 +23,7 @@ module etv_xdcr #(
   parameter real NB = 4.0,
   parameter real KLOAD = 1.029,
   parameter real CIN = 61.5e-15,       // F a side
-  parameter real GIN = 4.54e-6        // S a side
+  parameter real GIN = 4.51e-6        // S a side
 ) (
   output real inp, inn
 );
@@ -73,18 +73,18 @@ module etv_frame_tb #(
   parameter int  CODE = 16,       // trim code
   parameter real TD = 750.0,      // gate delay in each cycle, ns (echo peaks at 750 ns)
   parameter real CIN = 61.5e-15,  // the rectifier's input admittance a side at 14 MHz (model bench, tt)
-  parameter real GIN = 4.54e-6,
+  parameter real GIN = 4.51e-6,
   // the model's parameters (etv_chan), overridden per corner
   parameter real DT = 0.1,
-  parameter real GR = 1.016,
-  parameter real CSAT = 1.041,
-  parameter real NUT = 0.0453,
-  parameter real FR = 79.3e6,
+  parameter real GR = 1.017,
+  parameter real CSAT = 1.023,
+  parameter real NUT = 0.0452,
+  parameter real FR = 81.2e6,
   parameter real TWX = 0.243,
   parameter real RCF = 87.87e-9,
-  parameter real CSF = 0.215,
-  parameter real AOTA = 6681.0,
-  parameter real FU = 48.5e6,
+  parameter real CSF = 0.267,
+  parameter real AOTA = 6637.0,
+  parameter real FU = 41.5e6,
   parameter real ABUF = 0.838,
   parameter real VOB = 0.533,
   parameter real VOS = -15.44e-3,

@@ -10,15 +10,7 @@ vlo lo 0 0
 * of REP (the OTA's virtual ground), REP through Rb, 30 fF of gate switch on each (as blk_rect). model.py reads the
 * mean of RECT - REP and the peak of V(INP) - V(INN) over 0.3..0.8 us (seven periods, once the coupling caps have
 * settled)
-.subckt mrect INP INN RECT REP VDD TM AMP=0.1
-* IBR from the channel's own reference (PTAT: about 8 uA at ss_cold, 15 uA at ff_hot), as in the channel
-xbias VDD 0 ibr ibo ibb vocm vbc vtl vth etv_bias
-xdo ibo ibo 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdb ibb ibb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-cvtl vtl 0 0.35p
-cvth vth 0 0.35p
-cvocm vocm 0 0.2p
-cvbc vbc 0 0.2p
+.subckt mrect INP INN RECT REP VDD TM ibr AMP=0.1
 bsp sp 0 v = 0.9 + 0.5*{AMP}*sin(2*3.14159265358979*14e6*time)
 bsn sn 0 v = 0.9 - 0.5*{AMP}*sin(2*3.14159265358979*14e6*time)
 rsp sp INP 5k
@@ -30,26 +22,40 @@ xrb REP vg 0 sky130_fd_pr__res_high_po w=1 l=64.9
 cga RECT 0 30f
 cgb REP 0 30f
 .ends mrect
-xr1 inp1 inn1 rect1 rep1 vdd lo mrect AMP=0.04
-xr2 inp2 inn2 rect2 rep2 vdd lo mrect AMP=0.0914286
-xr3 inp3 inn3 rect3 rep3 vdd lo mrect AMP=0.142857
-xr4 inp4 inn4 rect4 rep4 vdd lo mrect AMP=0.194286
-xr5 inp5 inn5 rect5 rep5 vdd lo mrect AMP=0.245714
-xr6 inp6 inn6 rect6 rep6 vdd lo mrect AMP=0.297143
-xr7 inp7 inn7 rect7 rep7 vdd lo mrect AMP=0.348571
-xr8 inp8 inn8 rect8 rep8 vdd lo mrect AMP=0.4
+* IBR from the channel's own reference (PTAT: about 8 uA at ss_cold, 15 uA at ff_hot), as in the channel: one
+* etv_bias, its IBR line through an ammeter into an nfet diode as the rectifier's own (6.54/1), and a copy of that
+* current into each rectifier copy (a bench's current copy, so that nine references need not be simulated)
+xbias vdd 0 ibrm ibo ibb vocm vbc vtl vth etv_bias
+vmibr ibrm ibrd 0
+xdibr ibrd ibrd 0 0 sky130_fd_pr__nfet_01v8 w=6.54 l=1 ad={0.29*6.54} as={0.29*6.54} pd={2*6.54+0.58} ps={2*6.54+0.58}
+xdo ibo ibo 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdb ibb ibb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cvtl vtl 0 0.35p
+cvth vth 0 0.35p
+cvocm vocm 0 0.2p
+cvbc vbc 0 0.2p
+fibr1 vdd ibr1 vmibr 1
+fibr2 vdd ibr2 vmibr 1
+fibr3 vdd ibr3 vmibr 1
+fibr4 vdd ibr4 vmibr 1
+fibr5 vdd ibr5 vmibr 1
+fibr6 vdd ibr6 vmibr 1
+fibr7 vdd ibr7 vmibr 1
+fibr8 vdd ibr8 vmibr 1
+xr1 inp1 inn1 rect1 rep1 vdd lo ibr1 mrect AMP=0.04
+xr2 inp2 inn2 rect2 rep2 vdd lo ibr2 mrect AMP=0.0914286
+xr3 inp3 inn3 rect3 rep3 vdd lo ibr3 mrect AMP=0.142857
+xr4 inp4 inn4 rect4 rep4 vdd lo ibr4 mrect AMP=0.194286
+xr5 inp5 inn5 rect5 rep5 vdd lo ibr5 mrect AMP=0.245714
+xr6 inp6 inn6 rect6 rep6 vdd lo ibr6 mrect AMP=0.297143
+xr7 inp7 inn7 rect7 rep7 vdd lo ibr7 mrect AMP=0.348571
+xr8 inp8 inn8 rect8 rep8 vdd lo ibr8 mrect AMP=0.4
 
 * ---- RA: the rectifier at rest, driven at its pins by the AC sources (vipa, vina; AC 0 until model.py sets them):
 * its input admittance (which loads the transducer's tank), the gain stage's bandwidth, V(OA) - V(OB), and the rest
 * value of RECT - REP
-* IBR from the channel's own reference, as in the channel
-xbiasa vdd 0 ibra iboa ibba vocma vbca vtla vtha etv_bias
-xdoa iboa iboa 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdba ibba ibba 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-cvtla vtla 0 0.35p
-cvtha vtha 0 0.35p
-cvocma vocma 0 0.2p
-cvbca vbca 0 0.2p
+* IBR: a copy of the shared reference's line, as for the copies above
+fibra vdd ibra vmibr 1
 vipa inpa 0 dc 0.9 ac 0
 vina inna 0 dc 0.9 ac 0 180
 xra inpa inna lo recta repa ibra vdd 0 etv_rect

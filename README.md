@@ -12,7 +12,7 @@ arrays) is drawn by a short Magic script, passes DRC, LVS and extraction, and ev
 extracted netlist. The trim logic (`rtl/etv_trim_ctrl.sv`, SystemVerilog) sequences the test frame, runs both
 searches in its hold and shifts the code out; it is routed on sky130hd by the kit's stock OpenROAD flow and runs in
 ngspice's d_cosim around the transistor channel in the trim bench. A real-number model (`model/etv_chan.sv`) takes
-its parameters from block runs at each corner and matches the transistors' conversion gain within 1 %.
+its parameters from block runs at each corner and matches the transistors' conversion gain within 1.1 %.
 
 **The datasheet: [Etavel: per-row echo demodulator and hold](doc/datasheet.rst)** (pins, frames and timing rules, electrical characteristics,
 the transfer and its intercept, the tester procedure, curves). Records too long for CI (the model's transfer, 200
@@ -58,40 +58,41 @@ samples" means the kit's mismatch models with signoff's fixed seeds at each corn
 
 | Row (limit) | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|
-| function: held output, 200 mV echo at 750 ns beside 100 mV at 870 ns (100..400 mV) | 153.6 mV | 126.0 mV | 184.4 mV | extracted core | function |
-| the same frame with the gate at 870 ns (printed) | 51.2 mV | 44.0 mV | 57.6 mV | extracted core | function |
-| nonlinearity, 8 points 40..400 mV (3 %; stretch 1.5 %) | 1.77 % (stretch missed) | 1.08 % | 2.60 % (stretch missed) | extracted core | linearity |
-| full scale, three 400 mV echoes; slope; zero crossing, input-referred (printed) | 392 mV; 1.07; 33.3 mV | 311 mV; 0.84; 29.0 mV | 489 mV; 1.34; 38.2 mV | extracted core | linearity |
-| residual after trim, 10 samples (3 mV; stretch 1.5 mV) | 1.19 mV | 1.00 mV | 1.61 mV (stretch missed) | extracted core | residual |
+| function: held output, 200 mV echo at 750 ns beside 100 mV at 870 ns (100..400 mV) | 153.2 mV | 125.4 mV | 184.4 mV | extracted core | function |
+| the same frame with the gate at 870 ns (printed) | 51.0 mV | 43.7 mV | 57.5 mV | extracted core | function |
+| nonlinearity, 8 points 40..400 mV (3 %; stretch 1.5 %) | 1.78 % (stretch missed) | 1.07 % | 2.63 % (stretch missed) | extracted core | linearity |
+| full scale, three 400 mV echoes; slope; zero crossing, input-referred (printed) | 391 mV; 1.06; 33.3 mV | 310 mV; 0.84; 28.9 mV | 490 mV; 1.35; 38.3 mV | extracted core | linearity |
+| residual after trim, 10 samples (3 mV; stretch 1.5 mV) | 1.24 mV | 0.60 mV | 1.92 mV (stretch missed) | extracted core | residual |
 | trim step at V(VOP) - V(VON), 10 samples (0.95..1.05 mV at tt; 0.85..1.15 mV) | 0.986..1.007 mV | 1.043..1.062 mV | 0.938..0.958 mV | extracted core | residual |
 | trim range, codes 0 to 31, 10 samples (printed) | 30.6..31.2 mV | 32.3..32.9 mV | 29.1..29.7 mV | extracted core | residual |
-| offset before trim, 10 samples (printed) | -3.4..+3.8 mV | -3.3..+3.8 mV | -3.3..+3.6 mV | extracted core | residual |
-| comparator offset, 10 samples (printed) | -3.75..+2.0 mV | -3.75..+2.0 mV | -3.5..+2.0 mV | extracted core | residual |
+| offset before trim, 10 samples (printed) | -1.95..+3.13 mV | -1.99..+3.21 mV | -1.79..+2.89 mV | extracted core | residual |
+| comparator offset, 10 samples (printed) | -1.75..+3.75 mV | -1.75..+3.25 mV | -2.0..+3.75 mV | extracted core | residual |
 | kept code against the best code by the linear model (printed) | within 1 code | within 1 code | within 1 code | extracted core | residual |
-| settling 100 ns after the last gate, gate at 750 and 870 ns (0.5 mV; stated at ss_cold) | | 0.003 mV | | extracted core | settling |
-| droop over the whole 5 us hold, 5 ns means (1 mV; stated at ff_hot) | | | 0.077 mV | extracted core | droop |
-| clock kicks in the hold: largest change between neighbouring 5 ns means (project row, 0.1 mV) | | | 0.008 mV | extracted core | droop |
-| outputs' common-mode drift over the hold, CMFB clocks at rest (project row, 20 mV) | | | 2.7 mV | extracted core | droop |
-| output noise, an estimate from .noise and kT/C (400 uV) | 305 uV | 251 uV | 377 uV | schematic | noise |
+| settling 100 ns after the last gate, gate at 750 and 870 ns (0.5 mV; stated at ss_cold) | | 0.021 mV | | extracted core | settling |
+| droop over the whole 5 us hold, 5 ns means (1 mV; stated at ff_hot) | | | 0.060 mV | extracted core | droop |
+| clock kicks in the hold: largest change between neighbouring 5 ns means (project row, 0.1 mV) | | | 0.006 mV | extracted core | droop |
+| outputs' common-mode drift over the hold, CMFB clocks at rest (project row, 20 mV) | | | 2.2 mV | extracted core | droop |
+| output noise, an estimate from .noise and kT/C (400 uV) | 309 uV | 255 uV | 381 uV | schematic | noise |
 | power over a frame (1.1 mW; stated at tt) | 0.90 mW | | | extracted core | power |
-| differential phase margin, worse of hold and integrate (60 deg) | 75.5 deg | 68.0 deg | 71.2 deg | extracted Cf | stability |
-| common-mode phase margin (45 deg) | 60.4 deg | 61.5 deg | 63.3 deg | extracted Cf | stability |
-| OTA DC gain over the output swing (printed; the plan's 70 dB) | 74.0 dB | 75.2 dB | 73.1 dB | extracted Cf | stability |
-| loops inside blocks, phase margin estimated from a step's overshoot (project row, 45 deg) | 59.7 deg | 67.6 deg | 62.3 deg | schematic | loops |
+| differential phase margin, worse of hold and integrate (60 deg) | 77.1 deg | 70.8 deg | 71.9 deg | extracted Cf | stability |
+| common-mode phase margin (45 deg) | 62.7 deg | 66.4 deg | 65.3 deg | extracted Cf | stability |
+| OTA DC gain over the output swing (printed; the plan's 70 dB) | 73.9 dB | 75.1 dB | 73.3 dB | extracted Cf | stability |
+| loops inside blocks, phase margin estimated from a step's overshoot (project row, 45 deg) | 59.9 deg | 67.6 deg | 62.3 deg | schematic | loops |
 | bias start-up from a 1 us supply ramp (5 us) | 1.18 us | 1.57 us | 0.98 us | schematic | startup |
 | output common mode within 1 mV after power-up, no seed (project row, 15 us) | 9.9 us | 10.7 us | 9.9 us | extracted core | startup |
 | \|C(SUMP) - C(SUMN)\| on the drawn core, hold (project row, 10 fF) | 2.11 fF | 2.11 fF | 2.10 fF | extracted core | core_caps |
 | trim DAC's step from code 15 to 16 less one step (project row, +/-0.5 LSB) | 0.012 LSB | 0.010 LSB | 0.015 LSB | extracted core | blk_trim |
-| rectifier input pair's VDS - VDSAT at 400 mV, IBR from etv_bias (project row, 0 V) | 0.089 V | 0.108 V | 0.054 V | schematic | blk_rect |
-| flipped followers' headroom above RECT at 400 mV (project row, 0.1 V) | 0.583 V | 0.643 V | 0.511 V | schematic | blk_rect |
-| rectifier's gain: slope of mean(RECT - REP) against the burst's amplitude (project row, K6: 0.545..0.585) | 0.571 | 0.566 | 0.560 | schematic | blk_rect |
-| rectifier's gain stage, upper -3 dB frequency (project row, K6: 65..100 MHz) | 79.3 MHz | 72.1 MHz | 88.7 MHz | schematic | blk_rect |
+| rectifier input pair's VDS - VDSAT at 400 mV, IBR from etv_bias (project row, 0 V) | 0.137 V | 0.136 V | 0.141 V | schematic | blk_rect |
+| rectifier tails' VDS - VDSAT on the falling side at 400 mV (project row, 0 V) | 0.113 V | 0.084 V | 0.143 V | schematic | blk_rect |
+| flipped followers' headroom above RECT at 400 mV (project row, 0.1 V) | 0.580 V | 0.640 V | 0.506 V | schematic | blk_rect |
+| rectifier's gain: slope of mean(RECT - REP) against the burst's amplitude (project row, K6: 0.545..0.585) | 0.573 | 0.567 | 0.563 | schematic | blk_rect |
+| rectifier's gain stage, upper -3 dB frequency (project row, K6: 65..100 MHz) | 81.2 MHz | 74.3 MHz | 90.3 MHz | schematic | blk_rect |
 | buffer's gain over a 0.5 V step (project row, K6: 0.81..0.86) | 0.838 | 0.826 | 0.847 | schematic | blk_buf |
-| trim search: distance of the kept code from the best code of a sweep, logic in d_cosim from power-up, 5 samples (1 code) | 0, 1, 0, 0, 0 (kept less best: 0, -1, 0, 0, 0) | | | extracted core and logic | trim |
-| offset before trim; held output at the kept code, 5 samples (printed) | -1.93..+3.74 mV; -0.66..+0.22 mV | | | extracted core and logic | trim |
-| model's conversion gain against the transistors, frames of 100 and 400 mV (3 %) | 0.63 % | 0.21 % | 0.99 % | model against extracted core | model |
-| conversion gain, model; transistors (printed) | 1.077; 1.083 | 0.846; 0.848 | 1.360; 1.373 | model; extracted core | model |
-| input-referred intercept, model; transistors (printed) | 38.2; 37.8 mV | 33.1; 32.6 mV | 44.1; 43.9 mV | model; extracted core | model |
+| trim search: distance of the kept code from the best code of a sweep, logic in d_cosim from power-up, 5 samples (1 code) | 0, 0, 1, 0, 0 (kept less best: 0, 0, -1, 0, 0) | | | extracted core and logic | trim |
+| offset before trim; held output at the kept code, 5 samples (printed) | -1.96..+1.27 mV; -0.67..+0.12 mV | | | extracted core and logic | trim |
+| model's conversion gain against the transistors, frames of 100 and 400 mV (3 %) | 0.60 % | 0.03 % | 1.09 % | model against extracted core | model |
+| conversion gain, model; transistors (printed) | 1.074; 1.081 | 0.842; 0.843 | 1.361; 1.376 | model; extracted core | model |
+| input-referred intercept, model; transistors (printed) | 38.2; 37.8 mV | 33.0; 32.5 mV | 44.1; 44.0 mV | model; extracted core | model |
 | logic bench: failed checks, 20 rows of offsets around the model (0) | 0 | | | logic and model, Icarus | logic |
 | logic outputs unknown after reset, Icarus (0) | 0 | | | logic, Icarus | logic |
 | routed logic: setup slack slow / fast, 5 % derate (0 ns) | 3.962 / 5.259 ns | | | sky130hd, routed | flow |
@@ -111,11 +112,11 @@ um, 71 registers, 32 % utilisation; picture `doc/layout_etv_trim_ctrl.png`.
 
 Rows that the specification states at one corner leave the other cells empty; the design notes give those rows'
 figures at the other corners from `signoff sim` runs. Every configuration ends SIGNOFF PASS and `signoff/pending`
-holds no row. Stretch rows missed (printed, gating nothing): nonlinearity at tt and ff_hot, residual at ff_hot (two
-of ten samples above 1.5 mV; the search's half-step bias, design notes item 34). The crossed corners, run once outside
-CI, miss two rows at crossings that the locked corners do not cover: the project's rect_pair_headroom at 85 C and
-1.62 V, and the specification's cm_stability (43.9 degrees against 45) at the slow pfet, -20 C and 1.62 V (Records,
-the crossed corners; design notes items 45 and 46).
+holds no row. Stretch rows missed (printed, gating nothing): nonlinearity at tt and ff_hot, residual at ff_hot (three
+of ten samples above 1.5 mV; the search's half-step bias, design notes item 34). The crossed corners, run outside CI,
+first missed two rows at crossings that the locked corners do not cover: the project's rect_pair_headroom at 85 C and
+1.62 V, and the specification's cm_stability (43.9 degrees against 45) at the slow pfet, -20 C and 1.62 V. Both are
+mended (design notes, items 45 and 46) and the crossings' block benches rerun (Records, the crossed corners).
 
 ## Pins
 
