@@ -120,7 +120,8 @@ sn31 sn31 op31 rst 0 swrst
 .save v(op0) v(on0) v(op1) v(on1) v(op2) v(on2) v(op4) v(on4) v(op8) v(on8) v(op15) v(on15) v(op16) v(on16) v(op31) v(on31)
 
 .control
-tran 50p 450n
+* largest step 0.25 ns (it was the 50 ps print step): the figures read settled levels, and agree to 0.05 % (tt)
+tran 50p 450n 0 0.25n
 * printed: V(OUTP) - V(OUTN) at 449 ns less its value at 240 ns (d_codeN_mv), the five bit weights, the step
 let dd0 = v(op0) - v(on0)
 meas tran a0 find dd0 at=240n

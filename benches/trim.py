@@ -19,7 +19,8 @@ RELEASE = 1.5e-6        # the logic's reset is released once the supply is up
 REVERSAL = 5e-9
 GATES = 6               # gates of the test frame, each four clocks (71.4 ns), one every 11 clocks
 DECISIONS = 10          # two searches of five decisions, each CMPCLK two clocks high
-STOP = 31e-6            # warm-up 18.3 us + test frame and searches about 3.5 us + sweep 4.6 us, from 1.5 us
+STOP = 28e-6            # the logic is done at 22.87 us (1.5 us of reset, 1192 clocks from TM); then 8 clocks of
+#                        shift-out and the 4.57 us sweep end at 27.58 us
 # the tester's outputs, in the order of its dout vector (most significant first)
 PINS = ["RST", "TRIMEN", "GATE", "SGN", "PH1", "PH2", "TM", "SWAP", "CMPCLK", "T4", "T3", "T2", "T1", "T0"]
 FLAGS = ["done", "sweep", "s5", "s4", "s3", "s2", "s1", "s0"]

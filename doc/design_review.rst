@@ -195,8 +195,8 @@ arrays drawn and extracted; the other blocks schematic) unless said otherwise.
      - The residual bench takes the five bit weights from one test frame by stepping the code in its hold, and the
        corner's step from one more; the circuit's fault aims at the trim DAC's block bench and the layout's at LVS.
        the design notes keep the seconds of each bench from the last whole run.
-     - .ci/run prints its CPU time (96 CPU-minutes, about 15 minutes on 8 cores, with the model, logic, flow
-       and trim benches and four faults, 2026-12-20); the logic's ten decisions and the trim bench's sweep each run in
+     - .ci/run prints its CPU time (96 to 120 CPU-minutes, 15 to 21 minutes on 8 cores, with the model, logic,
+       flow and trim benches and four faults, rehearsals of 2026-12-20); the logic's ten decisions and the trim bench's sweep each run in
        one hold; the design notes keep the seconds of each bench (bench cost)
    * - K5
      - serious
@@ -217,7 +217,7 @@ arrays drawn and extracted; the other blocks schematic) unless said otherwise.
        spread: rect_gain and rect_bandwidth (blk_rect), buf_gain (blk_buf), input_resistance (etv_gate's
        configuration) and feedback_cap (etv_cf's). The model's fault, RS of the rectifier typed 12.10 um for
        10.12 um, moves the model's GR from 1.016 to 0.898 and both gains by 11 % while gain_err_pct reads 0.73 %
-       (model bench at tt on a patched copy); rect_gain catches it at every corner (0.493 to 0.505 against 0.545,
+       (model bench at tt on a patched copy, before the mend of item 45); rect_gain catches it at every corner (0.496 to 0.507 against 0.545,
        signoff's fault run).
      - [[fault]] rect_degeneration_digits (fails spec:rect_gain); the parameter rows
    * - K7

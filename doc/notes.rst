@@ -178,17 +178,18 @@ The residual bench takes the five bit weights from one test frame whose code ste
 frame stepped 0 to 31 at once: two frames where there were eight. The circuit's planted fault aims at the trim DAC's
 block bench (row trim_dac_dnl) and the layout's at LVS of the trim array, never at a sampled channel row.
 
-Simulation seconds of each bench in the last whole run (``signoff run signoff/etavel.toml`` inside ``.ci/run``,
-2026-12-20, extracted core; the sum of its runs' wall times, one ngspice thread each on 8 shared cores, read from
-the run folders' file times): residual 2259 (31 runs), linearity 945 (3), trim 578 (5 samples at tt, about 115 s each:
-18.3 us of warm-up, the test frame, both searches and a 32-code sweep, from power-up), model 325 (3; the bench's own
-count is 100 to 107 CPU-seconds a corner), function 204 (3), blk_trim 204 (3), startup 178 (3), flow 126 (1, the
-stock flow on two threads), droop 97 (1), blk_rect 83 (3), settling 75 (1), logic 55 (1), power 41 (1), blk_buf 11
-(3), noise 9 (3), loops 4 (3), stability 2 (3), core_caps 1 (3): about 87 minutes, and the three planted faults'
-reruns (trim_decoder_bit1 on blk_trim, rect_degeneration_digits on blk_rect, logic_mean_rounds_down on the logic
-bench) 216 s (their logs' times). The three blocks' own configurations take about 2 CPU-minutes together. The whole of
-``.ci/run`` in a fresh clone took 96 CPU-minutes and about 15 minutes on 8 cores (2026-12-20), against the plan's 120
-CPU-minutes and 30 minutes.
+Simulation seconds of each bench in a whole run (``signoff run signoff/etavel.toml`` inside ``.ci/run`` in a fresh
+clone, 2026-12-20, with the mends of items 45 and 46; extracted core; the sum of its runs' wall times, one ngspice
+thread each on 8 shared cores, read from the run folders' file times): residual 2561 (31 runs), linearity 998 (3),
+trim 988 (5 samples at tt, about 200 s each: 18.3 us of warm-up, the test frame, both searches and a 32-code sweep,
+from power-up), model 439 (3), function 290 (3), blk_trim 276 (3), startup 238 (3), droop 180 (1), flow 145 (1,
+the stock flow on two threads), settling 141 (1), blk_rect 96 (3), power 73 (1), logic 65 (1), noise 17 (3), blk_buf 9
+(3), loops 5 (3), stability 3 (3), core_caps 2 (3): about 109 minutes, and the three planted faults' reruns 135 s.
+That whole ``.ci/run`` took 118 CPU-minutes and 18 minutes on 8 cores. Two cuts followed: the trim bench's run ends
+at 28 us (the sweep ends at 27.6 us; it ran to 31 us), and blk_trim's largest time step is 0.25 ns (it was its 50 ps
+print step; 18 s alone at tt, figures within 0.05 %). The same run's figures vary by about 20 % from one rehearsal to
+the next on this machine (96 to 120 CPU-minutes over four rehearsals of 2026-12-20, against the plan's 120
+CPU-minutes and 30 minutes).
 
 Rows by corner
 --------------

@@ -73,9 +73,9 @@ machine; the bench's rectifier copies now share one reference through current co
 alone with the same figures.)
 
 With the planted fault rect_degeneration_digits applied to a copy of the tree (RS of the rectifier 12.10 um for
-10.12 um), the same bench at tt reads GR 0.898 (1.016 without it), gain_model 0.957 and gain_tran 0.964 (1.077 and
+10.12 um), the same bench at tt, run before the rectifier's mend of the crossed corners, reads GR 0.898 (1.016 without it), gain_model 0.957 and gain_tran 0.964 (1.077 and
 1.083 without it): both fall by 11 %, and gain_err_pct is 0.73 % (0.63 % without it), so model_gain cannot catch
-the slip; the row rect_gain on blk_rect does (0.493 to 0.505 against at least 0.545 at the three corners, signoff's
+the slip; the row rect_gain on blk_rect does (0.496 to 0.507 against at least 0.545 at the three corners, signoff's
 fault run inside ``make check``).
 
 Trim search over 200 seeded offsets (model)

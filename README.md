@@ -291,7 +291,8 @@ locked limits in `signoff/etavel.limits.toml`, and the planted faults of `tests/
 rectifier resistor typed with its digits swapped in circuits, a trim unit on the wrong bit in the layout, a mean that
 rounds down in the logic). The last line of each run is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF
 OPEN means that everything that failed stands on `signoff/pending`. `.ci/run` prints the CPU time of the whole test
-command: in a fresh clone with an empty HOME it took about 15 minutes on 8 cores and 96 CPU-minutes (2026-12-20).
+command: in a fresh clone with an empty HOME, rehearsals of 2026-12-20 took 15 to 21 minutes on 8 cores and 96 to
+120 CPU-minutes (the same runs vary by about 20 % on this machine).
 
 ## Set-up
 
