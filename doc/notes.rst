@@ -188,7 +188,7 @@ the stock flow on two threads), settling 141 (1), blk_rect 96 (3), power 73 (1),
 That whole ``.ci/run`` took 118 CPU-minutes and 18 minutes on 8 cores. Two cuts followed: the trim bench's run ends
 at 28 us (the sweep ends at 27.6 us; it ran to 31 us), and blk_trim's largest time step is 0.25 ns (it was its 50 ps
 print step; 18 s alone at tt, figures within 0.05 %). The same run's figures vary by about 20 % from one rehearsal to
-the next on this machine (96 to 120 CPU-minutes over four rehearsals of 2026-12-20, against the plan's 120
+the next on this machine (96 to 120 CPU-minutes over the rehearsals of 2026-12-20, against the plan's 120
 CPU-minutes and 30 minutes).
 
 Rows by corner
