@@ -1,8 +1,7 @@
 // Normal frames of the real-number model: NA channels side by side, each driven by its own transducer at one echo
-// amplitude (ALO to AHI, evenly spaced), with the column timing of the transistor benches' frames
-// (benches/inc/frame.inc).
-// Prints amp_K (V), held_K (V(VOP) - V(VON), V, the 20 ns mean from the hold start) and ain_K (the burst's peak at
-// the rectifier's input in the last echo cycle, V) for each channel.
+// amplitude (ALO to AHI, evenly spaced), with the column timing of the transistor benches' frames (frame.inc). Prints
+// amp_K (V), held_K (V(VOP) - V(VON), the 20 ns mean from the hold start, V) and ain_K (the burst's peak at the
+// rectifier's input in the last echo cycle, V) for each channel.
 `timescale 1ns/1ps
 
 // The transducer of benches/inc/frame.inc: a 14 MHz tank of Q = QT on each side, driven through RS with bursts of NB

@@ -1,10 +1,7 @@
-// Etavel trim logic (plan: Trim logic; findings K1, K4, K5, R7). In normal mode it passes the column timing's pins to
-// the channel and drives the fused code. In test mode it warms the channel's CMFB up, runs one test frame with the
-// inputs shorted, then, in that frame's hold, two 5-bit successive-approximation searches with the comparator's inputs
-// straight and crossed; it keeps the mean of the two codes, flags a search that ends at code 0 or 31, and shifts
-// the flag and the kept code out. In test mode every output to the channel is a register behind the mode mux alone, so
-// it moves on the clock edge without glitches. TEST is taken through two flops; SEN and CMPOUT are sampled on clk's
-// rising edge; RST_N clears every register at once and is released on the second clock edge.
+// Etavel trim logic (plan: Trim logic; K1, K4, K5, R7). In normal mode it passes the column timing's pins to the
+// channel and drives the fused code. In test mode it warms the CMFB up, runs one test frame with the inputs shorted,
+// and in that frame's hold runs two 5-bit successive-approximation searches, comparator straight then crossed; it
+// keeps their mean rounded half up, flags a search that ends at 0 or 31, and shifts the flag and the code out.
 `timescale 1ns/1ps
 
 module etv_trim_ctrl #(
@@ -59,7 +56,9 @@ module etv_trim_ctrl #(
     S_DONE    // kept code on T, flag and shift-out
   } state_t;
 
-  // ---- synchronisers: reset released on a clock edge, test mode taken on two flops --------------------------------
+  // ---- synchronisers: RST_N clears every register at once and is released on the second clock edge; TEST is taken
+  // through two flops; SEN and CMPOUT are sampled on clk's rising edge. In test mode every output to the channel is a
+  // register behind the mode mux alone, so it moves on the clock edge without glitches
   logic rsync_q, rst_nq;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) {rst_nq, rsync_q} <= 2'b00;
