@@ -44,11 +44,11 @@ gmid:
 	$(PYTHON) tools/gmid.py build --corner ff --temp 85
 
 # one normal frame of the whole channel at typical; prints the held output (vout_mv, and vout870_mv)
-frame:
+frame: layout
 	signoff sim $(CONFIG) function --corner tt --out build/signoff/frame
 
 # each block's own bench at typical
-blocks:
+blocks: layout
 	for b in blk_bias blk_rect blk_gate blk_ota blk_trim blk_buf blk_cmp; do \
 	  signoff sim $(CONFIG) $$b --corner tt --out build/signoff/$$b || exit 1; done
 
@@ -96,7 +96,7 @@ model-transfer:
 	$(PYTHON) -m etavel.rnm build/model_transfer
 
 # the model bench at typical (parameters from block runs, model and transistors, row model_gain)
-model-check:
+model-check: layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/model
 
 # ---- the trim logic (rtl/etv_trim_ctrl.sv) ---------------------------------------------------------------------------

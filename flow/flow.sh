@@ -1,7 +1,7 @@
 #!/bin/bash
 # The trim logic through the kit's stock OpenROAD flow on sky130hd (flow/config.mk, flow/etv_trim_ctrl.sdc), built
 # afresh in build/flow, then its routed result read one Liberty corner at a time (flow/report.tcl). Prints
-# setup_slack_slow_ns, setup_slack_fast_ns, hold_slack_slow_ns, hold_slack_fast_ns and route_violations, or exits
+# setup_slack_slow_ns, setup_slack_fast_ns, hold_slack_slow_ns, hold_slack_fast_ns, logic_power_uw and route_violations, or exits
 # non-zero with no figure where the flow fails or a figure can't be read. Logs: build/flow/*.log.
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -31,6 +31,13 @@ for corner in slow fast; do
   figures+=("$(need "setup_slack_${corner}_ns" "$work/report_$corner.log")") || exit 1
   figures+=("$(need "hold_slack_${corner}_ns" "$work/report_$corner.log")") || exit 1
 done
+# the logic's clock power at the typical Liberty corner (printed beside the channel's power; judged by no row)
+typical=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+[ -f "$typical" ] || { echo "flow: no typical Liberty" >&2; exit 1; }
+WHAT=power RESULTS=$results CORNER=typical LIB=$typical SDC=$root/flow/etv_trim_ctrl.sdc \
+  openroad -exit -no_init "$root/flow/report.tcl" >"$work/report_power.log" 2>&1 \
+  || { tail -20 "$work/report_power.log"; echo "flow: the power could not be read" >&2; exit 1; }
+figures+=("$(need logic_power_uw "$work/report_power.log")") || exit 1
 WHAT=route RESULTS=$results openroad -exit -no_init "$root/flow/report.tcl" >"$work/report_route.log" 2>&1 \
   || { tail -20 "$work/report_route.log"; echo "flow: no routing record" >&2; exit 1; }
 route=$(need route_violations "$work/report_route.log") || exit 1

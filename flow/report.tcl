@@ -1,7 +1,7 @@
 # The routed trim logic's figures from the stock flow's final database. WHAT = slack: the slack at one Liberty corner
 # (CORNER slow or fast, its LIB alone), with the committed SDC (its 5 % derates), propagated clocks and the parasitics
 # that the flow extracted from the routing (OpenRCX); WHAT = route: the detailed router's violations kept in the
-# database. RESULTS is the flow's results folder. Anything that can't be read exits non-zero.
+# database; WHAT = power: the power at 56 MHz with the data at rest, at the typical corner (LIB). RESULTS is the flow's results folder. Anything that can't be read exits non-zero.
 set results $::env(RESULTS)
 read_db $results/6_final.odb
 
@@ -17,6 +17,25 @@ if { $::env(WHAT) == "route" } {
 
 set corner $::env(CORNER)
 read_liberty $::env(LIB)
+if { $::env(WHAT) == "power" } {
+  # the logic clocked at 56 MHz with its data at rest (the typical Liberty corner, the routed parasitics): the power of
+  # the clock tree and the flops' clock pins, which the logic draws whenever its clock runs; in normal mode its pins
+  # pass the column timing through gates, so the clock may stop there
+  read_sdc $::env(SDC)
+  set_propagated_clock [all_clocks]
+  read_spef $results/6_final.spef
+  set_power_activity -input -activity 0.0
+  sta::redirect_string_begin
+  report_power
+  set report [sta::redirect_string_end]
+  puts $report
+  if { ![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $report -> internal switching leakage total] } {
+    puts "flow: no power report"
+    exit 1
+  }
+  puts "logic_power_uw = [format %.1f [expr {$total * 1e6}]]"
+  exit 0
+}
 read_sdc $::env(SDC)
 set_propagated_clock [all_clocks]
 set sta_recovery_removal_checks_enabled 1
