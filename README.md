@@ -300,9 +300,12 @@ Tools: ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog,
 under `$PDK_ROOT`, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, `signoff`, Python 3 with
 numpy and pytest (`.ci/run` installs the Python packages; `make plots` also needs matplotlib).
 
-    make layout   # draws the core: build/gds/etv_gate.gds, etv_cf.gds, etv_trim.gds (never committed)
-    make frame    # one normal frame of the whole channel at typical; prints the held output (vout_mv)
+    make frame    # draws the core (build/gds, never committed), then one normal frame at typical: vout_mv
     make check    # the tests: known-answer tests, the drawn core, the four sign-off runs, then signoff/pending
+
+Every target that simulates the channel (`frame`, `blocks`, `model-check`, `crossed`, `check`) draws the core first
+(`make layout`: build/gds/etv_gate.gds, etv_cf.gds, etv_trim.gds), since the channel's benches read its extracted
+layout.
 
 Other targets: `make logic` (the trim logic's self-checking bench and reset test in Icarus), `make flow` (the logic
 through the stock OpenROAD flow; slack and routing violations), `make model-check` (the model bench at typical),
