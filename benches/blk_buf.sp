@@ -1,18 +1,26 @@
 * blk_buf: etv_buf alone: output levels, gain, settling into 2 pF, current
+.include ../cells/etv_bias.spice
 .include ../cells/etv_buf.spice
 .include ../cells/etv_cmp.spice
 
-.param vocm = {vdd - 0.5}
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-* IBB from an ideal 10 uA source (etv_bias's line)
-ibb vddb ibb 10u
+* IBB and VOCM from the channel's own reference on its own supply (its lines run from about 9.5 uA at ss_cold to 13 uA
+* at ff_hot, not an ideal 10 uA); IBR and IBO end in nfet diodes as in their blocks
+xbias vddb 0 ibr ibo ibb vocm vbc vtl vth etv_bias
+xdr ibr ibr 0 0 sky130_fd_pr__nfet_01v8 w=6.54 l=1 ad=1.9 as=1.9 pd=13.66 ps=13.66
+xdo ibo ibo 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cvtl vtl 0 0.35p
+cvth vth 0 0.35p
+* the OTA's output common mode is VOCM: a bench copy of the reference's VOCM, so that the inputs' currents do not
+* load it
+evocm vocmx 0 vocm 0 1
 
-* inputs at VOCM +/- 0.25 V (VOCM = VDD - 0.5 V) through 500 Ohm (the OTA's output). 0..200 ns: OUTP high, OUTN
-* low; 200 ns: the inputs swap (1 ns ramps); 600 ns: OUTP +10 mV and OUTN -10 mV (100 ps ramps), the small-signal
-* settling of a rising and a falling output
-vinp inp 0 pwl(0 {vocm+0.25} 200n {vocm+0.25} 201n {vocm-0.25} 600n {vocm-0.25} 600.1n {vocm-0.24})
-vinn inn 0 pwl(0 {vocm-0.25} 200n {vocm-0.25} 201n {vocm+0.25} 600n {vocm+0.25} 600.1n {vocm+0.24})
+* inputs at VOCM +/- 0.25 V through 500 Ohm (the OTA's output). 0..200 ns: OUTP high, OUTN low; 200 ns: the inputs
+* swap (1 ns ramps); 600 ns: OUTP +10 mV and OUTN -10 mV (100 ps ramps), the small-signal settling of a rising and a
+* falling output
+vinp inp vocmx pwl(0 0.25 200n 0.25 201n -0.25 600n -0.25 600.1n -0.24)
+vinn inn vocmx pwl(0 -0.25 200n -0.25 201n 0.25 600n 0.25 600.1n 0.24)
 rsp inp outp 500
 rsn inn outn 500
 

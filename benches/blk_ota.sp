@@ -1,8 +1,14 @@
-* blk_ota: the integrator (etv_ota with etv_cf) alone: DC gain, GBW, current, common mode, settling
+* blk_ota: the integrator (etv_ota with etv_cf) alone: DC gain, GBW, current, common mode, settling; biased as in the
+* channel: IBO, VBC and VOCM from an etv_bias, REP from an etv_rect at rest
+.include ../cells/etv_bias.spice
+.include ../cells/etv_rect.spice
 .include ../cells/etv_ota.spice
 .include ../cells/etv_cf.spice
 
-.param rep = {0.4 + (vdd - 1.62) / 0.36 * 0.3}
+* rise: the summing nodes' common mode above REP at the end of a frame of six 400 mV gates, the channel's highest
+* level (0.098 to 0.101 V over tt, ss_cold and ff_hot on the channel; as the stability bench): the .ac figures are taken
+* there; the transient starts from the reset at REP
+.param rise = 0.102
 .param vstep = 0.3
 .param vset = 0
 .param tp = 285.714n
@@ -11,14 +17,28 @@
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdd}
 vss vss 0 0
-vocm vocm 0 {vdd - 0.5}
-vrep rep 0 {rep}
-vrect rect 0 {rep + vstep}
 
-* bias line IBO, 10 uA into the OTA's diode; VBC from a pfet diode W = 10 um, L = 1 um at 10 uA
-ibo vdda ibo 10u
-xdbc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-ibc vbc 0 10u
+* the channel's bias: one etv_bias; IBO through an ammeter into the OTA, VBC and VOCM to the CMFB, IBR to the
+* rectifier, IBB into an nfet diode as the buffer's; VTL/VTH loaded as in blk_rect
+xbias vdd vss ibr ibo ibb vocm vbc vtl vth etv_bias
+vmibo ibo iboa 0
+xdb ibb ibb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cvtl vtl vss 0.35p
+cvth vth vss 0.35p
+cw_vocm vocm vss 10f
+cw_vbc vbc vss 10f
+* REP from the rectifier at rest: inputs at the transducer's common mode through its 5 kOhm a side, TM low through a
+* kit buffer; RECT is loaded as by its gate switch and left open
+vcmi cmi 0 0.9
+rsp cmi inp 5k
+rsn cmi inn 5k
+vtmi tmi 0 0
+xbtm tmi 0 0 vdd vdd tm sky130_fd_sc_hd__buf_2
+xrect inp inn tm rrect rep ibr vdd vss etv_rect
+crrect rrect vss 30f
+cw_rep rep vss 15f
+* the gate input: RECT - REP = vstep, a bench level above the rectifier's REP (the step that the gate integrates)
+brect rect 0 v = v(rep) + {vstep}
 
 * digital inputs through kit buffers. vrsto: a DC offset, 0 in the transient; the .ac sets it so
 * that RST = 0 at its operating point.
@@ -38,7 +58,7 @@ vgts gts 0 pulse(0 {vdd} 300n 0.1n 0.1n 71.3n 20u)
 xbg gts vss vss vdd vdd gate sky130_fd_sc_hd__buf_2
 
 * the device under test
-xota sump sumn oap oan sgn rst ph1 ph2 vocm vbc ibo vdda vss etv_ota
+xota sump sumn oap oan sgn rst ph1 ph2 vocm vbc iboa vdda vss etv_ota
 * 0 V probes between the OTA's outputs and its feedback and load (Tian's injection for the GBW)
 vpp outp oap dc 0 ac 0
 vpn outn oan dc 0 ac 0 180
@@ -62,11 +82,11 @@ xk2 rb sgn sumn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xk3 ra sgnb sumn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk4 rb sgnb sump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* operating point: 1 GOhm resistors from bench sources give the summing nodes (.ac only; the transient opens them)
-* and the CMFB node (the SC CMFB's settled relation VCTL - VBC = OUTcm - VOCM, which the circuit has no DC path to
-* reach; 1 nS, under 1/150 of the refresh caps' 0.18 uS, passes a few pA in the transient) their operating point
-bfp fbp 0 v = v(rep) + 0.5 * ({vset} - v(oap) + v(oan))
-bfn fbn 0 v = v(rep) - 0.5 * ({vset} - v(oap) + v(oan))
+* operating point: 1 GOhm resistors from bench sources give the summing nodes REP + rise (.ac only; the transient opens
+* them) and the CMFB node (the SC CMFB's settled relation VCTL - VBC = OUTcm - VOCM, which the circuit has no DC path
+* to reach; 1 nS, under 1/150 of the refresh caps' 0.18 uS, passes a few pA in the transient) their operating point
+bfp fbp 0 v = v(rep) + {rise} + 0.5 * ({vset} - v(oap) + v(oan))
+bfn fbn 0 v = v(rep) + {rise} - 0.5 * ({vset} - v(oap) + v(oan))
 rfp fbp sump 1e9
 rfn fbn sumn 1e9
 bct fct 0 v = v(vbc) + 0.5 * (v(oap) + v(oan)) - v(vocm)
@@ -76,7 +96,7 @@ iap 0 sump dc 0 ac 0
 ian 0 sumn dc 0 ac 0 180
 
 .control
-save outp outn oap oan sump sumn vocm i(vdda) i(vpp) i(vpn)
+save outp outn oap oan sump sumn vocm rep i(vdda) i(vpp) i(vpn) i(vmibo)
 * ---- .ac: DC gain at the output extremes (VOCM +/- 0.25 V a side); GBW = unity of T/beta in hold
 * (printed: a_db, gbw_mhz)
 alterparam vset = 0.5
@@ -91,6 +111,10 @@ echo "ac_out_diff = $&vd"
 echo "ac_out_cm_err = $&vc"
 let vsum = v(sump)
 echo "ac_sum = $&vsum"
+let rep_v = v(rep)
+echo "rep_v = $&rep_v"
+let ibo_ua = i(vmibo) * 1e6
+echo "ibo_ua = $&ibo_ua"
 ac lin 1 10 10
 let a1 = db((v(oap) - v(oan)) / (v(sump) - v(sumn)))
 set ahi = "$&a1"

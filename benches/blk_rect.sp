@@ -4,9 +4,10 @@
 vdd vdd 0 {vdd}
 * current into the block's VDD pin
 vmeas vdd vddb 0
-* IBR from the channel's own reference, as in the channel: its PTAT lines run from about 8 uA (ss_cold) to 15 uA
-* (ff_hot), and the rectifier's rest levels and headroom follow them (an ideal 10 uA read the input pair's headroom
-* at ff_hot as 0.255 V where the channel has about 0.05 V); IBO and IBB end in nfet diodes as in their blocks
+* IBR from the channel's own reference, as in the channel: its lines, flat over temperature, run from 9.5 uA
+* (ss_cold) to 13.1 uA (ff_hot), and the rectifier's rest levels and headroom follow them (an ideal 10 uA read the
+* input pair's headroom at ff_hot as 0.255 V where the channel had about 0.05 V); IBO and IBB end in nfet diodes as
+* in their blocks
 xbias vdd 0 ibr ibo ibb vocm vbc vtl vth etv_bias
 xdo ibo ibo 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdb ibb ibb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -35,8 +36,12 @@ xra rect vg 0 sky130_fd_pr__res_high_po w=1 l=64.9
 xrb rep vg 0 sky130_fd_pr__res_high_po w=1 l=64.9
 cga rect 0 30f
 cgb rep 0 30f
-* output-impedance probe (0 except in the dc sweep)
+* output-impedance probe (0 except in the dc sweeps)
 iload rect 0 dc 0
+* DC steering of the gain stage for the output impedance over the swing: a noiseless current taken from one gate and
+* given to the other (each gate's 200 kOhm bias resistor to VGCM turns it into a differential gate voltage); 0 except
+* in those sweeps
+ist xdut.gb xdut.ga dc 0
 .control
 set noaskquit
 * ---- rest ----
@@ -66,6 +71,46 @@ meas dc zo19 find zo at=19u
 let zo_var = vecmax(zo[1,19]) - vecmin(zo[1,19])
 echo "zout_var_ohm = $&zo_var"
 destroy all
+* ---- RECT's output impedance over its swing [L5]: the gain stage steered by IST so that RECT moves from REP to
+* REP + 0.45 V while sourcing the current that Ra draws; at each step the impedance is the drop of V(RECT) for 1 uA
+* more load (RECT || Ra: Ra's 21 kOhm in parallel reads about 0.5 % low at 100 Ohm). rect_rout_swing_ohm is the
+* largest less the smallest over that range. Where the steered gain stage tops out below REP + 0.45 V (ss_cold:
+* about 0.42 V, all the tail current on one side), the range ends there, which is the whole swing RECT can have; it
+* is printed only when the sweep reaches 0.40 V, so a stage that cannot swing fails the row
+dc ist 0 3u 0.02u
+let vsw = v(rect) - v(rep)
+let vr1 = v(rect)
+alter iload dc = 1u
+dc ist 0 3u 0.02u
+let zsw = (dc1.vr1 - v(rect))/1u
+alter iload dc = 0
+let nsw = length(zsw)
+let zmx = 0
+let zmn = 1e9
+let swmax = 0
+let ksw = 0
+while ksw < nsw
+  if dc1.vsw[ksw] > swmax
+    let swmax = dc1.vsw[ksw]
+  end
+  if dc1.vsw[ksw] <= 0.45
+    if zsw[ksw] > zmx
+      let zmx = zsw[ksw]
+    end
+    if zsw[ksw] < zmn
+      let zmn = zsw[ksw]
+    end
+  end
+  let ksw = ksw + 1
+end
+let zsw_var = zmx - zmn
+echo "rect_swing_max_v = $&swmax"
+echo "rout_swing_min_ohm = $&zmn"
+echo "rout_swing_max_ohm = $&zmx"
+if swmax >= 0.40
+  echo "rect_rout_swing_ohm = $&zsw_var"
+end
+destroy all
 * ---- small-signal gain and bandwidth of the gain stage (inputs are AC-coupled: no DC gain) ----
 ac lin 1 14meg 14meg
 let g14 = mag(v(xdut.oa)-v(xdut.ob))/mag(v(inp)-v(inn))
@@ -90,7 +135,7 @@ destroy all
 alter iload ac = 0
 alter vsig ac = 1
 * ---- linearity: 8 amplitudes 40..400 mV, mean of RECT - REP over 7 whole periods ----
-save v(rect) v(rep) v(xdut.oa) v(xdut.ob) v(xdut.sa) v(xdut.sb) v(xdut.x) v(xdut.m) @m.xdut.xm1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm1b.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmta.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmtb.msky130_fd_pr__nfet_01v8[vdsat]
+save v(rect) v(rep) v(xdut.oa) v(xdut.ob) v(xdut.sa) v(xdut.sb) v(xdut.t) v(xdut.x) v(xdut.m) @m.xdut.xm1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm1b.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmta.msky130_fd_pr__nfet_01v8[vdsat]
 let amps = vector(8)
 let means = vector(8)
 let k = 0
@@ -119,15 +164,11 @@ while k < 8
       let pair_vds_vdsat_min = h2
     end
     echo "pair_vds_minus_vdsat_400mv = $&pair_vds_vdsat_min"
-* the tails' room on the falling side: each tail's VDS (its source node SA or SB) less its VDSAT, lowest of the two
-    let td1 = v(xdut.sa) - @m.xdut.xmta.msky130_fd_pr__nfet_01v8[vdsat]
-    let td2 = v(xdut.sb) - @m.xdut.xmtb.msky130_fd_pr__nfet_01v8[vdsat]
+* the tail's room: its VDS (node T, between the two halves of RS) less its VDSAT, lowest over the burst (T dips on
+* the falling side's excursion)
+    let td1 = v(xdut.t) - @m.xdut.xmta.msky130_fd_pr__nfet_01v8[vdsat]
     meas tran t1 min td1 from=0.5u to=1u
-    meas tran t2 min td2 from=0.5u to=1u
     let tail_vds_vdsat_min = t1
-    if t2 < t1
-      let tail_vds_vdsat_min = t2
-    end
     echo "tail_vds_minus_vdsat_400mv = $&tail_vds_vdsat_min"
     echo "x_minus_rect_min_400mv = $&hxm"
   end

@@ -1,7 +1,7 @@
 * blk_trimcap: etv_trim alone, capacitance from each summing node to each bottom-plate net (.ac, 1 MHz)
 
 * copy A: SUMP driven (1 V ac); the ac current of each pin's DC source gives the capacitance to that pin
-xa spa sna bpa4 bpa3 bpa2 bpa1 bpa0 bna4 bna3 bna2 bna1 bna0 0 etv_trim
+xa spa sna bpa4 bpa3 bpa2 bpa1 bpa0 bna4 bna3 bna2 bna1 bna0 bpah bnah 0 etv_trim
 vspa spa 0 dc {vdd/2} ac 1
 vsna sna 0 dc {vdd/2}
 vbpa4 bpa4 0 dc 0.3
@@ -14,9 +14,11 @@ vbna3 bna3 0 dc 0.3
 vbna2 bna2 0 dc 0.3
 vbna1 bna1 0 dc 0.3
 vbna0 bna0 0 dc 0.3
+vbpah bpah 0 dc 0.3
+vbnah bnah 0 dc 0.3
 
 * copy B: SUMN driven
-xb spb snb bpb4 bpb3 bpb2 bpb1 bpb0 bnb4 bnb3 bnb2 bnb1 bnb0 0 etv_trim
+xb spb snb bpb4 bpb3 bpb2 bpb1 bpb0 bnb4 bnb3 bnb2 bnb1 bnb0 bpbh bnbh 0 etv_trim
 vspb spb 0 dc {vdd/2}
 vsnb snb 0 dc {vdd/2} ac 1
 vbpb4 bpb4 0 dc 0.3
@@ -29,6 +31,8 @@ vbnb3 bnb3 0 dc 0.3
 vbnb2 bnb2 0 dc 0.3
 vbnb1 bnb1 0 dc 0.3
 vbnb0 bnb0 0 dc 0.3
+vbpbh bpbh 0 dc 0.3
+vbnbh bnbh 0 dc 0.3
 
 * the kit's unit alone: the device's own value at the corner
 xu u 0 sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
@@ -48,8 +52,13 @@ let cn3 = real(imag(i(vbnb3)) / wf)
 let cn2 = real(imag(i(vbnb2)) / wf)
 let cn1 = real(imag(i(vbnb1)) / wf)
 let cn0 = real(imag(i(vbnb0)) / wf)
-* cross terms: SUMP to BNk, SUMN to BPk
-let xv = unitvec(10)
+* the half units (test mode's quarter step): each on its own array
+let cph = real(imag(i(vbpah)) / wf)
+let cnh = real(imag(i(vbnbh)) / wf)
+* cross terms: SUMP to BNk and BNH, SUMN to BPk and BPH
+let xv = unitvec(12)
+let xv[10] = imag(i(vbnah))
+let xv[11] = imag(i(vbpbh))
 let xv[0] = imag(i(vbna4))
 let xv[1] = imag(i(vbna3))
 let xv[2] = imag(i(vbna2))
@@ -94,5 +103,10 @@ print cu_ff cdev_ff par_ff weight_err_pct array_diff_pct cross_ff
 * each summing node's total capacitance, and the bit weights
 print csump_ff csumn_ff csum_diff_ff
 print cp4 cp3 cp2 cp1 cp0 cn4 cn3 cn2 cn1 cn0
+* the half units against the mean unit: the switched one (BNH) sets the test mode's shift, half_n times a quarter
+* step; the static one (BPH) keeps the summing nodes equal
+let half_p = cph / cu_ff
+let half_n = cnh / cu_ff
+print cph cnh half_p half_n
 .endc
 .end

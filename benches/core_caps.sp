@@ -2,10 +2,10 @@
 .include ../cells/etv_gate.spice
 .include ../cells/etv_cf.spice
 .include ../cells/etv_trim.spice
-.subckt core SUMP SUMN RECT REP GATE SGN OUTP OUTN RST BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 VDD VSS
+.subckt core SUMP SUMN RECT REP GATE SGN OUTP OUTN RST BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 BPH BNH VDD VSS
 xg RECT REP GATE SGN SUMP SUMN VDD VSS etv_gate
 xc SUMP SUMN OUTP OUTN REP RST VDD VSS etv_cf
-xt SUMP SUMN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 VSS etv_trim
+xt SUMP SUMN BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 BPH BNH VSS etv_trim
 .ends core
 
 * every other net sits at its hold level from a source (AC ground); one copy drives SUMP, the other SUMN, with
@@ -32,7 +32,9 @@ vpbn3 pbn3 0 0.3
 vpbn2 pbn2 0 0.3
 vpbn1 pbn1 0 0.3
 vpbn0 pbn0 0 0.3
-xp spp spn rect rep gate sgn outp outn rst pbp4 pbp3 pbp2 pbp1 pbp0 pbn4 pbn3 pbn2 pbn1 pbn0 vdd 0 core
+vpbph pbph 0 0.3
+vpbnh pbnh 0 0.3
+xp spp spn rect rep gate sgn outp outn rst pbp4 pbp3 pbp2 pbp1 pbp0 pbn4 pbn3 pbn2 pbn1 pbn0 pbph pbnh vdd 0 core
 * copy N: SUMN driven
 vnp snp 0 dc 0.4
 vnn snn 0 dc 0.4 ac 1
@@ -46,7 +48,9 @@ vnbn3 nbn3 0 0.3
 vnbn2 nbn2 0 0.3
 vnbn1 nbn1 0 0.3
 vnbn0 nbn0 0 0.3
-xn snp snn rect rep gate sgn outp outn rst nbp4 nbp3 nbp2 nbp1 nbp0 nbn4 nbn3 nbn2 nbn1 nbn0 vdd 0 core
+vnbph nbph 0 0.3
+vnbnh nbnh 0 0.3
+xn snp snn rect rep gate sgn outp outn rst nbp4 nbp3 nbp2 nbp1 nbp0 nbn4 nbn3 nbn2 nbn1 nbn0 nbph nbnh vdd 0 core
 
 .ac lin 1 1meg 1meg
 .control
@@ -102,4 +106,13 @@ let c = imag(i(vnbn0))/w*1e15
 echo "c_sumn_bn0_ff = $&c"
 let c = imag(i(vnbp0))/w*1e15
 echo "c_sumn_bp0_ff = $&c"
+* the half units' nets (both at VTL in the hold of a normal frame)
+let c = imag(i(vpbph))/w*1e15
+echo "c_sump_bph_ff = $&c"
+let c = imag(i(vpbnh))/w*1e15
+echo "c_sump_bnh_ff = $&c"
+let c = imag(i(vnbnh))/w*1e15
+echo "c_sumn_bnh_ff = $&c"
+let c = imag(i(vnbph))/w*1e15
+echo "c_sumn_bph_ff = $&c"
 .endc

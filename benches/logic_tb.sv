@@ -1,10 +1,14 @@
-// Self-checking bench of the trim logic around the channel model (plan: Trim logic; findings K1, K4, K5, R7; case
-// S2). A row of channels, each the trim logic driving one real-number channel (model/etv_chan.sv) with its own offset
-// and comparator offset, runs one tester sequence in step: reset, normal mode, a test run and its shift-out, normal
-// mode again, a test run cut by a reset in mid-search and the whole run after it. Each row checks the sequence's
-// timing rules, the searches against their own decisions and against the rule of etavel/trim.py, the result and the
-// shift-out, and prints one PASS or FAIL line a rule and run; it counts the output bits unknown after each reset.
-// benches/logic.py writes the rows' cases (logic_cases.svh) and sums the counts.
+// Self-checking bench of the trim logic around the channel model (plan: Trim logic; findings K1, K4, K5, R7, L17;
+// case S2). A row of channels, each the trim logic driving one real-number channel (model/etv_chan.sv) with its own
+// offset and comparator offset, runs one tester sequence in step: reset, normal mode, a test run and its shift-out,
+// normal mode again, a test run cut by a reset in search A and the whole run after it, a reset after that result, a
+// run whose TEST falls mid-frame, normal mode, a run cut by a reset in search B and the whole run after it, normal
+// mode. Each row checks the sequence's timing rules, the searches against their own
+// decisions and against the rule of etavel/trim.py, the result and the shift-out, and prints one PASS or FAIL line a
+// rule and run; it counts the output bits unknown after each reset. At each result the bench drops the channel's TM
+// for a moment (the half unit returns: the normal mode's held output at the kept code, the residual). In the long
+// record (NOISY) each row adds the test frame's frozen noise (a test-mode-only offset, through the model's QTM) and
+// one comparator noise draw a decision. benches/logic.py writes the rows' cases (logic_cases.svh) and sums the counts.
 `timescale 1ns/1ps
 
 module logic_row #(
@@ -19,14 +23,22 @@ module logic_row #(
   parameter int  EXP_KEPT = -1,
   parameter int  EXP_FLAG = -1,
   parameter int  BEST_LO = 0,       // the best codes by the model's linear law (two where the margin would move it)
-  parameter int  BEST_HI = 31
+  parameter int  BEST_HI = 31,
+  parameter real QTM = 0.25,        // the test mode's quarter step (the model's), steps
+  // the long record: the test frame's frozen noise (V at VOP - VON, in the test frame only) and the comparator's
+  // noise at each of the ten decisions (V, added to VCMP)
+  parameter bit  NOISY = 0,
+  parameter real FROZEN = 0.0,
+  parameter real CN0 = 0.0, CN1 = 0.0, CN2 = 0.0, CN3 = 0.0, CN4 = 0.0,
+  parameter real CN5 = 0.0, CN6 = 0.0, CN7 = 0.0, CN8 = 0.0, CN9 = 0.0
 ) (
   input  logic       clk, rst_n, test, sen,
   input  logic [4:0] fuse,
   input  logic       rst_c, trimen_c, gate_c, sgn_c, ph1_c, ph2_c,
   input  int         cmd, arg,
   input  logic       strobe,
-  output logic       cmpclk, done,
+  input  logic       tmdrop,        // 1: the channel's TM low whatever the logic drives (the normal mode's output)
+  output logic       cmpclk, done, gate_out,
   output int         fails, xbits
 );
   localparam realtime TCLK = 17.857;
@@ -37,17 +49,41 @@ module logic_row #(
   localparam int C_ENDRUN = 4;      // the run's last checks, before test falls
   localparam int C_RESULT = 5;      // print the row's result
   localparam int C_END = 6;         // end of the sequence
+  localparam int C_CUTB = 7;        // the last run was cut by a reset in search B
+  localparam int C_TESTDROP = 8;    // TEST fell mid-frame a few clocks ago
 
   // ---- the row: trim logic and channel model --------------------------------------------------------------------
-  logic       rst, trimen, gate, sgn, ph1, ph2, tm, swap, flag, sout, cmpout;
+  logic       rst, trimen, gate, sgn, ph1, ph2, tm, swap, flag, sout, cmpout, cmp_model, tm_ch;
   logic [4:0] t;
   real        vop, von;
   real        vin = 0.9;
 
   etv_trim_ctrl dut (.clk, .rst_n, .test, .sen, .cmpout, .fuse, .rst_c, .trimen_c, .gate_c, .sgn_c, .ph1_c, .ph2_c,
                      .rst, .trimen, .gate, .sgn, .ph1, .ph2, .tm, .swap, .cmpclk, .t, .done, .flag, .sout);
-  etv_chan #(.VOS(OS - 15.5 * STEP), .STEP(STEP), .VCMP(VCMP)) chan (.inp(vin), .inn(vin), .rst, .gate, .sgn,
-                     .trimen, .ph1, .ph2, .tm, .swap, .cmpclk, .t, .vop, .von, .cmpout);
+  // the frozen noise is an offset of the test frame alone: the model's test-mode shift carries it
+  assign tm_ch = tm & ~tmdrop;
+  etv_chan #(.VOS(OS - 15.5 * STEP), .STEP(STEP), .QTM(QTM - FROZEN / STEP), .VCMP(VCMP))
+    chan (.inp(vin), .inn(vin), .rst, .gate, .sgn, .trimen, .ph1, .ph2, .tm(tm_ch), .swap, .cmpclk, .t, .vop, .von,
+          .cmpout(cmp_model));
+  assign gate_out = gate;
+
+  // the long record's comparator: the model's equation (V(IA) - V(IB) > VCMP at CMPCLK's rising edge) with one noise
+  // draw a decision, counted from TM's rise
+  int   ndec = 0;
+  real  cn_now;
+  logic cmp_noisy = 1'bx;
+  always @(posedge tm) ndec = 0;
+  always @(posedge cmpclk) begin
+    case (ndec)
+      0: cn_now = CN0;  1: cn_now = CN1;  2: cn_now = CN2;  3: cn_now = CN3;  4: cn_now = CN4;
+      5: cn_now = CN5;  6: cn_now = CN6;  7: cn_now = CN7;  8: cn_now = CN8;  default: cn_now = CN9;
+    endcase
+    ndec++;
+    if (swap === 1'b0) cmp_noisy <= (vop - von > VCMP + cn_now) ? 1'b1 : 1'b0;
+    else if (swap === 1'b1) cmp_noisy <= (von - vop > VCMP + cn_now) ? 1'b1 : 1'b0;
+    else cmp_noisy <= 1'bx;
+  end
+  assign cmpout = NOISY ? cmp_noisy : cmp_model;
 
   // ---- reporting ---------------------------------------------------------------------------------------------------
   int run = 0;
@@ -117,10 +153,17 @@ module logic_row #(
 
   always @(posedge tm) if (rst_n === 1'b1) start_run();
 
+  int ncmp_cut = -1;
   always @(negedge rst_n) if (in_run) begin
     $display("INFO row %0d run %0d: cut by a reset after %0d comparisons", ID, run, ncmp);
+    ncmp_cut = ncmp;
     in_run = 0;
   end
+
+  // the normal mode's held output at the kept code: sampled where the bench drops the channel's TM, after the
+  // test mode's held output just before it
+  real held_tm = 0.0;
+  always @(posedge tmdrop) held_tm = vop - von;
 
   // PH1/PH2: running from the start (K5), never high together, at rest from before the last gate (K1)
   always @(ph1 or ph2) if (in_run) begin
@@ -281,9 +324,27 @@ module logic_row #(
         in_run = 0;
       end
       C_RESULT:
-        if (have_result)
-          $display("INFO row %0d run %0d: offset %.3f mV comparator %.3f mV A %0d B %0d kept %0d flag %b best %0d..%0d residual_mv %.4f",
-                   ID, run, OS * 1e3, VCMP * 1e3, a_obs, b_obs, t, flag, BEST_LO, BEST_HI, (vop - von) * 1e3);
+        if (have_result) begin
+          check(tm_ch === 1'b0 && tm === 1'b1 && (vop - von) - held_tm > (QTM - FROZEN / STEP) * STEP - 0.02e-3 &&
+                (vop - von) - held_tm < (QTM - FROZEN / STEP) * STEP + 0.02e-3,
+                $sformatf("TM dropped at the result: the held output rises by the test mode's shift (%.4f mV)",
+                          ((vop - von) - held_tm) * 1e3));
+          $display("INFO row %0d run %0d: offset %.3f mV comparator %.3f mV frozen %.4f mV A %0d B %0d test_mv %.4f kept %0d flag %b best %0d..%0d residual_mv %.4f",
+                   ID, run, OS * 1e3, VCMP * 1e3, FROZEN * 1e3, a_obs, b_obs, held_tm * 1e3, t, flag, BEST_LO,
+                   BEST_HI, (vop - von) * 1e3);
+        end
+      C_CUTB:
+        check(ncmp_cut >= 6 && ncmp_cut <= 9, $sformatf("the reset fell in search B (after %0d comparisons)", ncmp_cut));
+      C_TESTDROP: begin
+        check(in_run && ngate >= 1 && ngate < 6 && ncmp == 0,
+              $sformatf("TEST fell mid-frame (after %0d gates, %0d comparisons)", ngate, ncmp));
+        check(tm === 1'b0 && swap === 1'b0 && cmpclk === 1'b0 && done === 1'b0 && flag === 1'b0 && sout === 1'b0 &&
+              t === fuse && rst === rst_c && trimen === trimen_c && gate === gate_c && sgn === sgn_c &&
+              ph1 === ph1_c && ph2 === ph2_c,
+              "TEST dropped: back to normal mode, every test output low, no result, the pins pass through");
+        $display("INFO row %0d run %0d: TEST dropped after %0d gates", ID, run, ngate);
+        in_run = 0;
+      end
       C_END: end_watch();
       default: ;
     endcase
@@ -292,18 +353,20 @@ endmodule
 
 module logic_tb #(
   parameter bit FULL = 1,           // 1: the whole sequence; 0: reset and one test run a row (the long search record)
-  parameter int ROW0 = 0            // the first row's number (the long record runs its rows in batches)
+  parameter int ROW0 = 0,           // the first row's number (the long record runs its rows in batches)
+  parameter bit NOISY = 0           // 1: the rows' frozen and comparator noise (the long record)
 );
 `include "logic_cases.svh"          // NROW and the rows' cases, written by benches/logic.py
 
   localparam realtime TCLK = 17.857;  // 56 MHz
-  localparam int C_NORMAL = 1, C_RESETQ = 2, C_SOUT = 3, C_ENDRUN = 4, C_RESULT = 5, C_END = 6;
+  localparam int C_NORMAL = 1, C_RESETQ = 2, C_SOUT = 3, C_ENDRUN = 4, C_RESULT = 5, C_END = 6, C_CUTB = 7;
+  localparam int C_TESTDROP = 8;
 
-  logic       clk = 1'b0, rst_n, test = 1'b0, sen = 1'b0, strobe = 1'b0;
+  logic       clk = 1'b0, rst_n, test = 1'b0, sen = 1'b0, strobe = 1'b0, tmdrop = 1'b0;
   logic [4:0] fuse = 5'd0;
   logic       rst_c = 1'b0, trimen_c = 1'b0, gate_c = 1'b0, sgn_c = 1'b0, ph1_c = 1'b0, ph2_c = 1'b0;
   int         cmd = 0, arg = 0;
-  logic [NROW-1:0] cmpclk_v, done_v;
+  logic [NROW-1:0] cmpclk_v, done_v, gate_v;
   int         nfail [NROW];
   int         nx [NROW];
 
@@ -312,9 +375,12 @@ module logic_tb #(
   genvar i;
   for (i = 0; i < NROW; i++) begin : row
     logic_row #(.ID(ROW0 + i), .OS(os_of(i)), .STEP(1.0e-3), .VCMP(vcmp_of(i)), .EXP_A(exp_a_of(i)), .EXP_B(exp_b_of(i)),
-                .EXP_KEPT(exp_kept_of(i)), .EXP_FLAG(exp_flag_of(i)), .BEST_LO(best_lo_of(i)), .BEST_HI(best_hi_of(i)))
+                .EXP_KEPT(exp_kept_of(i)), .EXP_FLAG(exp_flag_of(i)), .BEST_LO(best_lo_of(i)), .BEST_HI(best_hi_of(i)),
+                .NOISY(NOISY), .FROZEN(frozen_of(i)), .CN0(cn_of(10 * i)), .CN1(cn_of(10 * i + 1)),
+                .CN2(cn_of(10 * i + 2)), .CN3(cn_of(10 * i + 3)), .CN4(cn_of(10 * i + 4)), .CN5(cn_of(10 * i + 5)),
+                .CN6(cn_of(10 * i + 6)), .CN7(cn_of(10 * i + 7)), .CN8(cn_of(10 * i + 8)), .CN9(cn_of(10 * i + 9)))
       u (.clk, .rst_n, .test, .sen, .fuse, .rst_c, .trimen_c, .gate_c, .sgn_c, .ph1_c, .ph2_c, .cmd, .arg, .strobe,
-         .cmpclk(cmpclk_v[i]), .done(done_v[i]), .fails(nfail[i]), .xbits(nx[i]));
+         .tmdrop, .cmpclk(cmpclk_v[i]), .done(done_v[i]), .gate_out(gate_v[i]), .fails(nfail[i]), .xbits(nx[i]));
   end
 
   task automatic tell(input int c, input int a);
@@ -341,14 +407,18 @@ module logic_tb #(
     {rst_c, trimen_c, gate_c, sgn_c, ph1_c, ph2_c, fuse} = '0;
   endtask
 
-  // wait for every row's result, at most 30 us
+  // wait for every row's result, at most 30 us; then drop the channels' TM for 100 ns and read the normal mode's
+  // held output at the kept code
   task automatic wait_done();
     fork : w
       wait (&done_v);
       #30000;
     join_any
     disable w;
-    #200 tell(C_RESULT, 0);
+    #100 tmdrop = 1'b1;
+    #100 tell(C_RESULT, 0);
+    tmdrop = 1'b0;
+    #100;
   endtask
 
   task automatic shift_out();
@@ -385,6 +455,28 @@ module logic_tb #(
       repeat (3) @(posedge cmpclk_v[0]);
       #30 rst_n = 1'b0;
       #2 tell(C_RESETQ, 0);
+      clocks(3);
+      rst_n = 1'b1;
+      wait_done();
+      shift_out();
+      tell(C_ENDRUN, 0);
+      // a reset after the result, TEST still high: every output known and low in reset. The run that follows has its
+      // TEST dropped mid-frame (after the third gate): back to normal mode within a few clocks, no result
+      #30 rst_n = 1'b0;
+      #2 tell(C_RESETQ, 0);
+      clocks(3);
+      rst_n = 1'b1;
+      repeat (3) @(negedge gate_v[0]);
+      #20 test = 1'b0;
+      clocks(6);
+      tell(C_TESTDROP, 0);
+      normal_patterns();
+      // a run cut by a reset in search B (after seven comparisons), then the whole run after it
+      #3 test = 1'b1;
+      repeat (7) @(posedge cmpclk_v[0]);
+      #30 rst_n = 1'b0;
+      #2 tell(C_RESETQ, 0);
+      tell(C_CUTB, 0);
       clocks(3);
       rst_n = 1'b1;
       wait_done();

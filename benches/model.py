@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Model bench (row model_gain): the real-number model's parameters from block runs at the corner, the model's two
-frames in Icarus, and the transistors' two frames (extracted core) at the same corner, in one ngspice process."""
+"""Model bench (rows model_gain, model_subtraction): the real-number model's parameters from block runs at the corner,
+the model's frames in Icarus (two with echoes alone for the gain, two short ones with backgrounds for the subtraction),
+and the transistors' same four frames (extracted core) at the same corner, in one ngspice process."""
 import math
 import os
 import sys
@@ -14,7 +15,15 @@ from etavel import modelfit, rnm, spice  # noqa: E402
 F0 = 14e6
 ECHOES = (0.1, 0.4)                    # the two frames' echo amplitudes, V
 CODE = 16                              # trim code of both frames (as the linearity bench)
+# background subtraction (finding L16): two short frames of one background and one echo gate (ngate = 2), echo over
+# background (V): equal bursts, where the held output is the channel's offset and the subtraction's residue, and a
+# 300 mV echo over a 200 mV background
+SUBFRAMES = ((0.3, 0.3), (0.3, 0.2))
+SUB_NG = 2
+SUB_EQ_MV = 0.5                        # the model within 0.5 mV of the transistors on the equal frame
+SUB_PCT = 3.0                          # and within 3 % on the 300-over-200 frame
 COPIES = range(1, 9)                   # the rectifier copies R1..R8 of benches/inc/model_rect.inc
+CMP_CM = [round(0.2 + 0.1 * k, 1) for k in range(11)]  # input common modes of the comparator copies W of model_lim.inc
 
 
 def deck(folder, name, lines):
@@ -113,6 +122,34 @@ def int_runs(session, vdd):
     return fig
 
 
+def lim_runs(session, vdd):
+    """Figures of benches/inc/model_lim.inc (the session's current circuit): the OTA's output limits, the CMFB's share
+    of the common-mode error a refresh, the comparator's window."""
+    fig = {"vdd": vdd}
+    # ---- the OTA's output limits: the outputs driven apart through the operating point's DC loop (vsat); the
+    # highest V(OUTP) and the lowest V(OUTN) over the sweep
+    text = session.cmd("dc vsat -1 1 0.1\nmeas dc voh max v(outpl)\nmeas dc vol min v(outnl)")
+    fig["voh"], fig["vol"] = spice.need(spice.values(text), "voh", "vol")
+    # ---- one transient: KCMFB (VOCM stepped by 20 mV at 300 ns; the outputs' common mode against the new VOCM before
+    # the first PH2 refresh at 350 ns and before the second and the third, less its value before the step, where the
+    # CMFB rests with its own small offset); the comparator's window (copies W, CMPOUT at 600 and 850 ns)
+    outs = " ".join(f"v(cw{k})" for k in range(len(CMP_CM)))
+    session.cmd(f"save v(outpl) v(outnl) v(vocmx) {outs}\ntran 0.1n 0.92u 0 1n")
+    lines = ["let ecm = (v(outpl) + v(outnl))/2 - v(vocmx)"]
+    lines += [f"meas tran e{k} find ecm at={t}n" for k, t in enumerate((290, 345, 630, 915))]
+    lines += [f"meas tran c{k}a find v(cw{k}) at=600n\nmeas tran c{k}b find v(cw{k}) at=850n"
+              for k in range(len(CMP_CM))]
+    found = spice.values(session.cmd("\n".join(lines)))
+    rest, *errors = spice.need(found, "e0", "e1", "e2", "e3")
+    fig["kcmfb"] = modelfit.refresh_share([e - rest for e in errors])
+    right = []
+    for k in range(len(CMP_CM)):
+        hi, lo = spice.need(found, f"c{k}a", f"c{k}b")
+        right.append(hi > 0.8 * vdd and lo < 0.2 * vdd)
+    fig["vcmlo"], fig["vcmhi"] = modelfit.window(CMP_CM, right)
+    return fig
+
+
 def params_of(fig):
     """The model's parameters (etv_frame_tb's names, SI units) from the block figures."""
     # the stage's figures at 14 MHz are its own behind the pole's magnitude there: the gain divided by it, the
@@ -137,17 +174,28 @@ def params_of(fig):
         "VOCM": fig["vocm"],
         "CIN": fig["cin_ff"] * 1e-15,
         "GIN": fig["gin_us"] * 1e-6,
+        # the OTA's output limits at the corner's supply, the CMFB's share a refresh, the comparator's window
+        "VDD": fig["vdd"],
+        "VOH": fig["voh"],
+        "VOL": fig["vol"],
+        "KCMFB": fig["kcmfb"],
+        "VCMLO": fig["vcmlo"],
+        "VCMHI": fig["vcmhi"],
     }
 
 
 def transistor_frames(session, path):
-    """The held output of the channel (extracted core) in two normal frames, echoes of ECHOES at 750 ns: the 20 ns
-    mean from the frame's own hold start (node thold_n of frame.inc)."""
+    """The held output of the channel (extracted core) in two normal frames, echoes of ECHOES at 750 ns, and in the
+    SUBFRAMES (SUB_NG gates, echo over background): the 20 ns mean from the frame's own hold start (node thold_n of
+    frame.inc)."""
     session.cmd(f"source {path}")
     held = []
-    for k, amp in enumerate(ECHOES):
-        session.cmd(f"alterparam ae1 = {amp:g}\nreset\nsave v(vop) v(von) v(thold_n)")
-        session.cmd("tran 0.2n 6.4u 0 1n")
+    runs = [(amp, 0.0, 6) for amp in ECHOES] + [(echo, back, SUB_NG) for echo, back in SUBFRAMES]
+    for k, (amp, back, gates) in enumerate(runs):
+        session.cmd(f"alterparam ae1 = {amp:g}\nalterparam ab1 = {back:g}\nalterparam ngate = {gates}\nreset\n"
+                    "save v(vop) v(von) v(thold_n)")
+        # the hold starts 100 ns after the last gate closes (6.19 us after six gates at 750 ns)
+        session.cmd(f"tran 0.2n {0.3 + (gates - 1) + 0.886 + 0.214:.4g}u 0 1n")
         found = spice.values(session.cmd(f"meas tran th{k} find v(thold_n) at=1n"))
         thold = spice.need(found, f"th{k}")[0]
         text = session.cmd(f"let vdiff = v(vop) - v(von)\n"
@@ -160,7 +208,8 @@ def transistor_frames(session, path):
 PRINTED = [("gr", "GR", 1), ("csat", "CSAT", 1), ("nut_mv", "NUT", 1e3), ("fr_mhz", "FR", 1e-6), ("twx_ns", "TWX", 1),
            ("rcf_ns", "RCF", 1e9), ("aota", "AOTA", 1), ("fu_mhz", "FU", 1e-6), ("csf", "CSF", 1), ("abuf", "ABUF", 1),
            ("vob_v", "VOB", 1), ("step_mv", "STEP", 1e3), ("vos_mv", "VOS", 1e3), ("vocm_v", "VOCM", 1),
-           ("cin_ff", "CIN", 1e15), ("gin_us", "GIN", 1e6)]
+           ("cin_ff", "CIN", 1e15), ("gin_us", "GIN", 1e6), ("vdd_v", "VDD", 1), ("voh_v", "VOH", 1),
+           ("vol_v", "VOL", 1), ("kcmfb", "KCMFB", 1), ("vcmlo_v", "VCMLO", 1), ("vcmhi_v", "VCMHI", 1)]
 
 
 def cpu_of(pid):
@@ -181,18 +230,25 @@ def main():
         integ = deck(folder, "int", [f".param vrep={fig['vrep']:.6f}", f".include {ROOT}/benches/inc/model_int.inc"])
         session.cmd(f"source {integ}")
         fig.update(int_runs(session, vdd))
+        lim = deck(folder, "lim", [f".param vrep={fig['vrep']:.6f}", f".include {ROOT}/benches/inc/model_lim.inc"])
+        session.cmd(f"source {lim}")
+        fig.update(lim_runs(session, vdd))
         params = params_of(fig)
         cpu_blocks = cpu_of(session.process.pid)
         # the model's two frames in Icarus
         icarus0 = sum(os.times()[2:4])
         model = rnm.frames({"NA": 2, "ALO": ECHOES[0], "AHI": ECHOES[1], "CODE": CODE, **params}, folder)
+        # the subtraction frames, one channel each (a background amplitude a run)
+        model_sub = [rnm.frames({"NA": 1, "ALO": echo, "AHI": echo, "AB": back, "NG": SUB_NG, "CODE": CODE, **params},
+                                folder / f"sub{k}")[0][1] for k, (echo, back) in enumerate(SUBFRAMES)]
         cpu_model = sum(os.times()[2:4]) - icarus0
         # the transistors' two frames (frame.inc, extracted core), code 16 as in the linearity bench
         code = " ".join(f"t{k}v={CODE >> k & 1}" for k in range(5))
         frames = deck(folder, "frames", [f".include {ROOT}/cells/etv_chan.spice",
                                          f".include {ROOT}/benches/inc/frame.inc",
                                          f".param ae1={ECHOES[0]} ae2=0 ab1=0 ab2=0 td=750n {code}"])
-        tran = transistor_frames(session, frames)
+        tran_all = transistor_frames(session, frames)
+        tran, tran_sub = tran_all[:len(ECHOES)], tran_all[len(ECHOES):]
         cpu_frames = cpu_of(session.process.pid) - cpu_blocks
     finally:
         session.close()
@@ -211,6 +267,17 @@ def main():
     print(f"gain_err_pct = {modelfit.gain_err_pct(gm['gain'], gt['gain']):.4f}")
     print(f"intercept_model_mv = {1000 * gm['intercept']:.3f}")
     print(f"intercept_tran_mv = {1000 * gt['intercept']:.3f}")
+    # background subtraction (row model_subtraction): the model against the transistors on the equal frame (mV) and
+    # the 300-over-200 frame (%), each over its bound; the figure is the larger, at most 1 when both hold
+    eq_mv = 1000 * abs(model_sub[0] - tran_sub[0])
+    sub_pct = modelfit.gain_err_pct(model_sub[1], tran_sub[1])
+    for k, (echo, back) in enumerate(SUBFRAMES):
+        tag = f"{round(1000 * echo)}_{round(1000 * back)}"
+        print(f"held_model_sub_{tag}_mv = {1000 * model_sub[k]:.4f}")
+        print(f"held_tran_sub_{tag}_mv = {1000 * tran_sub[k]:.4f}")
+    print(f"sub_equal_diff_mv = {eq_mv:.4f}")
+    print(f"sub_err_pct = {sub_pct:.4f}")
+    print(f"subtraction = {max(eq_mv / SUB_EQ_MV, sub_pct / SUB_PCT):.4f}")
     cpu = time.process_time() + sum(os.times()[2:4]) - cpu0
     # CPU seconds: the block runs and the channel's frames (ngspice), the model's frames (Icarus), the whole bench
     print(f"cpu_blocks_s = {cpu_blocks:.1f}")

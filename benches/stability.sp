@@ -1,29 +1,58 @@
-* stability: loop gain of the integrator (etv_ota with etv_cf) by Tian's injection at the operating point
+* stability: loop gain of the integrator (etv_ota with etv_cf) by Tian's injection at the operating point, biased as in
+* the channel: IBO, VBC and VOCM from an etv_bias, REP (and RECT, the far end of Ra) from an etv_rect at rest
+.include ../cells/etv_bias.spice
+.include ../cells/etv_rect.spice
 .include ../cells/etv_ota.spice
 .include ../cells/etv_cf.spice
 
-.param rep = {0.4 + (vdd - 1.62) / 0.36 * 0.3}
+* rise: the summing nodes' common mode above REP's rest level at the end of a frame of six 400 mV gates (echo and
+* background alike), the channel's highest level, where the input pair's tail has least room (design notes, items 9
+* and 46). Read on the channel (frame.inc with ae1 = ab1 = 0.4 V, gate at 750 ns, extracted core, no mismatch): the
+* largest (V(SUMP) + V(SUMN))/2 over the frame less REP at rest is 0.101 V at tt, 0.098 V at ss_cold and 0.101 V at
+* ff_hot; every run takes 0.102 V, the largest rounded up (--at rise=... sets another level)
+.param rise = 0.102
+* repdc: REP's rest level, read from the rectifier at the first operating point (the .control's first lines), so that
+* the bench sources below hold the summing nodes at a constant: sources that followed v(rep) itself closed a loop
+* through Cf's reset switches (REP to SUMP) and gave a false operating point at ff_hot (REP at -0.56 V)
+.param repdc = 0.4
 .param vset = 0
+* a first guess for the operating point (REP and the outputs' common mode near their levels over the corners), without
+* which the self-biased reference, the rectifier and the forced loops below found no operating point at tt
+.nodeset v(rep)={0.27 + 0.6 * (vdd - 1.62)} v(rect)={0.27 + 0.6 * (vdd - 1.62)}
++ v(sump)={repdc + rise} v(sumn)={repdc + rise} v(oap)={vdd - 0.5} v(oan)={vdd - 0.5} v(olp)={vdd - 0.5}
++ v(oln)={vdd - 0.5}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vocm vocm 0 {vdd - 0.5}
-vrep rep 0 {rep}
 vrst rst 0 0
 vsgn sgn 0 {vdd}
 vph1 ph1 0 {vdd}
 vph2 ph2 0 0
 vgt gt 0 0
 
-* bias line IBO: 10 uA from VDD into the OTA's diode (etv_bias's role)
-ibo vdd ibo 10u
-* VBC: a pfet diode W = 10 um, L = 1 um carrying 10 uA (as etv_bias makes it)
-xdbc vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-ibc vbc 0 10u
+* the channel's bias: one etv_bias; IBO into the OTA's diode, VBC and VOCM to the CMFB, IBR to the rectifier, IBB
+* into an nfet diode as the buffer's; VTL/VTH loaded by the trim switches' wiring (as blk_rect)
+xbias vdd vss ibr ibo ibb vocm vbc vtl vth etv_bias
+* IBO through an ammeter into the OTA (printed: the line's current at the corner)
+vmibo ibo iboa 0
+xdb ibb ibb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cvtl vtl vss 0.35p
+cvth vth vss 0.35p
+cw_vocm vocm vss 10f
+cw_vbc vbc vss 10f
+* the rectifier at rest: inputs at the transducer's common mode through its 5 kOhm a side, TM low through a kit buffer
+vcmi cmi 0 0.9
+rsp cmi inp 5k
+rsn cmi inn 5k
+vtmi tmi 0 0
+xbtm tmi 0 0 vdd vdd tm sky130_fd_sc_hd__buf_2
+xrect inp inn tm rect rep ibr vdd vss etv_rect
+cw_rect rect vss 15f
+cw_rep rep vss 15f
 
 * the OTA as its two halves, joined through the common-mode probe at VCTL: the common-mode loop is broken between the
 * sense caps and the second stage's pfet loads
-xcore sump sumn oap oan sgn rst vctl ibo vdd vss etv_ota_core
+xcore sump sumn oap oan sgn rst vctl iboa vdd vss etv_ota_core
 xcmfb oap oan vctlr ph1 ph2 vocm vbc vdd vss etv_ota_cmfb
 vpc vctl vctlr dc 0 ac 0
 ipc 0 vctl dc 0 ac 0
@@ -43,19 +72,17 @@ cldn oln 0 100f
 ctrp sump 0 340f
 ctrn sumn 0 340f
 
-* integrate: Ra, Rb from REP-level sources through commutator nfets (W = 4 um, L = 0.15 um)
-xra rsp ra vss sky130_fd_pr__res_high_po w=1 l=64
-xrb rsn rb vss sky130_fd_pr__res_high_po w=1 l=64
-vra ra 0 {rep}
-vrb rb 0 {rep}
+* integrate: Ra, Rb from the rectifier's RECT and REP (at rest) through commutator nfets (W = 4 um, L = 0.15 um)
+xra rsp rect vss sky130_fd_pr__res_high_po w=1 l=64
+xrb rsn rep vss sky130_fd_pr__res_high_po w=1 l=64
 xgp rsp gt sump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xgn rsn gt sumn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* DC-only operating point: large inductors give the summing nodes (REP, unity differential feedback) and VCTL (the
-* SC CMFB's settled relation VCTL - VBC = OUTcm - VOCM) their operating point; open above a few Hz, so the loop
+* DC-only operating point: large inductors give the summing nodes (REP + rise, unity differential feedback) and VCTL
+* (the SC CMFB's settled relation VCTL - VBC = OUTcm - VOCM) their operating point; open above a few Hz, so the loop
 * measured from 1 kHz up is the circuit's own
-bfp fbp 0 v = v(rep) + 0.5 * ({vset} - v(oap) + v(oan))
-bfn fbn 0 v = v(rep) - 0.5 * ({vset} - v(oap) + v(oan))
+bfp fbp 0 v = {repdc + rise} + 0.5 * ({vset} - v(oap) + v(oan))
+bfn fbn 0 v = {repdc + rise} - 0.5 * ({vset} - v(oap) + v(oan))
 lfp fbp sump 1e9
 lfn fbn sumn 1e9
 bct fct 0 v = v(vbc) + 0.5 * (v(oap) + v(oan)) - v(vocm)
@@ -64,7 +91,14 @@ lct fct vctl 1e9
 .csparam vddc = {vdd}
 
 .control
-save oap oan olp oln vctl vctlr sump sumn vocm vdd xcore.tail i(vpp) i(vpn) i(vpc)
+save oap oan olp oln vctl vctlr sump sumn vocm vbc rep vdd xcore.tail i(vpp) i(vpn) i(vpc) i(vmibo)
+* REP's rest level from the rectifier (the summing nodes at a bench level meanwhile), then the circuit again with the
+* summing nodes at REP + rise
+op
+let rep0 = v(rep)
+alterparam repdc = $&rep0
+reset
+setplot const
 
 * ---- differential loop: hold (gt = 0, no input resistors) and integrate (gt = vdd, Ra = Rb = 21 kOhm from REP)
 let k = 0
@@ -177,7 +211,8 @@ while k < 2
   let k = k + 1
 end
 
-* ---- DC gain at the output extremes, VOCM +/- 0.25 V a side (hold, PH1)
+* ---- DC gain at the output extremes, VOCM +/- 0.25 V a side (hold, PH1): a_db, the worse of the two (the plan asks
+* 70 dB at ff_hot for the finite-gain term of the residual budget)
 alterparam vset = 0.5
 reset
 alter @vpp[acmag] = 0.5
@@ -216,8 +251,18 @@ end
 echo "a_db = $&a_db"
 echo "pm_deg_meas = $&pm_deg"
 echo "cm_pm_deg_meas = $&cm_pm_deg"
-* headroom of the input pair's tail at this corner's REP
+* headroom of the input pair's tail at the summing nodes' level; the bias it ran at
 op
+let rep_v = v(rep)
+let sum_v = (v(sump) + v(sumn)) / 2
+let vocm_v = v(vocm)
+let vbc_v = v(vbc)
+let ibo_ua = i(vmibo) * 1e6
+echo "rep_v = $&rep_v"
+echo "sum_v = $&sum_v"
+echo "vocm_v = $&vocm_v"
+echo "vbc_v = $&vbc_v"
+echo "ibo_ua = $&ibo_ua"
 let vsd_tail = v(vdd) - v(xcore.tail)
 let vgs_pair = v(xcore.tail) - v(sump)
 echo "tail_vsd = $&vsd_tail"

@@ -3,8 +3,8 @@
 xbias VDD VSS ibr ibo ibb vocm vbc vtl vth etv_bias
 xrect INP INN TM rect rep ibr VDD VSS etv_rect
 xgate rect rep GATE SGN sump sumn VDD VSS etv_gate
-xtrimsw T4 T3 T2 T1 T0 TRIMEN vtl vth bp4 bp3 bp2 bp1 bp0 bn4 bn3 bn2 bn1 bn0 VDD VSS etv_trimsw
-xtrim sump sumn bp4 bp3 bp2 bp1 bp0 bn4 bn3 bn2 bn1 bn0 VSS etv_trim
+xtrimsw T4 T3 T2 T1 T0 TRIMEN TM vtl vth bp4 bp3 bp2 bp1 bp0 bn4 bn3 bn2 bn1 bn0 bph bnh VDD VSS etv_trimsw
+xtrim sump sumn bp4 bp3 bp2 bp1 bp0 bn4 bn3 bn2 bn1 bn0 bph bnh VSS etv_trim
 xcf sump sumn outp outn rep RST VDD VSS etv_cf
 xota sump sumn outp outn SGN RST PH1 PH2 vocm vbc ibo VDD VSS etv_ota
 xbuf outp outn VOP VON ibb VDD VSS etv_buf

@@ -22,34 +22,41 @@ xrba ga vgcm VSS sky130_fd_pr__res_high_po w=0.35 l=204.6
 xrbb gb vgcm VSS sky130_fd_pr__res_high_po w=0.35 l=204.6
 * replica of one input device at about 1/12 of its current (MG, RTR), fed from VDD through RTP: the pair's sources
 * rest at VS = VGCM - VGS(M1), about (VDD - VGCM).RTR/(RTP + RTR), a ratio of matched resistors times a level that
-* follows VDD as the drains' lowest point (0.6.VDD less the swing) does, with no PTAT part: 0.23..0.24 V at 1.62 V,
-* 0.28 V at tt, 0.32..0.34 V at 1.98 V. That keeps the pair saturated above and the tails below at a 400 mV burst
-* (a PTAT current from IBR here put the sources at 0.26 V cold but 0.39 V hot at 1.62 V, and the pair left saturation)
+* follows VDD as the drains' lowest point (0.6.VDD less the swing) does, with no PTAT part: 0.258 V at ss_cold,
+* 0.316 V at tt, 0.373 V at ff_hot (blk_rect, schematic), the tail's node T one RS half's drop (0.12 to 0.20 V) below.
+* That keeps the pair saturated above and the tail below at a 400 mV burst: 0.088 / 0.105 V left at ss_cold (a PTAT
+* current from IBR here put the sources at 0.26 V cold but 0.39 V hot at 1.62 V, and the pair left saturation).
+* RTR 120 um (100 um with two tails) lifts the sources by the RS half's drop that the shared tail added
 xrtp VDD vgcm VSS sky130_fd_pr__res_high_po w=0.35 l=306
 xmg vgcm vgcm srp VSS sky130_fd_pr__nfet_01v8 w=1.82 l=0.5 ad={0.29*1.82} as={0.29*1.82} pd={2*1.82+0.58} ps={2*1.82+0.58}
-xrtr srp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrtr srp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=120
 
 * ---- gain stage ----------------------------------------------------------------------------
-* input pair: gm/ID 18, L 0.5, 30 uA each (gm 540 uS, 1/gm 1.9 kOhm against RS/2 = 7 kOhm)
+* input pair: gm/ID 18, L 0.5, 29 uA each at tt (gm 542 uS, 1/gm 1.85 kOhm against an RS half of 4.6 kOhm)
 xm1a oa ga sa VSS sky130_fd_pr__nfet_01v8 w=21.8 l=0.5 ad={0.29*21.8} as={0.29*21.8} pd={2*21.8+0.58} ps={2*21.8+0.58}
 xm1b ob gb sb VSS sky130_fd_pr__nfet_01v8 w=21.8 l=0.5 ad={0.29*21.8} as={0.29*21.8} pd={2*21.8+0.58} ps={2*21.8+0.58}
-* degeneration RS = 14 kOhm and loads RL = 24 kOhm, matched res_high_po: g = 21.4k/(7k + 1.9k) x 0.95, about 2.3
-* RL to VDD: no load device needing headroom; the rising output (the one the max pair follows) has 0.6..0.8 V of
-* resistor drop to use
-xrs sa sb VSS sky130_fd_pr__res_high_po w=0.35 l=10.12
+* degeneration: two halves RSA, RSB of 4.63 kOhm (tt; 5.10 ss_cold, 4.08 ff_hot) from each source to the one tail at
+* T, and loads RL = 23.8 kOhm, matched res_high_po: g = (RL || RC)/(RS half + 1/gm) x 0.95 = 2.33 at 14 MHz (blk_rect
+* g_14mhz, tt). The shared tail's noise current splits equally to both sides (common mode, which REP's replica on M
+* cancels in RECT - REP); two tails at SA and SB each put theirs mostly into one side's RL, and under a burst that side
+* carries RECT [L1]: RECT - REP under a full-scale burst fell from 61.5 to 47.1 nV/rtHz at 14 MHz at ff_hot (the noise
+* bench's time-weighted density; the rectifier's term 435 to 350 uV). RL to VDD: no load device needing headroom;
+* the rising output (the one the max pair follows) has 0.6..0.8 V of resistor drop to use
+xrsa sa t VSS sky130_fd_pr__res_high_po w=0.35 l=4.4
+xrsb sb t VSS sky130_fd_pr__res_high_po w=0.35 l=4.4
 xrla VDD oa VSS sky130_fd_pr__res_high_po w=0.35 l=23.68
 xrlb VDD ob VSS sky130_fd_pr__res_high_po w=0.35 l=23.68
-* common-mode sense: 2 x 60 kOhm between the outputs; M feeds the CM loop and the replica pair
+* common-mode sense: 2 x 153 kOhm (tt) between the outputs; M feeds the CM loop and the replica pair. Their thermal
+* noise at M (about 35 nV/rtHz, 85 C) reaches REP alone and is now the largest term of RECT - REP under a burst
 xrca oa m VSS sky130_fd_pr__res_high_po w=0.35 l=153.2
 xrcb ob m VSS sky130_fd_pr__res_high_po w=0.35 l=153.2
-* tails: gm/ID 20, L 1, 30 uA each (Vdsat 0.065 V at tt, 0.08 V at ff 85 C with 35 uA): at gm/ID 18 (40.6 um) the
-* hot low-supply corners left no room between the tails' VDSAT and the pair's at a 400 mV burst
-xmta sa qt VSS VSS sky130_fd_pr__nfet_01v8 w=81.2 l=1 ad={0.29*81.2} as={0.29*81.2} pd={2*81.2+0.58} ps={2*81.2+0.58}
-xmtb sb qt VSS VSS sky130_fd_pr__nfet_01v8 w=81.2 l=1 ad={0.29*81.2} as={0.29*81.2} pd={2*81.2+0.58} ps={2*81.2+0.58}
-* tail master (1/3 of a tail, same gm/ID): its current is 4 uA from RQ (tracks VDD/R, as the needed 0.4.VDD/RL does),
-* 2 uA fixed from MPQ and 4 uA from the CM amplifier
+* tail: one device for both sides, gm/ID 20, L 1, 58 uA at tt (VDSAT 0.069 V at tt, 0.085 V at ff_hot with 72 uA): at
+* gm/ID 18 the hot low-supply corners left no room between the tail's VDSAT and the pair's at a 400 mV burst
+xmta t qt VSS VSS sky130_fd_pr__nfet_01v8 w=162.4 l=1 ad={0.29*162.4} as={0.29*162.4} pd={2*162.4+0.58} ps={2*162.4+0.58}
+* tail master (1/6 of the tail, same gm/ID): 10.4 uA at tt, about 4 uA from RQ (tracks VDD/R, as the needed
+* 0.4.VDD/RL does), 2.6 uA from MPQ and 4 uA from the CM amplifier
 xdt q q VSS VSS sky130_fd_pr__nfet_01v8 w=27.1 l=1 ad={0.29*27.1} as={0.29*27.1} pd={2*27.1+0.58} ps={2*27.1+0.58}
-* RC filter to the tails' gates (50 kOhm into 1 pF and the tails' 0.7 pF of gate: 1.8 MHz): keeps the master's
+* RC filter to the tail's gate (50 kOhm into 1 pF and the tail's 0.7 pF of gate: 1.8 MHz): keeps the master's
 * and mirrors' noise off the outputs at 14 MHz and is the CM loop's dominant pole
 xrf q qt VSS sky130_fd_pr__res_high_po w=0.35 l=50.4
 xcf qt VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
@@ -80,9 +87,15 @@ xrv VDD vbv VSS sky130_fd_pr__res_high_po w=0.35 l=438.9
 xdv vbv vbv VSS VSS sky130_fd_pr__nfet_01v8 w=0.864 l=1 ad={0.29*0.864} as={0.29*0.864} pd={2*0.864+0.58} ps={2*0.864+0.58}
 
 * ---- RECT: max pair in a level-shifted flipped voltage follower ------------------------------
-* PMOS source 45 uA (gm/ID 10, L 1, Vdsat 0.18 V: X stays below VDD - 0.25 V); 5 uA of it to the level shift
-xmpx x vbp VDD VDD sky130_fd_pr__pfet_01v8 w=39.0 l=1 ad={0.29*39.0} as={0.29*39.0} pd={2*39.0+0.58} ps={2*39.0+0.58}
-* max pair: weak inversion (gm/ID 20 at 20 uA each, L 0.5: gm/gds 115 for the follower's loop gain)
+* PMOS source: 43.1 uA at tt (34.0 ss_cold, 55.1 ff_hot; gm/ID 11, L 1, VDSAT 0.16 V, VDS 0.41 V at tt, 0.25 V at
+* ss_cold); 5.2 uA of it to the level shift, 38 uA through the max pair into the shunt M2 at rest. RECT sources up
+* to 21 uA into Ra at RECT = REP + 0.45 V, which M2 gives up: at W 39 (37.5 uA) M2 fell to 12 uA and RECT's output
+* impedance rose from 21 to 62 Ohm over the swing (41.6 Ohm of change at tt, 53.7 at ss_cold, against R/500 = 42 [L5]);
+* at W 45 it moves by 26.0 / 28.7 / 27.8 Ohm at tt / ss_cold / ff_hot (blk_rect rect_rout_swing_ohm). W 52 moved it by
+* 17 to 20 Ohm but the max pair, nearer moderate inversion, rounded its corner more: channel nonlinearity at ff_hot
+* 2.76 % against 2.47 % at W 39 (linearity bench, extracted core)
+xmpx x vbp VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=1 ad={0.29*45} as={0.29*45} pd={2*45+0.58} ps={2*45+0.58}
+* max pair: weak inversion (gm/ID 20 at 19 uA each at rest, L 0.5: gm/gds 115 for the follower's loop gain)
 xmma x oa RECT VSS sky130_fd_pr__nfet_01v8 w=28.8 l=0.5 ad={0.29*28.8} as={0.29*28.8} pd={2*28.8+0.58} ps={2*28.8+0.58}
 xmmb x ob RECT VSS sky130_fd_pr__nfet_01v8 w=28.8 l=0.5 ad={0.29*28.8} as={0.29*28.8} pd={2*28.8+0.58} ps={2*28.8+0.58}
 * level shift X -> Y: 5 uA x 128 kOhm = 0.64 V at tt, bypassed by CLS (0.4 pF) for the loop; RLS carries the
@@ -91,12 +104,12 @@ xmmb x ob RECT VSS sky130_fd_pr__nfet_01v8 w=28.8 l=0.5 ad={0.29*28.8} as={0.29*
 xrls x y VSS sky130_fd_pr__res_high_po w=0.35 l=130.6
 xcls x y sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 xmls y vbv VSS VSS sky130_fd_pr__nfet_01v8 w=1.73 l=1 ad={0.29*1.73} as={0.29*1.73} pd={2*1.73+0.58} ps={2*1.73+0.58}
-* shunt: gm/ID 17 sized at 40 uA, L 0.15; its current falls by 20 uA when RECT sources 20 uA into Ra
+* shunt: gm/ID 16 at 38 uA at rest (tt), L 0.15; its current falls by 21 uA when RECT sources 21 uA into Ra
 xm2 RECT y VSS VSS sky130_fd_pr__nfet_01v8 w=9.8 l=0.15 ad={0.29*9.8} as={0.29*9.8} pd={2*9.8+0.58} ps={2*9.8+0.58}
 
-* ---- REP: half-scale replica, both gates at M ------------------------------------------------
+* ---- REP: quarter-current replica (11.2 uA source at tt, W in step with MPX), both gates at M ---------------
 * RECT - REP = b.(max(OA,OB) - M) - nUT.ln2, 0 at rest, about g.b.|V(INP) - V(INN)|/2
-xmpxr xr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=9.75 l=1 ad={0.29*9.75} as={0.29*9.75} pd={2*9.75+0.58} ps={2*9.75+0.58}
+xmpxr xr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=11.25 l=1 ad={0.29*11.25} as={0.29*11.25} pd={2*11.25+0.58} ps={2*11.25+0.58}
 xmra xr m REP VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.5 ad={0.29*7.2} as={0.29*7.2} pd={2*7.2+0.58} ps={2*7.2+0.58}
 xmrb xr m REP VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.5 ad={0.29*7.2} as={0.29*7.2} pd={2*7.2+0.58} ps={2*7.2+0.58}
 xrlsr xr yr VSS sky130_fd_pr__res_high_po w=0.35 l=262.0
@@ -112,5 +125,5 @@ cw_xr xr VSS 3f
 cw_ga ga VSS 3f
 cw_gb gb VSS 3f
 cw_m m VSS 3f
-* current from VDD 127 uA at tt (budget 150 uA)
+* current from VDD 139.9 uA at tt, 112.6 at ss_cold, 174.9 at ff_hot (blk_rect, IBR from etv_bias; budget 150 uA)
 .ends etv_rect

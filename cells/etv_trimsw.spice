@@ -1,5 +1,5 @@
 * etv_trimsw: decoder and bottom-plate switches of the trim arrays (etv_trim); stays schematic
-.subckt etv_trimsw T4 T3 T2 T1 T0 TRIMEN VTL VTH BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 VDD VSS
+.subckt etv_trimsw T4 T3 T2 T1 T0 TRIMEN TM VTL VTH BP4 BP3 BP2 BP1 BP0 BN4 BN3 BN2 BN1 BN0 BPH BNH VDD VSS
 * every bit alike: logic in static CMOS, nfet 1/0.15 and pfet 2/0.15 (edges about 0.1 ns, no idle current);
 * switches nfet 1/0.15 (VTL about 0.30 V, VTH about 0.53 V: VGS >= 1.1 V, Ron under 2 kOhm, 16 units settle in
 * about 0.3 ns). MOS junctions: ad = as = 0.29*W, pd = ps = 2*W + 0.58 (single finger)
@@ -119,6 +119,25 @@ XMVN4p SN4 NN4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMWN4l BN4 NN4 VTL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMWN4h BN4 SN4 VTH VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* ---- the half units (etv_trim XCPH, XCNH): the test mode's quarter step [L2, P2] ---------------------------------
+* logic: NH = not (TRIMEN and TM), SH = not NH. BNH moves to VTH at TRIMEN in test mode only, as a SUMN unit does
+* when the code falls: the test frame's held output sits a quarter step low and the searches end a quarter step high
+* (the mean of two codes that each keep the highest code below the trip point leans a quarter code low). In normal
+* mode TM is low and BNH stays at VTL with BPH. Same devices as a bit, so both nets see the same switch load
+XMAHa NH TRIMEN MH VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAHb MH TM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMAHc NH TRIMEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMAHd NH TM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMVHn SH NH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVHp SH NH VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bottom plate BNH: to VTL while NH is high, to VTH while SH is high
+XMWNHl BNH NH VTL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWNHh BNH SH VTH VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bottom plate BPH: to VTL always (gate at VDD); the switch to VTH is there and off (gate at VSS), so that BPH
+* carries BNH's junctions and both half units settle alike
+XMWPHl BPH VDD VTL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMWPHh BPH VSS VTH VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * ---- estimated wire loads of the bottom-plate nets (the same routing on both arrays) -------------
 cw_bp0 BP0 VSS 2f
 cw_bn0 BN0 VSS 2f
@@ -130,4 +149,6 @@ cw_bp3 BP3 VSS 5f
 cw_bn3 BN3 VSS 5f
 cw_bp4 BP4 VSS 6f
 cw_bn4 BN4 VSS 6f
+cw_bph BPH VSS 2f
+cw_bnh BNH VSS 2f
 .ends etv_trimsw

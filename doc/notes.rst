@@ -361,3 +361,77 @@ Found in the review of the change
     PH1 high, PH2 low, SGN and TRIMEN high from 20 ns before the last gate opens to the end of the sweep); and it
     fails a flagged search. A first version accepted a time reversal only before TRIMEN rose: a whole run failed on
     one of 7 fs inside the test frame (sample 1 at tt), so the bound is on the length alone, with the pins checked.
+
+Honest margins (review of the signed-off channel, findings L1 to L19)
+----------------------------------------------------------------------
+
+Figures in items 49 to 62 come from ``signoff sim signoff/etavel.toml BENCH --corner C`` runs on the tree as it was
+being changed (extracted core: gate block, Cf and trim arrays; other blocks schematic), unless an item names another
+run; the whole run's figures are in the README.
+
+The centred search (findings L2, P2)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+49. **The kept code leaned a quarter code low** (item 34). Each search keeps the highest code below its trip point,
+    and the mean of the two rounded half up leans a quarter code low on average (etavel/trim.py's test of the lean:
+    -0.25 code with no shift, +0.25 with a half-step shift, -0.5 with a quarter step of the wrong sign). Fix: a pair
+    of half units (w = l = 1.44 um, 5.08 fF, 0.503 of a unit at tt) in etv_trim, one on each summing node so that
+    both keep equal capacitance [R10]; etv_trimsw moves the SUMN one to VTH while TM and TRIMEN are high, so the
+    test frame's held output sits a quarter step low and the searches end a quarter step high. Measured: the test
+    mode's shift is 0.254 to 0.267 step over the corners (blk_trim's shift_tm_lsb -0.261 / -0.267 / -0.254, extracted
+    trim array; the trim bench's TM edge 0.2607 step at tt). The rule stays the specification's (mean rounded half
+    up). The model carries it (QTM = 0.25 in etv_trim), and the model-search record's kept codes are now 76.5 % at the
+    best code, 12.0 % one below and 11.5 % one above, residual mean +0.005 mV (was 133 at the best, 36 below, none
+    above, mean -0.235 mV).
+50. **The MIM generator refused a 1.44 um half unit.** The kit's ``sky130_fd_pr__cap_mim_m3_1_defaults`` sets wmin
+    and lmin to 2.00 um, while the capacitor layer's own minimum width is 1 um. Fix: the layout script calls the
+    generator with wmin and lmin of 1.0 um; Magic's and signoff's DRC pass (``signoff run signoff/etv_trim.toml``).
+51. **The layout fault stopped applying** once the half units took the old shorted-dummy slot (its name changed in
+    the script, and the patch's context with it): signoff's fault run ended in an error. Fix: the patch regenerated
+    on the new script; LVS catches it again.
+52. **The nominal search keeps one code below the best at each process** (trim bench, 27 C, 1.8 V, one nominal
+    sample each, code_err 1 at tt, ss and ff: the row trim_search_process sits at its limit). The nominal channel's
+    offset is about zero (-0.04 / -0.001 / -0.08 mV), so its normal-mode output crosses zero at code 15.5 to 15.6
+    and the test frame's at about 15.8; with a comparator offset under a quarter step both searches end at 15 and
+    the best is 16 (at ss a tie to 1 uV: 0.539 against 0.538 mV). This is the eighth of the rows that the plan's
+    rounding puts one code off; the five mismatch samples at tt keep the best code (code_err 0 in all five).
+53. **The best code of the trim bench's sweep carried the test mode's shift.** With the half unit switched by TM, a
+    sweep in the test frame's hold finds the best code of the shifted output. Fix: the tester drops TM after the
+    shift-out, holds the kept code 8 clocks, then sweeps with TM low: the sweep reads the normal mode's output. The
+    bench checks that TM's edge in the hold moves the held output by 0.25 +/- 0.1 step and that TM stays low through
+    the sweep.
+
+Benches that run the channel as it runs (findings L3, L4, L16 to L19)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+54. **The residual bench found the comparator's trip points through 1 Ohm** (L4): no buffer output impedance and no
+    kickback. Fix: both searches run on the transistors in the test frame's hold: each trial code goes onto the code
+    pins, the comparator decides on the channel's own buffer outputs into their 2 pF, and the run pauses after each
+    decision (``stop when`` / ``resume``) for the rule to pick the next trial. At tt with no mismatch the new bench
+    keeps code 15 where the old one kept 16: the test frame's held outputs at codes 15 and 16 are -0.79 and
+    +0.21 mV, and the old half-millivolt staircase of trip points could not place a trip that close to code 16.
+55. **The stability bench's operating point with the channel's own bias** (L3). Summing-node sources that followed
+    v(rep) closed a loop through Cf's reset switches and gave a false operating point at ff_hot (REP at -0.56 V,
+    a_db 16.6); with constant sources tt found no operating point. Fix: REP is read at a first ``op`` of the
+    bench's own etv_bias and etv_rect and then set as a constant, with ``.nodeset`` guesses; the summing nodes sit
+    at REP + 0.102 V, the largest rise over a frame of six 400 mV gates (0.101 / 0.098 / 0.101 V at tt / ss_cold /
+    ff_hot, a channel frame on the extracted core). Stability then reads 74.4 / 75.1 / 68.5 degrees and the
+    common-mode margin 62.1 / 67.5 / 62.5 degrees (was 77.1 / 70.8 / 71.9 and 62.7 / 66.4 / 65.3 from an ideal
+    10 uA). blk_ota's DC gain at ss_cold is 69.8 dB with the channel's bias (the plan states 70 dB at ff_hot, where
+    it reads 74.7).
+56. **The residual bench's cost** (L7, P4). A 2 ns largest step in the normal frame saved 18 % but moved the held
+    output by 0.048 mV, and 4 ns moved it 0.22 mV: kept at 1 ns. The test frame at 10 ns saved nothing (its steps
+    follow the clocks' edges). A first search that scanned 20 codes in a second test frame cost 25.5 s; the search
+    in the hold (ten decisions) replaced it, and the step at the corner now comes from the normal frame's hold (the
+    code stepped to 0 and 31) instead of a frame of its own: one run at tt fell from 73 to 49 CPU-seconds.
+57. **KCMFB first read 0.147** in the model bench, because the CMFB's own -8.5 mV offset was counted as error. Fix:
+    the error less its value before the VOCM step: 0.214 at tt.
+58. **The model bench's new block runs cost 296 s at tt** inside the integrator's circuit. Fix: a separate small
+    circuit (OTA, Cf, bias, buffer and the comparator copies, benches/inc/model_lim.inc): the block runs 148 -> 64 s.
+59. **The model's VOH (1.7 V) lay above a 1.62 V supply** (L19). Measured with the outputs driven apart at DC, VOH
+    equals VDD at every corner (the pfet loads pull the high output to the rail) and VOL is 0.054 / 0.055 / 0.070 V;
+    the model now takes VOH = VDD and VOL, KCMFB and the comparator's window (decisions at +/-0.5 mV through 1 kOhm
+    and 2 pF at common modes 0.2 to 1.2 V: 0.2 to 1.1 V at tt, 0.2 to 0.7 V at ss_cold, 0.2 to 1.2 V at ff_hot;
+    0.2 V, the lowest level tried, decides at every corner) from the model bench's block runs.
+60. **The logic bench's cost rose from 65 to about 210 s** with the cases of finding L17 (four rows and three runs,
+    each with the 18.3 us warm-up). Not cut.

@@ -82,36 +82,49 @@ Trim search over 200 seeded offsets (model)
 -------------------------------------------
 
 A record too long for CI: the trim logic (``rtl/etv_trim_ctrl.sv``) and the real-number channel model
-(``model/etv_chan.sv``, with the step set to the plan's 1.0 mV at V(VOP) - V(VON)) in Icarus, one test run a row, 200 rows in
-batches of 20. Each row's offset with the arrays balanced is drawn from N(0, 2.0 mV) at the output and its comparator
-offset from N(0, 1.8 mV) (the plan's budgets), seed 20261219 (Python's ``random.Random``). The best code is the code
-whose held output lies nearest zero by the model's own linear law (offset + step.(code - 15.5)); where an error of
-0.1 mV in the held output would change it, both codes count as best. The residual is V(VOP) - V(VON) held at the kept
-code with TRIMEN high, 200 ns after DONE.
+(``model/etv_chan.sv``, with the step set to the plan's 1.0 mV at V(VOP) - V(VON) and the test mode's quarter step,
+QTM = 0.25) in Icarus, one test run a row, 200 rows in batches of 20. Each row's offset with the arrays balanced is
+drawn from N(0, 2.0 mV) at the output and its comparator offset from N(0, 1.8 mV) (the plan's budgets), seed
+20261219 (Python's ``random.Random``). Two noise terms that no transient shows are drawn besides, seed 20261220:
 
-Command: ``make model-search`` (``python3 benches/logic.py --search 200``), 3 min 53 s of CPU on this machine.
+- the test frame's frozen noise, one draw a row added to the test frame's held output, N(0, 0.30 mV): the plan's
+  figure (architecture, Budgets, residual after trim). The noise bench's terms at rest at tt that a sample at the
+  frame's end carries (input resistors 122 uV, rectifier at rest 181 uV, reset kT/C 38 uV, trim switches 15 uV;
+  schematic, noise bench at tt on the tree before the rectifier's noise mend) sum to 0.22 mV; the record keeps the
+  larger;
+- the comparator's noise, one draw a decision, N(0, 0.26 mV): the hold's noise at the output (215 uV, noise bench,
+  tt) and an estimate of 0.15 mV for the StrongARM's own input-referred noise, by hand (no .noise of etv_cmp was
+  run), summed in power.
 
-===========================================================  =====================
-Figure                                                       Model, 200 rows
-===========================================================  =====================
-searches within one code of the best code                    200 of 200 (100.0 %)
-kept code equal to the best code                             133
-kept code one below the best code                            36
-best code spans two codes within 0.1 mV; kept is one         31
-kept code above the best code                                0
-rows flagged (a search ended at 0 or 31)                     0
-failed checks of the bench (each run checks the rules)       0
-output bits unknown after reset                              0
-residual after trim: mean                                    -0.235 mV
-residual after trim: sigma                                   0.328 mV
-residual after trim: least, greatest                         -0.921 mV, +0.429 mV
-===========================================================  =====================
+The best code is the code whose normal-mode held output lies nearest zero by the model's own linear law; the
+residual is the normal-mode held output at the kept code (the channel's TM dropped after the result, so the quarter
+step is gone), V(VOP) - V(VON), in mV.
 
-The residual's negative mean is the search rule's half-step bias (design notes, the kept code sits half a step low):
-each search ends on the highest code at or below its trip point, and the mean rounded half up does not undo that
-half step, so the kept code is the best code or one below it, never one above. No search failed. This record comes
-from the model alone: the comparator is ideal but for its offset, the trim step is exactly 1.0 mV and linear, and the
-held output moves by nothing but the code; the transistor channel's own search is the trim bench's row.
+Command: ``make model-search`` (``python3 benches/logic.py --search 200``), 4 min 49 s of CPU on this machine
+(2026-12-20).
+
+===========================================================  ======================  =======================
+Figure                                                       Model, 200 rows (now)   Before the quarter step
+===========================================================  ======================  =======================
+searches within one code of the best code                    200 of 200 (100 %)      200 of 200 (100 %)
+kept code equal to the best code                             153 (76.5 %)            133 (and 31 ties)
+kept code one below the best code                            24 (12.0 %)             36
+kept code one above the best code                            23 (11.5 %)             0
+rows flagged (a search ended at 0 or 31)                     0                       0
+failed checks of the bench (each run checks the rules)       0                       0
+output bits unknown after reset                              0                       0
+residual after trim: mean                                    +0.005 mV               -0.235 mV
+residual after trim: sigma                                   0.476 mV                0.328 mV
+residual after trim: least, greatest                         -1.259 mV, +1.248 mV    -0.921 mV, +0.429 mV
+worst abs(residual)                                          1.259 mV
+===========================================================  ======================  =======================
+
+The earlier record drew no noise. The rule alone (``etavel.logic.expect`` on the same rows, not the model) gives a
+mean of -0.021 mV, sigma 0.311 mV and worst 0.715 mV with the quarter step and no noise, and -0.226 mV, 0.516 mV and
+1.794 mV with noise and no shift: the quarter step removes the lean and a third of the worst row, and the noise
+terms spread the residual by about 0.3 mV rms. This record comes from the model alone: the comparator is ideal but
+for its offset and its drawn noise, the trim step is exactly 1.0 mV and linear; the transistor channel's own search
+is the trim bench's rows (trim_search, trim_search_process).
 
 The crossed corners
 -------------------

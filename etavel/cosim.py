@@ -6,6 +6,12 @@ logic late by at most T1 - T2. The trim bench accepts a reversal no longer than 
 margins (CMPOUT is taken 35.7 ns after CMPCLK rises, and the comparator decides within 10 ns), and fails on a longer
 one or on a line it can't read; it also checks that the pulses the logic drives reached the channel's pins whole
 (pulse_train), so that a lost or shifted output event fails too.
+
+d_cosim itself warns where it drops an event: "simulated event is in the past", "output scheduled with impossible
+delay" and "client simulator requested output in the past" (none starts with 'error', so ngspice's error scan passes
+them). A bench that trusts the co-simulation fails on any of them (no_dropped_events). Where the analog time lags the
+logic's, d_cosim prints "XSPICE time is behind vtime:"; those lines are counted (behind) and printed beside the
+reversals.
 """
 import re
 
@@ -13,7 +19,29 @@ _REVERSAL = re.compile(r"^\s*Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)
 
 
 class CosimError(RuntimeError):
-    """A time reversal too long for the logic's margins, or a reversal line that can't be read."""
+    """A time reversal too long for the logic's margins, a reversal line that can't be read, or a dropped event."""
+
+
+DROPPED = ("simulated event is in the past", "output scheduled with impossible delay",
+           "client simulator requested output in the past")
+BEHIND = "XSPICE time is behind vtime"
+
+
+def dropped(text):
+    """Every line of a log where d_cosim reports a dropped event (any case)."""
+    return [line.strip() for line in text.splitlines() if any(d in line.lower() for d in DROPPED)]
+
+
+def no_dropped_events(text):
+    """Raise on any dropped-event line; return None for a log with none."""
+    lines = dropped(text)
+    if lines:
+        raise CosimError(f"d_cosim dropped {len(lines)} event(s): {'; '.join(lines[:3])}")
+
+
+def behind(text):
+    """The number of lines where d_cosim reports that the analog time is behind the logic's."""
+    return sum(1 for line in text.splitlines() if BEHIND.lower() in line.lower())
 
 
 def is_reversal(line):

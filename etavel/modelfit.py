@@ -166,3 +166,36 @@ def gain_err_pct(gain_model, gain_tran):
     if gain_tran == 0:
         raise ModelFitError("the transistors' gain is zero")
     return 100 * abs(gain_model / gain_tran - 1)
+
+
+def refresh_share(errors):
+    """KCMFB, the share of the common-mode error that one refresh of the switched-capacitor CMFB removes, from the
+    error before the first refresh and after each of the following ones (e0, e1, ...): 1 - (e_n/e_0)^(1/n), the mean
+    share over n refreshes. Each refresh must shrink the error without flipping its sign."""
+    if len(errors) < 2:
+        raise ModelFitError("a share needs the error before and after at least one refresh")
+    _finite(*errors)
+    if errors[0] == 0:
+        raise ModelFitError("no common-mode error before the first refresh")
+    ratios = [b / a if a else float("nan") for a, b in zip(errors, errors[1:])]
+    if not all(0 <= r < 1 for r in ratios):
+        raise ModelFitError(f"a refresh did not shrink the error toward zero: {errors!r}")
+    return 1 - (errors[-1] / errors[0]) ** (1 / (len(errors) - 1))
+
+
+def window(levels, right):
+    """(lowest, highest) of the levels (rising) at which a block worked (right: True where it did): the comparator's
+    input common-mode window. The levels that worked must be one unbroken run; none, or a gap, is an error."""
+    if len(levels) != len(right) or len(levels) < 2:
+        raise ModelFitError(f"{len(levels)} levels against {len(right)} results")
+    _finite(*levels)
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise ModelFitError("levels must rise strictly")
+    if any(not isinstance(r, bool) for r in right):
+        raise ModelFitError(f"results must be True or False: {right!r}")
+    inside = [k for k, r in enumerate(right) if r]
+    if not inside:
+        raise ModelFitError("the block worked at no level")
+    if inside[-1] - inside[0] + 1 != len(inside):
+        raise ModelFitError(f"the levels that worked are not one run: {right!r}")
+    return levels[inside[0]], levels[inside[-1]]

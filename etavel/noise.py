@@ -104,6 +104,46 @@ def integrated(freqs, density):
     return math.sqrt(sum((b - a) * (sa ** 2 + sb ** 2) / 2 for a, b, sa, sb in zip(freqs, freqs[1:], density, density[1:])))
 
 
+def sine_dwell(levels, peak):
+    """Share of a carrier cycle that a sine of amplitude peak spends nearest each of levels (V, each in [0, peak],
+    rising): the levels at which .noise was taken through the cycle. |v| = peak |sin(theta)| with theta uniform in
+    time, so the share between two levels a < b is (asin(b / peak) - asin(a / peak)) / (pi / 2); each level takes the
+    span from the midpoint with its lower neighbour (or 0) to the midpoint with its upper neighbour (or the peak).
+    The shares add to 1."""
+    _positive(peak=peak)
+    if not levels:
+        raise NoiseError("no levels to weight")
+    for level in levels:
+        if not isinstance(level, (int, float)) or not math.isfinite(level) or level < 0 or level > peak:
+            raise NoiseError(f"level {level!r} is not between 0 and the peak {peak}")
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise NoiseError("levels must rise strictly")
+    edges = [0.0] + [(a + b) / 2 for a, b in zip(levels, levels[1:])] + [peak]
+    return [(math.asin(min(1.0, hi / peak)) - math.asin(min(1.0, lo / peak))) / (math.pi / 2)
+            for lo, hi in zip(edges, edges[1:])]
+
+
+def weighted(spectra, weights):
+    """The time-weighted density (V/rtHz) of densities taken at operating points through a cycle: at each frequency
+    sqrt(sum_k w_k S_k(f)^2), the power that a noise whose density moves slowly against the gate (a 14 MHz cycle in a
+    71.4 ns gate) leaves on average. spectra: lists of densities on one frequency grid; weights: not negative, adding
+    to 1."""
+    if not spectra or len(spectra) != len(weights):
+        raise NoiseError("each spectrum needs its weight, one or more")
+    size = len(spectra[0])
+    if size < 2 or any(len(s) != size for s in spectra):
+        raise NoiseError("spectra must share one frequency grid of two or more points")
+    for w in weights:
+        if not isinstance(w, (int, float)) or not math.isfinite(w) or w < 0:
+            raise NoiseError(f"weight {w!r} is not a share of the cycle")
+    if abs(sum(weights) - 1) > 1e-9:
+        raise NoiseError(f"weights add to {sum(weights)}, not 1")
+    for s in spectra:
+        if any(not isinstance(d, (int, float)) or not math.isfinite(d) or d < 0 for d in s):
+            raise NoiseError("densities must be finite and not negative")
+    return [math.sqrt(sum(w * s[i] ** 2 for w, s in zip(weights, spectra))) for i in range(size)]
+
+
 def total(terms):
     """Root-sum-square of independent terms (V)."""
     if not terms:

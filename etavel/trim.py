@@ -10,11 +10,18 @@ The search is the trim logic's own rule, written here once for the benches:
   * Search B, SWAP = 1: the inputs are crossed; CMPOUT = 1 when V(VOP) - V(VON) is below vt1: too low.
   * The kept code is the mean of A and B, rounded half up: (A + B + 1) // 2.
   * A search that ends at code 0 or at the top code is flagged: the offset may lie outside the range.
+
+Each search ends on the highest code below its trip point, so the mean of the two leans a quarter code low of the
+best code (the code whose held output is nearest zero). The test mode centres it (plan: Budgets, residual after
+trim; findings L2, P2): with TM high a half unit on the SUMN array moves to VTH at TRIMEN, so the test frame's held
+output sits a quarter step below the normal frame's at every code (QUARTER) and the searches end a quarter code
+high. The searches run on the test frame; the kept code and the best code are judged on the normal frame (TM low).
 """
 import math
 
 BITS = 5
 TOP = (1 << BITS) - 1
+QUARTER = 0.25      # the test frame's held output less the normal frame's, in steps, negative: a quarter step low
 
 
 class TrimError(ValueError):
@@ -61,6 +68,39 @@ def searches(out0, bit_weights, vt0, vt1):
     a = sar(lambda code: held(code, out0, bit_weights) > vt0)
     b = sar(lambda code: not held(code, out0, bit_weights) < vt1)
     return {"a": a, "b": b, "kept": (a + b + 1) // 2, "flag": any(code in (0, TOP) for code in (a, b))}
+
+
+def test_frame(out0, bit_weights, shift=QUARTER):
+    """The test frame's held output at code 0 from the normal frame's (out0): a quarter step lower (shift in steps)."""
+    _finite(out0, shift)
+    return out0 - shift * step(bit_weights)
+
+
+def normal_frame(out0_test, bit_weights, shift=QUARTER):
+    """The normal frame's held output at code 0 from the test frame's: a quarter step higher (shift in steps)."""
+    _finite(out0_test, shift)
+    return out0_test + shift * step(bit_weights)
+
+
+def trials(decisions):
+    """The trial codes and SWAP levels that the trim logic drives for ten decisions (CMPOUT where each CMPCLK falls,
+    search A's five then search B's five), and its result: ([trial code at each CMPCLK], [SWAP at each CMPCLK],
+    {'a', 'b', 'kept', 'flag'}). Search A (SWAP low) keeps a bit on CMPOUT = 0, search B (SWAP high) on CMPOUT = 1.
+    A record that is not ten decisions of 0 or 1 raises."""
+    if len(decisions) != 2 * BITS or any(d not in (0, 1) for d in decisions):
+        raise TrimError(f"{len(decisions)} decisions {decisions!r}: not ten of 0 or 1")
+    codes, swaps, ends = [], [], []
+    for search in (0, 1):
+        code = 0
+        for bit in reversed(range(BITS)):
+            trial = code | 1 << bit
+            codes.append(trial)
+            swaps.append(search)
+            if decisions[len(codes) - 1] == search:
+                code = trial
+        ends.append(code)
+    a, b = ends
+    return codes, swaps, {"a": a, "b": b, "kept": (a + b + 1) // 2, "flag": any(c in (0, TOP) for c in ends)}
 
 
 def best(out0, bit_weights):

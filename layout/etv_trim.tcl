@@ -3,10 +3,12 @@
 # Units of 5 nm. Columns, left to right: RL | channel | C0 C1 (SUMP) | channel | C2 C3 (SUMN) | channel | RR;
 # rows -1..16, row pitch 3.69 um; RL, RR and rows -1, 16 are the dummy ring. C2 C3 mirror C1 C0 about the
 # centre channel: SUMP and SUMN have equal length and surroundings.
-# bit of each slot, rows 0..15 (D: shorted dummy on VSS). Pairs (C0,r) and (C1,15-r) hold the same bit,
-# so every bit's centroid is the array's centre; bit 0 has one unit and sits at (C0,15), the dummy at (C1,0).
+# bit of each slot, rows 0..15 (D: shorted dummy on VSS; H: the half unit). Pairs (C0,r) and (C1,15-r) hold the
+# same bit, so every bit's centroid is the array's centre; bit 0 has one unit and sits at (C0,15), the half unit
+# (1.44 um, 5 fF, on its own bottom-plate net BPH or BNH: the test mode's quarter step [L2, P2]) at (C1,0) in the
+# slot of a unit, under its column's strap; its bottom-plate line runs down beside the pad side of C1.
 set etv_trim_col0 {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0}
-set etv_trim_col1 {D 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
+set etv_trim_col1 {H 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
 
 proc etv_trim_rect {layer x1 y1 x2 y2} {
     box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
@@ -27,6 +29,21 @@ proc etv_trim_unit {g cx cy s} {
     }
 }
 
+# the half unit (its own generated cell hw) with the same top-plate centre (cx - 146 for s = 1) as a unit, so that
+# its column's strap covers it; its bottom-plate pad on the same side as the units' pads
+proc etv_trim_half {hw cx cy s} {
+    if {$s > 0} {
+        box values [expr {$cx - 330}] [expr {$cy - 184}] [expr {$cx - 330}] [expr {$cy - 184}]
+        getcell $hw
+    } else {
+        box values [expr {$cx - 38}] [expr {$cy - 184}] [expr {$cx - 38}] [expr {$cy - 184}]
+        getcell $hw h
+    }
+    if {[box values] != [list [expr {$cx - 330}] [expr {$cy - 184}] [expr {$cx + 330}] [expr {$cy + 184}]]} {
+        error "etv_trim: half unit at $cx $cy placed at [box values]"
+    }
+}
+
 # a dummy: top plate (met4) joined to its bottom-plate pad, so both plates are one net
 proc etv_trim_dummy {g cx cy s} {
     etv_trim_unit $g $cx $cy $s
@@ -38,6 +55,9 @@ proc draw_etv_trim {} {
     snap internal
     # unit: cap_mim_m3_1 w = l = 2.09 um (10 fF), the size the schematic gives every unit
     set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2.09 l 2.09]
+    # half unit: w = l = 1.44 um (the generator's own lower bound of 2 um is its default, not a rule: capm's
+    # minimum width is 1 um)
+    set hw [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.44 l 1.44 wmin 1.0 lmin 1.0]
     load etv_trim
     set py 738        ;# row pitch: 2.49 um plates, 1.2 um apart (capm spacing to a foreign met3 is 1.34 um)
     set ytop [expr {16 * $py}]
@@ -83,6 +103,7 @@ proc draw_etv_trim {} {
         set stub(P,$k) [expr {1950 + 160 * (4 - $k)}]
         set stub(N,$k) [expr {$xr - 2590 + 160 * (4 - $k)}]
     }
+    set yport [expr {$ybus(0) - 205}]
     foreach arr {P N} {
         foreach col {a b} {
             lassign $pos($arr,$col) cx s
@@ -94,6 +115,19 @@ proc draw_etv_trim {} {
                     # shorted dummy, plate joined to the ring dummy below it
                     etv_trim_dummy $g $cx $cy $s
                     etv_trim_rect metal3 [expr {$cx + $s * 250}] $ybot [expr {$cx + $s * 350}] $cy
+                    continue
+                }
+                if {$k eq "H"} {
+                    # half unit: a met3 tab from its pad to its own met2 line 0.9 um beyond the slot's centre
+                    # (0.18 um from bit 4's line), which runs down under the ring to the bottom edge: port BPH/BNH
+                    etv_trim_half $hw $cx $cy $s
+                    set hx [expr {$cx + $s * 360}]
+                    etv_trim_rect metal3 [expr {$cx + $s * 330}] [expr {$cy - 40}] [expr {$hx + $s * 35}] \
+                        [expr {$cy + 40}]
+                    etv_trim_rect via2 [expr {$hx - 28}] [expr {$cy - 28}] [expr {$hx + 28}] [expr {$cy + 28}]
+                    etv_trim_rect metal2 [expr {$hx - 30}] $yport [expr {$hx + 30}] [expr {$cy + 50}]
+                    box values [expr {$hx - 30}] $yport [expr {$hx + 30}] [expr {$yport + 60}]
+                    label [expr {$arr eq "P" ? "BPH" : "BNH"}] s metal2
                     continue
                 }
                 etv_trim_unit $g $cx $cy $s
@@ -128,7 +162,6 @@ proc draw_etv_trim {} {
 
     # bottom-plate lines (met2) down to their bus (met3) under the ring; a met2 stub from each bus to the
     # bottom edge is the port
-    set yport [expr {$ybus(0) - 205}]
     foreach arr {P N} name {BP BN} {
         for {set k 0} {$k < 5} {incr k} {
             set yb $ybus($k)

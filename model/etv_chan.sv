@@ -67,18 +67,20 @@ endmodule
 
 // ---- etv_trim: the two capacitor arrays --------------------------------------------------------------------------
 // With TRIMEN low every bottom plate sits at VTL and the arrays balance; with TRIMEN high the code's units of the
-// P array and the others of the N array move to VTH, so the output moves by STEP.(code - 15.5) at VOP - VON. The
-// charge moves in when TRIMEN rises and at once on a code change while TRIMEN is high.
+// P array and the others of the N array move to VTH, so the output moves by STEP.(code - 15.5) at VOP - VON. In test
+// mode (TM high) the N array's half unit moves to VTH too: QTM.STEP less, a quarter step, which centres the searches
+// (etavel/trim.py). The charge moves in when TRIMEN rises and at once on a code or TM change while TRIMEN is high.
 module etv_trim #(
-  parameter real STEP = 0.996e-3    // the trim step at VOP - VON, V a code
+  parameter real STEP = 0.996e-3,   // the trim step at VOP - VON, V a code
+  parameter real QTM = 0.25         // the test mode's shift, steps (the half unit over two units; blk_trim at tt 0.26)
 ) (
-  input  logic       trimen,
+  input  logic       trimen, tm,
   input  logic [4:0] t,
   output real        vt           // the arrays' share of the held output at VOP - VON, V
 );
-  // an unknown TRIMEN or code pin leaves the arrays' charge unknown: NaN, which the comparator turns into x
-  always @* vt = ^{trimen, t} === 1'bx ? $bitstoreal(64'h7ff8000000000000)
-                 : trimen === 1'b1 ? STEP * ($itor(t) - 15.5) : 0.0;
+  // an unknown TRIMEN, TM or code pin leaves the arrays' charge unknown: NaN, which the comparator turns into x
+  always @* vt = ^{trimen, tm, t} === 1'bx ? $bitstoreal(64'h7ff8000000000000)
+                 : trimen === 1'b1 ? STEP * ($itor(t) - 15.5 - (tm === 1'b1 ? QTM : 0.0)) : 0.0;
 endmodule
 
 // ---- etv_ota with etv_cf: the integrator, its reset and the SC CMFB ----------------------------------------------
@@ -101,10 +103,10 @@ module etv_ota #(
   parameter real VOS = -15.44e-3,  // held VOP - VON at code 0 with TRIMEN high, V
   parameter real STEP = 0.996e-3,   // trim step at VOP - VON, V
   parameter real VOCM = 1.297,      // the CMFB's target common mode, V (VDD - 0.5 V)
-  parameter real KCMFB = 0.25,    // share of the common-mode error removed by one PH2 refresh
+  parameter real KCMFB = 0.214,   // share of the common-mode error removed by one PH2 refresh
   parameter real ECM0 = -1.3,     // the common-mode error at power-up, V (outputs at VSS: -VOCM)
-  parameter real VOL = 0.05,      // lowest output, V
-  parameter real VOH = 1.7        // highest output, V
+  parameter real VOL = 0.054,     // lowest output, V (the model bench's OTA run at the corner)
+  parameter real VOH = 1.8        // highest output, V (the same run: VDD, where the pfet loads pull it)
 ) (
   input  real  vg, vt,
   input  logic rst, gon, ph2,
@@ -171,7 +173,7 @@ endmodule
 // pfet pair's common-mode range VCMLO..VCMHI or is unknown itself (NaN), or SWAP is unknown.
 module etv_cmp #(
   parameter real VCMP = 0.0,      // input offset, V (trip point of V(IA) - V(IB))
-  parameter real VCMLO = 0.3,     // common-mode range, V
+  parameter real VCMLO = 0.2,     // common-mode range, V (the model bench's comparator copies)
   parameter real VCMHI = 1.1
 ) (
   input  real  vop, von,
@@ -207,14 +209,17 @@ module etv_chan #(
   parameter real VOB = 0.533,     // buffer: output at OUTP = VOCM, V
   parameter real VOS = -15.44e-3, // held V(VOP) - V(VON) at code 0 with TRIMEN high, V (-15.5 steps: no own offset)
   parameter real STEP = 0.996e-3, // trim step at V(VOP) - V(VON), V
+  parameter real QTM = 0.25,      // trim: the test mode's shift of the held output, steps (held a quarter step low)
   parameter real VOCM = 1.297,    // CMFB: target common mode, V
-  parameter real KCMFB = 0.25,    // CMFB: share of the common-mode error removed by one PH2 refresh
+  parameter real KCMFB = 0.214,   // CMFB: share of the common-mode error removed by one PH2 refresh (Cr/(Cr + Cs) is
+                                  // 0.25; the OTA run, VOCM stepped, reads the loop's own share over two refreshes)
   parameter real ECM0 = -1.297,   // CMFB: outputs' common mode at power-up less VOCM, V (at VSS); 0: settled
-  parameter real VOL = 0.05,      // OTA: lowest output, V
-  parameter real VOH = 1.7,       // OTA: highest output, V
+  parameter real VDD = 1.8,       // supply, V: the OTA's highest output follows it
+  parameter real VOL = 0.054,     // OTA: lowest output, V (the model bench drives the OTA's outputs apart)
+  parameter real VOH = VDD,       // OTA: highest output, V (the same run: the pfet loads pull it to VDD at DC)
   parameter real VCMP = 0.0,      // comparator: input offset, V
-  parameter real VCMLO = 0.3,     // comparator: common-mode range, V
-  parameter real VCMHI = 1.1
+  parameter real VCMLO = 0.2,     // comparator: common-mode range, V (right decisions at +/-0.5 mV, model bench,
+  parameter real VCMHI = 1.1      // 0.2 to 1.2 V in 0.1 V steps)
 ) (
   input  real        inp, inn,
   input  logic       rst, gate, sgn, trimen, ph1, ph2, tm, swap, cmpclk,
@@ -226,7 +231,7 @@ module etv_chan #(
   logic gon;
   etv_rect #(.DT(DT), .GR(GR), .CSAT(CSAT), .NUT(NUT), .FR(FR)) xrect (.inp(inp), .inn(inn), .tm(tm), .vr(vr));
   etv_gate #(.DT(DT), .TWX(TWX)) xgate (.vr(vr), .gate(gate), .sgn(sgn), .vg(vg), .gon(gon));
-  etv_trim #(.STEP(STEP)) xtrim (.trimen(trimen), .t(t), .vt(vt));
+  etv_trim #(.STEP(STEP), .QTM(QTM)) xtrim (.trimen(trimen), .tm(tm), .t(t), .vt(vt));
   etv_ota #(.DT(DT), .RCF(RCF), .CSF(CSF), .AOTA(AOTA), .FU(FU), .ABUF(ABUF), .VOS(VOS), .STEP(STEP), .VOCM(VOCM),
             .KCMFB(KCMFB), .ECM0(ECM0), .VOL(VOL), .VOH(VOH))
     xota (.vg(vg), .vt(vt), .rst(rst), .gon(gon), .ph2(ph2), .outp(outp), .outn(outn));

@@ -69,6 +69,7 @@ module etv_frame_tb #(
   parameter real ALO = 0.1,       // first echo amplitude, V
   parameter real AHI = 0.4,       // last echo amplitude, V
   parameter real AB = 0.0,        // background amplitude, V
+  parameter int  NG = 6,          // gates in the frame (background first), as frame.inc's ngate
   parameter int  CODE = 16,       // trim code
   parameter real TD = 750.0,      // gate delay in each cycle, ns (echo peaks at 750 ns)
   parameter real CIN = 61.5e-15,  // the rectifier's input admittance a side at 14 MHz (model bench, tt)
@@ -88,28 +89,33 @@ module etv_frame_tb #(
   parameter real VOB = 0.533,
   parameter real VOS = -15.44e-3,
   parameter real STEP = 0.996e-3,
+  parameter real QTM = 0.25,      // the test mode's quarter step (no effect here: the normal frames run with TM low)
   parameter real VOCM = 1.297,
-  parameter real VOL = 0.05,
-  parameter real VOH = 1.7
+  parameter real VDD = 1.8,
+  parameter real VOL = 0.054,
+  parameter real VOH = VDD,
+  parameter real KCMFB = 0.214,
+  parameter real VCMLO = 0.2,
+  parameter real VCMHI = 1.1
 );
-  // frame timing (benches/inc/frame.inc): RST high to 200 ns, TRIMEN from 250 ns, six 1 us cycles from 300 ns, GATE
+  // frame timing (benches/inc/frame.inc): RST high to 200 ns, TRIMEN from 250 ns, NG 1 us cycles from 300 ns, GATE
   // 71.4 ns centred on TD, SGN high in the even cycles and after the sixth, PH2 pulses of 132.86 ns every 285.71 ns
   // from 152.86 ns ending before the last gate opens; the hold starts 100 ns after the last gate closes
   localparam real TFIRST = 300.0, TCYC = 1000.0, TGATE = 71.4;
-  localparam real THOLD = TFIRST + 5 * TCYC + TD + TGATE / 2 + 100.0;
+  localparam real THOLD = TFIRST + (NG - 1) * TCYC + TD + TGATE / 2 + 100.0;
   localparam real TEND = THOLD + 20.0;
   logic rst = 1'b1, gate = 1'b0, sgn = 1'b0, trimen = 1'b0, ph1 = 1'b0, ph2 = 1'b0;
   logic [4:0] t = CODE[4:0];
   real now, tc, topen;
   int k;
-  initial topen = TFIRST + 5 * TCYC + TD - TGATE / 2;
+  initial topen = TFIRST + (NG - 1) * TCYC + TD - TGATE / 2;
   always #(DT) begin
     now = $realtime;
     rst = now < 200.0;
     trimen = now >= 250.0;
     k = now < TFIRST ? 0 : $rtoi((now - TFIRST) / TCYC) + 1;
     tc = now - TFIRST - (k - 1) * TCYC;
-    gate = k >= 1 && k <= 6 && tc >= TD - TGATE / 2 && tc < TD + TGATE / 2;
+    gate = k >= 1 && k <= NG && tc >= TD - TGATE / 2 && tc < TD + TGATE / 2;
     sgn = k >= 2 && (k % 2 == 0 || k > 6);
     ph2 = now >= 152.86 && now - 152.86 - 285.71 * $floor((now - 152.86) / 285.71) < 132.86
           && 152.86 + 285.71 * $floor((now - 152.86) / 285.71) + 132.86 < topen - 20.0;
@@ -126,7 +132,9 @@ module etv_frame_tb #(
       etv_xdcr #(.DT(DT), .AE(A), .AB(AB), .CIN(CIN), .GIN(GIN)) xd (.inp(inp), .inn(inn));
       // the CMFB starts settled (ECM0 = 0), as the transistor benches seed it
       etv_chan #(.DT(DT), .GR(GR), .CSAT(CSAT), .NUT(NUT), .FR(FR), .TWX(TWX), .RCF(RCF), .CSF(CSF), .AOTA(AOTA),
-                 .FU(FU), .ABUF(ABUF), .VOB(VOB), .VOS(VOS), .STEP(STEP), .VOCM(VOCM), .VOL(VOL), .VOH(VOH), .ECM0(0.0))
+                 .FU(FU), .ABUF(ABUF), .VOB(VOB), .VOS(VOS), .STEP(STEP), .QTM(QTM), .VOCM(VOCM), .VDD(VDD), .VOL(VOL),
+                 .VOH(VOH), .KCMFB(KCMFB), .VCMLO(VCMLO), .VCMHI(VCMHI),
+                 .ECM0(0.0))
         dut (.inp(inp), .inn(inn), .rst(rst), .gate(gate), .sgn(sgn), .trimen(trimen), .ph1(ph1), .ph2(ph2),
              .tm(1'b0), .swap(1'b0), .cmpclk(1'b0), .t(t), .vop(vop), .von(von), .cmpout(cmpout));
       always #(DT) begin
@@ -135,7 +143,7 @@ module etv_frame_tb #(
           n = n + 1;
         end
         // the burst's peak at the rectifier's input in the last echo cycle
-        if ($realtime >= TFIRST + 5 * TCYC && (inp - inn > ain || inn - inp > ain))
+        if ($realtime >= TFIRST + (NG - 1) * TCYC && (inp - inn > ain || inn - inp > ain))
           ain = inp > inn ? inp - inn : inn - inp;
       end
       initial begin

@@ -73,3 +73,40 @@ def test_a_real_error_beside_reversals_still_fails(tmp_path):
                     "print v(nonesuch)\n.endc\n.end\n")
     with pytest.raises(spice.SpiceError):
         spice.run(deck, tmp_path, minutes=1, accounted=cosim.is_reversal)
+
+
+BEHIND_LOG = """XSPICE time is behind vtime:
+XSPICE 2.2e-05
+Cosim  2.2000001e-05
+tdone               =  2.286822e-05
+XSPICE time is behind vtime:
+XSPICE 2.3e-05
+Cosim  2.3000002e-05
+"""
+
+
+def test_behind_lines_are_counted():
+    assert cosim.behind(BEHIND_LOG) == 2
+    assert cosim.behind(LOG) == 0
+    assert cosim.behind(LOG + BEHIND_LOG) == 2
+    # counted apart from the reversals of the same log
+    assert len(cosim.reversals(LOG + BEHIND_LOG)) == 2
+
+
+@pytest.mark.parametrize("line", [
+    "Warning simulated event is in the past: 1.2e-06 < 1.3e-06",
+    "WARNING: output scheduled with impossible delay (-1e-12) at 2.2e-05/2.2e-05.",
+    "WARNING: client simulator requested output in the past: 2.2000000000000001e-05 < 2.2000000000000002e-05",
+])
+def test_each_dropped_event_warning_fails(line):
+    text = LOG + line + "\n" + BEHIND_LOG
+    assert cosim.dropped(text) == [line]
+    with pytest.raises(cosim.CosimError):
+        cosim.no_dropped_events(text)
+
+
+def test_a_log_with_no_dropped_event_passes():
+    assert cosim.dropped(LOG + BEHIND_LOG) == []
+    assert cosim.no_dropped_events(LOG + BEHIND_LOG) is None
+    # the warnings are not ngspice errors: the error scan alone would let them through
+    assert spice.errors("Warning simulated event is in the past: 1 < 2") == []

@@ -1,5 +1,6 @@
 """Known-answer tests of the model bench's arithmetic: the rectifier's soft maximum and its fit, the pole, the slope,
-the conversion gain and intercept of two frames, and the gain error."""
+the conversion gain and intercept of two frames, the gain error, the CMFB's refresh share and the comparator's
+window."""
 import math
 
 import pytest
@@ -112,3 +113,30 @@ def test_gain_err_pct_in_both_orders():
         modelfit.gain_err_pct(1.0, 0.0)
     with pytest.raises(modelfit.ModelFitError):
         modelfit.gain_err_pct(None, 1.0)
+
+
+def test_refresh_share():
+    # a quarter of the error removed at each refresh: -20, -15, -11.25 mV
+    assert modelfit.refresh_share([-20e-3, -15e-3, -11.25e-3]) == pytest.approx(0.25, rel=1e-9)
+    # unequal shares average geometrically: 0.5 then 0.1 gives 1 - sqrt(0.45)
+    assert modelfit.refresh_share([8e-3, 4e-3, 3.6e-3]) == pytest.approx(1 - 0.45 ** 0.5, rel=1e-9)
+    assert modelfit.refresh_share([8e-3, 7.2e-3, 3.6e-3]) == pytest.approx(1 - 0.45 ** 0.5, rel=1e-9)
+    for bad in ([-20e-3], [0.0, 1e-3], [-20e-3, 5e-3], [-20e-3, -25e-3], [-20e-3, float("nan")]):
+        with pytest.raises(modelfit.ModelFitError):
+            modelfit.refresh_share(bad)
+
+
+def test_window():
+    levels = [0.2, 0.3, 0.4, 0.5, 0.6]
+    assert modelfit.window(levels, [False, True, True, True, False]) == (0.3, 0.5)
+    assert modelfit.window(levels, [True, True, False, False, False]) == (0.2, 0.3)
+    assert modelfit.window(levels, [False, False, False, True, True]) == (0.5, 0.6)
+    for bad in ([False] * 5, [True, False, True, True, False], [True, True, True, False, True]):
+        with pytest.raises(modelfit.ModelFitError):
+            modelfit.window(levels, bad)
+    with pytest.raises(modelfit.ModelFitError):
+        modelfit.window(levels, [True, True])
+    with pytest.raises(modelfit.ModelFitError):
+        modelfit.window([0.2, 0.2, 0.4, 0.5, 0.6], [True] * 5)
+    with pytest.raises(modelfit.ModelFitError):
+        modelfit.window(levels, [1, 1, 1, 0, 0])

@@ -68,3 +68,58 @@ def test_total_is_root_sum_square_whatever_the_order():
 def test_garbled_input_fails(call):
     with pytest.raises(noise.NoiseError):
         call()
+
+
+# ---- the time weighting through a carrier cycle (noise under bursts, L1) ----
+
+def test_sine_dwell_of_one_level_is_the_whole_cycle():
+    assert noise.sine_dwell([0.2], 0.4) == pytest.approx([1.0])
+
+
+def test_sine_dwell_known_shares():
+    # levels 0 and peak: the edge at peak/2 is asin(0.5) = 30 degrees of the quarter cycle's 90: 1/3 and 2/3
+    assert noise.sine_dwell([0.0, 0.4], 0.4) == pytest.approx([1 / 3, 2 / 3], rel=1e-12)
+    # a sine spends more time near its peak than near zero: the upper of two levels takes the larger share
+    low, high = noise.sine_dwell([0.1, 0.3], 0.4)
+    assert high > low and low + high == pytest.approx(1.0)
+    assert low == pytest.approx(math.asin(0.5) / (math.pi / 2), rel=1e-12)
+
+
+def test_constant_density_through_the_cycle_gives_itself_back():
+    w = noise.sine_dwell([0.05, 0.15, 0.25, 0.35], 0.4)
+    flat = [40e-9, 41e-9, 60e-9]
+    assert noise.weighted([flat] * 4, w) == pytest.approx(flat, rel=1e-12)
+
+
+def test_two_unequal_halves_in_both_orders():
+    rest, steered = [40e-9, 40e-9], [64e-9, 80e-9]
+    expected = [math.sqrt((40e-9 ** 2 + 64e-9 ** 2) / 2), math.sqrt((40e-9 ** 2 + 80e-9 ** 2) / 2)]
+    assert noise.weighted([rest, steered], [0.5, 0.5]) == pytest.approx(expected, rel=1e-12)
+    assert noise.weighted([steered, rest], [0.5, 0.5]) == pytest.approx(expected, rel=1e-12)
+    # an unequal split moves the result toward the heavier side, whichever order the spectra come in
+    a = noise.weighted([rest, steered], [0.25, 0.75])
+    b = noise.weighted([steered, rest], [0.75, 0.25])
+    assert a == pytest.approx(b, rel=1e-12)
+    assert a[0] == pytest.approx(math.sqrt(0.25 * 40e-9 ** 2 + 0.75 * 64e-9 ** 2), rel=1e-12)
+    # a factor of 2 in one density is not lost: power-weighted, not amplitude-weighted
+    assert noise.weighted([[1.0, 1.0], [2.0, 2.0]], [0.5, 0.5])[0] == pytest.approx(math.sqrt(2.5))
+
+
+@pytest.mark.parametrize("call", [
+    lambda: noise.sine_dwell([], 0.4),
+    lambda: noise.sine_dwell([0.3, 0.1], 0.4),
+    lambda: noise.sine_dwell([0.1, 0.5], 0.4),
+    lambda: noise.sine_dwell([-0.1, 0.1], 0.4),
+    lambda: noise.sine_dwell([0.1], 0),
+    lambda: noise.sine_dwell([float("nan")], 0.4),
+    lambda: noise.weighted([[1e-9, 1e-9]], [0.5]),
+    lambda: noise.weighted([[1e-9, 1e-9], [1e-9]], [0.5, 0.5]),
+    lambda: noise.weighted([[1e-9, 1e-9], [1e-9, -1e-9]], [0.5, 0.5]),
+    lambda: noise.weighted([[1e-9, 1e-9], [1e-9, float("nan")]], [0.5, 0.5]),
+    lambda: noise.weighted([[1e-9, 1e-9]], [float("nan")]),
+    lambda: noise.weighted([], []),
+    lambda: noise.weighted([[1e-9, 1e-9], [1e-9, 1e-9]], [0.5]),
+])
+def test_garbled_weighting_input_fails(call):
+    with pytest.raises(noise.NoiseError):
+        call()

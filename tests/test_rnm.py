@@ -46,3 +46,16 @@ def test_frames_refuse_garbled_parameters(tmp_path):
     # a zero n.UT makes the soft maximum 0/0: no finite held output
     with pytest.raises(rnm.ModelError):
         rnm.frames({**IDEAL, "NA": 1, "NUT": 0.0}, tmp_path)
+
+
+def test_background_subtracts(tmp_path):
+    # background gates integrate with SGN low: a background lowers the held output by what it would hold alone
+    # (the integrator is linear and IDEAL has no offset), and an equal background cancels the echo
+    one = {**IDEAL, "NA": 1, "NG": 2}
+    echo = rnm.frames({**one, "ALO": 0.3, "AHI": 0.3}, tmp_path / "e")[0][1]
+    back = rnm.frames({**one, "ALO": 0.2, "AHI": 0.2}, tmp_path / "b")[0][1]
+    over = rnm.frames({**one, "ALO": 0.3, "AHI": 0.3, "AB": 0.2}, tmp_path / "o")[0][1]
+    equal = rnm.frames({**one, "ALO": 0.3, "AHI": 0.3, "AB": 0.3}, tmp_path / "q")[0][1]
+    assert 0 < over < echo
+    assert over == pytest.approx(echo - back, rel=0.01)
+    assert abs(equal) < 0.002 * echo

@@ -150,3 +150,58 @@ def test_logic_levels_and_code_from_pin_voltages():
         trim.logic_level(0.9, 1.8)
     with pytest.raises(trim.TrimError):
         trim.logic_code(pins[:4], 1.8)
+
+
+def test_test_frame_sits_a_quarter_step_low():
+    # 1 mV steps: the test frame's code-0 output is 0.25 mV below the normal frame's, and back
+    assert trim.test_frame(-0.0155, ideal()) == pytest.approx(-0.01575)
+    assert trim.normal_frame(-0.01575, ideal()) == pytest.approx(-0.0155)
+    # twice the step, twice the shift; a zero shift changes nothing
+    assert trim.test_frame(0.0, ideal(2 * STEP)) == pytest.approx(-0.0005)
+    assert trim.test_frame(0.0, ideal(), shift=0.0) == 0.0
+    with pytest.raises(trim.TrimError):
+        trim.test_frame(float("nan"), ideal())
+
+
+def _lean(shift):
+    """Mean and extremes of kept minus best over offsets swept across two codes and comparator offsets of +/-3 steps,
+    the searches on the test frame (shift) and the best code on the normal frame."""
+    diffs = []
+    for i in range(200):
+        out0 = -0.0155 + (i / 100.0) * STEP + 0.00001
+        for j in range(-30, 31):
+            vcmp = j * 0.1 * STEP + 0.00003
+            kept = trim.searches(trim.test_frame(out0, ideal(), shift), ideal(), vcmp, -vcmp)["kept"]
+            diffs.append(kept - trim.best(out0, ideal()))
+    return sum(diffs) / len(diffs), min(diffs), max(diffs)
+
+
+def test_quarter_step_centres_the_mean_of_the_two_searches():
+    mean, low, high = _lean(trim.QUARTER)
+    assert abs(mean) < 0.03 and (low, high) == (-1, 1)
+    # without the shift the kept code leans a quarter code low; a half step leans a quarter code high; the opposite
+    # sign (the test frame a quarter step high) leans half a code low
+    assert _lean(0.0)[0] == pytest.approx(-0.25, abs=0.03)
+    assert _lean(0.5)[0] == pytest.approx(0.25, abs=0.03)
+    assert _lean(-0.25)[0] == pytest.approx(-0.5, abs=0.03)
+
+
+def test_trials_follow_the_sar_on_the_decisions():
+    codes, swaps, end = trim.trials([0, 1, 0, 1, 0, 1, 0, 1, 0, 1])
+    assert codes == [16, 24, 20, 22, 21, 16, 24, 20, 22, 21]
+    assert swaps == [0] * 5 + [1] * 5
+    assert (end["a"], end["b"], end["kept"], end["flag"]) == (21, 21, 21, False)
+    # A keeps on 0 and B on 1: the same record read with the searches' roles swapped ends elsewhere
+    codes, _, end = trim.trials([1, 0, 1, 0, 1, 0, 1, 0, 1, 0])
+    assert codes == [16, 8, 12, 10, 11, 16, 8, 12, 10, 11]
+    assert (end["a"], end["b"], end["kept"]) == (10, 10, 10)
+    # unequal ends in both orders: the mean rounds half up either way; an end at the rails flags
+    assert trim.trials([0, 0, 1, 1, 1, 1, 1, 1, 1, 1])[2]["kept"] == (24 + 31 + 1) // 2
+    assert trim.trials([1, 1, 1, 1, 1, 0, 0, 1, 1, 1])[2] == {"a": 0, "b": 7, "kept": 4, "flag": True}
+    assert trim.trials([0, 0, 1, 1, 0, 1, 1, 0, 0, 1])[2] == {"a": 25, "b": 25, "kept": 25, "flag": False}
+
+
+@pytest.mark.parametrize("decisions", [[0] * 9, [0] * 11, [0] * 9 + [2], [0] * 9 + [None]])
+def test_trials_reject_a_garbled_record(decisions):
+    with pytest.raises(trim.TrimError):
+        trim.trials(decisions)

@@ -38,8 +38,9 @@ xbc cods 0 0 vdd vdd codo sky130_fd_sc_hd__buf_2
 vrepo repo 0 {vrep}
 xoo sumpo sumno outpo outno hi rsto_b hi lo vocmo vbco iboo vdd 0 etv_ota
 xco sumpo sumno outpo outno repo rsto_b vdd 0 etv_cf
-xso codo codo codo codo codo treno vtlo vtho bp4 bp3 bp2 bp1 bp0 bn4 bn3 bn2 bn1 bn0 vdd 0 etv_trimsw
-xto sumpo sumno bp4 bp3 bp2 bp1 bp0 bn4 bn3 bn2 bn1 bn0 0 etv_trim
+* TM low: normal mode, the half units at VTL
+xso codo codo codo codo codo treno lo vtlo vtho bp4 bp3 bp2 bp1 bp0 bn4 bn3 bn2 bn1 bn0 bph bnh vdd 0 etv_trimsw
+xto sumpo sumno bp4 bp3 bp2 bp1 bp0 bn4 bn3 bn2 bn1 bn0 bph bnh 0 etv_trim
 xbuo outpo outno vopo vono ibbo vdd 0 etv_buf
 clpo vopo 0 2p
 clno vono 0 2p

@@ -1,5 +1,6 @@
 // Test mode of the real-number model (etv_chan): after a CMFB warm-up and one test frame, the held output with TRIMEN
-// high is VOS + STEP x code, and the comparator trips at VCMP (SWAP low) and -VCMP (SWAP high). Prints name = value.
+// high is VOS + STEP x code with TM low (held0, held20) and a quarter step lower with TM high (held0tm, held20tm: the
+// half unit, QTM = 0.25), and the comparator trips at VCMP (SWAP low) and -VCMP (SWAP high). Prints name = value.
 `timescale 1ns/1ps
 module etv_chan_testmode_tb #(
   parameter int WARM = 30         // PH2 refreshes before the test frame
@@ -42,14 +43,22 @@ module etv_chan_testmode_tb #(
     end
     sgn = 1'b1;
     #200;
+    $display("held0tm_mv = %.5f", 1000.0 * (vop - von));
+    // TM falls in the hold (the gate is shut): the half unit returns, and the held output is the normal mode's
+    tm = 1'b0;
+    #50;
     $display("held0_mv = %.5f", 1000.0 * (vop - von));
     t = 5'd20;
     #50;
     $display("held20_mv = %.5f", 1000.0 * (vop - von));
-    // code 12 holds 0 mV: below VCMP = 0.5 mV (CMPOUT 0); code 13 holds 1 mV: above (1)
+    tm = 1'b1;
+    #50;
+    $display("held20tm_mv = %.5f", 1000.0 * (vop - von));
+    // the decisions in test mode: code 12 holds -0.25 mV, code 13 0.75 mV, code 11 -1.25 mV
+    // code 12: below VCMP = 0.5 mV (CMPOUT 0); code 13: above (1)
     decide(1'b0, 5'd12, d); $display("a12 = %0d", d);
     decide(1'b0, 5'd13, d); $display("a13 = %0d", d);
-    // SWAP high: CMPOUT = 1 when VOP - VON < -VCMP: code 11 (-1 mV) gives 1, code 12 (0 mV) gives 0
+    // SWAP high: CMPOUT = 1 when VOP - VON < -VCMP: code 11 gives 1, code 12 gives 0
     decide(1'b1, 5'd11, d); $display("b11 = %0d", d);
     decide(1'b1, 5'd12, d); $display("b12 = %0d", d);
     $finish;
