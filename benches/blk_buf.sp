@@ -5,8 +5,8 @@
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-* IBB and VOCM from the channel's own reference on its own supply (its lines run from about 9.5 uA at ss_cold to 13 uA
-* at ff_hot, not an ideal 10 uA); IBR and IBO end in nfet diodes as in their blocks
+* IBB and VOCM from the channel's own reference on its own supply (IBB, half a bias line, runs from about 4.8 uA at
+* ss_cold to 6.6 uA at ff_hot, not an ideal 5.5 uA); IBR and IBO end in nfet diodes as in their blocks
 xbias vddb 0 ibr ibo ibb vocm vbc vtl vth etv_bias
 xdr ibr ibr 0 0 sky130_fd_pr__nfet_01v8 w=6.54 l=1 ad=1.9 as=1.9 pd=13.66 ps=13.66
 xdo ibo ibo 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

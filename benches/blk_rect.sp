@@ -116,7 +116,7 @@ ac lin 1 14meg 14meg
 let g14 = mag(v(xdut.oa)-v(xdut.ob))/mag(v(inp)-v(inn))
 echo "g_14mhz = $&g14"
 destroy all
-ac dec 20 100k 3g
+ac dec 20 10k 3g
 let gdb = db((v(xdut.oa)-v(xdut.ob))/(v(inp)-v(inn)))
 meas ac gmax max gdb
 let g3 = gmax - 3

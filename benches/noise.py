@@ -42,6 +42,8 @@ vhi hi 0 {{vdd}}
 vlo lo 0 0
 * ---- 1: bias, rectifier and the transducer's source network; RECT into the gate block, switch on ----
 xb1 VDDA 0 ibr1 ibo1 ibb1 vocm1 vbc1 vtl1 vth1 etv_bias
+* IBO1 unused (circuits 4 and 6 have their own bias blocks): into a noiseless resistor
+rx1 ibo1 0 40k noisy=0
 vcm1 cmi1 0 0.9 ac 1
 * vdf1: a 0 V source in the P side's return, excited only to measure the burst's share at the pair's gates
 vdf1 cmp1 cmi1 dc 0 ac 0
@@ -76,17 +78,20 @@ xw3 lo lo lo lo lo hi lo vtl1 vth1 b3p4 b3p3 b3p2 b3p1 b3p0 b3n4 b3n3 b3n2 b3n1 
 xt3 tp3 tn3 b3p4 b3p3 b3p2 b3p1 b3p0 b3n4 b3n3 b3n2 b3n1 b3n0 b3ph b3nh 0 etv_trim
 vtn3 tn3 0 0.4
 * ---- 4: hold: OTA, Cf, trim arrays and buffer into 2 pF; summing nodes held at REP's level through noiseless
-* 1 GOhm, the SC CMFB seeded at its settled state through noiseless 1 GOhm (both open above a few kHz) ----
+* 1 GOhm, the SC CMFB seeded at its settled state through noiseless 1 GOhm (both open above a few kHz); its own bias
+* block, so that the OTA and the buffer each have a whole bias line as in the channel ----
+xb4 VDDA 0 ibr4 ibo4 ibb4 vocm4 vbc4 vtl4 vth4 etv_bias
+rx4 ibr4 0 40k noisy=0
 v4r rep4 0 0.4
 rdp4 sp4 rep4 1e9 noisy=0
 rdn4 sn4 rep4 1e9 noisy=0
 xc4 sp4 sn4 op4 on4 rep4 lo VDDA 0 etv_cf
 xw4 lo lo lo lo lo hi lo vtl1 vth1 b4p4 b4p3 b4p2 b4p1 b4p0 b4n4 b4n3 b4n2 b4n1 b4n0 b4ph b4nh VDDA 0 etv_trimsw
 xt4 sp4 sn4 b4p4 b4p3 b4p2 b4p1 b4p0 b4n4 b4n3 b4n2 b4n1 b4n0 b4ph b4nh 0 etv_trim
-xo4 sp4 sn4 op4 on4 hi lo lo lo vocm1 vbc1 ibo1 VDDA 0 etv_ota
-binit4 ci4 0 v={{v(vbc1) + 0.5*(v(op4) + v(on4)) - v(vocm1)}}
+xo4 sp4 sn4 op4 on4 hi lo lo lo vocm4 vbc4 ibo4 VDDA 0 etv_ota
+binit4 ci4 0 v={{v(vbc4) + 0.5*(v(op4) + v(on4)) - v(vocm4)}}
 rinit4 ci4 xo4.vctl 1e9 noisy=0
-xbf4 op4 on4 vop4 von4 ibb1 VDDA 0 etv_buf
+xbf4 op4 on4 vop4 von4 ibb4 VDDA 0 etv_buf
 cl4p vop4 0 2p
 cl4n von4 0 2p
 * ---- 5: the buffer's gain, by .ac around the outputs' common mode ----
@@ -98,7 +103,10 @@ cl5p vop5 0 2p
 cl5n von5 0 2p
 * ---- 6: the OTA in a gate: Cf, the trim arrays and noiseless input resistors (R, set after 2) from REP's level;
 * vin6 in series with the OTA's SUMP input refers the output noise to the OTA's input: the density e_n whose
-* integral through R lands on Cf (the summing node follows e_n, so R carries e_n/R) ----
+* integral through R lands on Cf (the summing node follows e_n, so R carries e_n/R); its own bias block ----
+xb6 VDDA 0 ibr6 ibo6 ibb6 vocm6 vbc6 vtl6 vth6 etv_bias
+rx6r ibr6 0 40k noisy=0
+rx6b ibb6 0 40k noisy=0
 v6r rep6 0 0.4
 r6p rep6 sp6 21k noisy=0
 r6n rep6 sn6 21k noisy=0
@@ -106,8 +114,8 @@ vin6 sp6 sp6o dc 0 ac 1
 xc6 sp6 sn6 op6 on6 rep6 lo VDDA 0 etv_cf
 xw6 lo lo lo lo lo hi lo vtl1 vth1 b6p4 b6p3 b6p2 b6p1 b6p0 b6n4 b6n3 b6n2 b6n1 b6n0 b6ph b6nh VDDA 0 etv_trimsw
 xt6 sp6 sn6 b6p4 b6p3 b6p2 b6p1 b6p0 b6n4 b6n3 b6n2 b6n1 b6n0 b6ph b6nh 0 etv_trim
-xo6 sp6o sn6 op6 on6 hi lo lo lo vocm1 vbc1 ibo1 VDDA 0 etv_ota
-binit6 ci6 0 v={{v(vbc1) + 0.5*(v(op6) + v(on6)) - v(vocm1)}}
+xo6 sp6o sn6 op6 on6 hi lo lo lo vocm6 vbc6 ibo6 VDDA 0 etv_ota
+binit6 ci6 0 v={{v(vbc6) + 0.5*(v(op6) + v(on6)) - v(vocm6)}}
 rinit6 ci6 xo6.vctl 1e9 noisy=0
 .end
 """
@@ -151,8 +159,10 @@ def main():
         session.cmd("alter vcm1 ac=0\nalter vdf1 ac=1\nac lin 1 14meg 14meg")
         share = spice.need(spice.values(session.cmd("let gsh = mag(v(xr1.ga) - v(xr1.gb))/mag(v(inp) - v(inn))\n"
                                                     "print gsh")), "gsh")[0]
-        session.cmd("alter vdf1 ac=0\nalter vcm1 ac=1\nalter ist1 dc=1e-6")
-        k_st = spice.need(spice.values(session.cmd("op\nlet kst = (v(xr1.ga) - v(xr1.gb))/1e-6\nprint kst")), "kst")[0]
+        # k_st from a small steering current (10 nA: 2 to 40 mV at the gates for bias resistors of 0.2 to 2 MOhm); at
+        # 1 uA a 2 MOhm pair put volts at the gates, the switches' junctions clamped them and k_st read low
+        session.cmd("alter vdf1 ac=0\nalter vcm1 ac=1\nalter ist1 dc=1e-8")
+        k_st = spice.need(spice.values(session.cmd("op\nlet kst = (v(xr1.ga) - v(xr1.gb))/1e-8\nprint kst")), "kst")[0]
         if not 1e4 < k_st < 1e7 or not 0.5 < share <= 1:
             raise noise.NoiseError(f"steering not understood: {k_st:g} V/A at the gates, burst share {share:g}")
         session.cmd("alter ist1 dc=0")
@@ -167,8 +177,12 @@ def main():
         for sign in (1, -1):
             for k, u in enumerate(LEVELS):
                 session.cmd(f"alter ist1 dc={sign * peak * u / k_st:.6e}")
-                steered_at.append(spice.need(spice.values(session.cmd("op\nlet dd = v(rect1) - v(rep1)\nprint dd")),
-                                             "dd")[0])
+                dd, dg = spice.need(spice.values(session.cmd("op\nlet dd = v(rect1) - v(rep1)\n"
+                                                             "let dg = v(xr1.ga) - v(xr1.gb)\nprint dd dg")), "dd", "dg")
+                # the gates must sit where the burst puts them at this phase (the steering is linear only if nothing
+                # clamps them): a check that fails rather than a figure from the wrong operating point
+                noise.check_steering(dg, sign * peak * u, peak)
+                steered_at.append(dd)
                 f_b, s_b = spectrum(session, folder, "v(rect1,rep1)", f"rect_burst_{'p' if sign > 0 else 'n'}{k}")
                 if s_steered and f_b != f_steered:
                     raise noise.NoiseError("the steered spectra do not share one frequency grid")

@@ -14,12 +14,16 @@ xmsg_p ga tmb gb VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad={0.29*20} as={0.29*2
 
 * ---- AC coupling and gate bias ------------------------------------------------------------
 * the inputs are AC-coupled and re-biased, so the pair's bias does not depend on the input common mode
-* Cc = 1 pF against about 60 fF of gate: 0.95 of the input reaches the gates; with RB = 200 kOhm
-* the high-pass corner is 0.8 MHz (the burst lies at 14 +/- 3.5 MHz); RB's noise at the gate 3 nV/rtHz
-xcca INP ga sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xccb INN gb sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xrba ga vgcm VSS sky130_fd_pr__res_high_po w=0.35 l=204.6
-xrbb gb vgcm VSS sky130_fd_pr__res_high_po w=0.35 l=204.6
+* Cc = 1.5 pF against the gate and RB's own capacitance: 0.94 of the input reaches the gates at 14 MHz (noise bench
+* gate_share, tt); RB = 2.0 MOhm puts the high-pass corner at 53 kHz (the burst lies at 14 +/- 3.5 MHz). RB's noise
+* at the gate is 4kT.Re(RB || 1/(jw.Cc)), which falls as 1/(RB.Cc^2) above the corner: the frame's signed gates weigh
+* RECT - REP most between 0.2 and 5 MHz, where RB = 200 kOhm with 1 pF (corner 0.8 MHz) was the largest term of the
+* rectifier's noise under bursts (half the density at 0.5 MHz). 2 MOhm took that term from 351 to 285 uV at ff_hot,
+* and 1.5 pF to 271 uV (noise bench). RB's capacitance costs 2 MHz of bandwidth at ss_cold (66.5 MHz, bound 65)
+xcca INP ga sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xccb INN gb sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+xrba ga vgcm VSS sky130_fd_pr__res_high_po w=0.35 l=2046
+xrbb gb vgcm VSS sky130_fd_pr__res_high_po w=0.35 l=2046
 * replica of one input device at about 1/12 of its current (MG, RTR), fed from VDD through RTP: the pair's sources
 * rest at VS = VGCM - VGS(M1), about (VDD - VGCM).RTR/(RTP + RTR), a ratio of matched resistors times a level that
 * follows VDD as the drains' lowest point (0.6.VDD less the swing) does, with no PTAT part: 0.258 V at ss_cold,
@@ -32,36 +36,50 @@ xmg vgcm vgcm srp VSS sky130_fd_pr__nfet_01v8 w=1.82 l=0.5 ad={0.29*1.82} as={0.
 xrtr srp VSS VSS sky130_fd_pr__res_high_po w=0.35 l=120
 
 * ---- gain stage ----------------------------------------------------------------------------
-* input pair: gm/ID 18, L 0.5, 29 uA each at tt (gm 542 uS, 1/gm 1.85 kOhm against an RS half of 4.6 kOhm)
+* input pair: gm/ID 18, L 0.5, 29 uA each at tt (gm 542 uS, 1/gm 1.85 kOhm against an RS half of 4.7 kOhm)
 xm1a oa ga sa VSS sky130_fd_pr__nfet_01v8 w=21.8 l=0.5 ad={0.29*21.8} as={0.29*21.8} pd={2*21.8+0.58} ps={2*21.8+0.58}
 xm1b ob gb sb VSS sky130_fd_pr__nfet_01v8 w=21.8 l=0.5 ad={0.29*21.8} as={0.29*21.8} pd={2*21.8+0.58} ps={2*21.8+0.58}
-* degeneration: two halves RSA, RSB of 4.63 kOhm (tt; 5.10 ss_cold, 4.08 ff_hot) from each source to the one tail at
-* T, and loads RL = 23.8 kOhm, matched res_high_po: g = (RL || RC)/(RS half + 1/gm) x 0.95 = 2.33 at 14 MHz (blk_rect
-* g_14mhz, tt). The shared tail's noise current splits equally to both sides (common mode, which REP's replica on M
-* cancels in RECT - REP); two tails at SA and SB each put theirs mostly into one side's RL, and under a burst that side
-* carries RECT [L1]: RECT - REP under a full-scale burst fell from 61.5 to 47.1 nV/rtHz at 14 MHz at ff_hot (the noise
-* bench's time-weighted density; the rectifier's term 435 to 350 uV). RL to VDD: no load device needing headroom;
-* the rising output (the one the max pair follows) has 0.6..0.8 V of resistor drop to use
-xrsa sa t VSS sky130_fd_pr__res_high_po w=0.35 l=4.4
-xrsb sb t VSS sky130_fd_pr__res_high_po w=0.35 l=4.4
-xrla VDD oa VSS sky130_fd_pr__res_high_po w=0.35 l=23.68
-xrlb VDD ob VSS sky130_fd_pr__res_high_po w=0.35 l=23.68
-* common-mode sense: 2 x 153 kOhm (tt) between the outputs; M feeds the CM loop and the replica pair. Their thermal
-* noise at M (about 35 nV/rtHz, 85 C) reaches REP alone and is now the largest term of RECT - REP under a burst
-xrca oa m VSS sky130_fd_pr__res_high_po w=0.35 l=153.2
-xrcb ob m VSS sky130_fd_pr__res_high_po w=0.35 l=153.2
-* tail: one device for both sides, gm/ID 20, L 1, 58 uA at tt (VDSAT 0.069 V at tt, 0.085 V at ff_hot with 72 uA): at
+* degeneration: two halves RSA, RSB of 4.72 kOhm (tt; 5.20 ss_cold, 4.16 ff_hot) from each source to the one tail at
+* T, and loads RL = 37.1 kOhm with the bleed sources below, matched res_high_po: g = (RL || RC)/(RS half + 1/gm) x
+* 0.94 = 2.30 at 14 MHz (blk_rect g_14mhz, tt). The shared tail's noise current splits equally to both sides (common
+* mode, which REP's replica on M cancels in RECT - REP); two tails at SA and SB each put theirs mostly into one side's
+* RL, and under a burst that side carries RECT [L1]: RECT - REP under a full-scale burst fell from 61.5 to 47.1
+* nV/rtHz at 14 MHz at ff_hot (the noise bench's time-weighted density; the rectifier's term 435 to 350 uV). RL to
+* VDD: the rising output (the one the max pair follows) has 0.23 V (ss_cold) to 0.38 V (ff_hot) left above it at a 400
+* mV burst for the bleed sources
+xrsa sa t VSS sky130_fd_pr__res_high_po w=0.35 l=4.5
+xrsb sb t VSS sky130_fd_pr__res_high_po w=0.35 l=4.5
+xrla VDD oa VSS sky130_fd_pr__res_high_po w=0.35 l=36.3
+xrlb VDD ob VSS sky130_fd_pr__res_high_po w=0.35 l=36.3
+* bleed sources: 9.3 uA of each side's 28.5 uA at tt (7.6 ss_cold, 11.6 ff_hot), gm/ID 10.5, L 1, VDSAT 0.16 V (0.14
+* ss_cold, 0.20 ff_hot), so RL carries only the rest and can be 1.5 x longer for the same 0.4.VDD drop. That lets RC
+* be 3 x shorter at the same load RL || RC = 21.4 kOhm and the same linear range (each side's current still covers its
+* swing current). Their gates come from VBP through RBP/CBP (1.07 MOhm, 1 pF: 0.14 MHz), which keeps DP's and IBR's
+* noise, common to both and not cancelled once a burst steers the pair, out of the gates' band
+xmbla oa vbpf VDD VDD sky130_fd_pr__pfet_01v8 w=9.24 l=1 ad={0.29*9.24} as={0.29*9.24} pd={2*9.24+0.58} ps={2*9.24+0.58}
+xmblb ob vbpf VDD VDD sky130_fd_pr__pfet_01v8 w=9.24 l=1 ad={0.29*9.24} as={0.29*9.24} pd={2*9.24+0.58} ps={2*9.24+0.58}
+xrbp vbp vbpf VSS sky130_fd_pr__res_high_po w=0.35 l=1077
+xcbp vbpf VDD sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* common-mode sense: 2 x 50.7 kOhm (tt) between the outputs; M feeds the CM loop and the replica pair. Their thermal
+* noise at M, 4kT.RC/2, reaches REP alone: at 2 x 153 kOhm (RL 24.5 kOhm, no bleed) it was 46 % of RECT - REP's
+* density under a burst (about 35 nV/rtHz at M at 85 C); at 2 x 50.7 kOhm the density under a burst is 39.9 nV/rtHz at
+* ff_hot, was 47.1 (noise bench rect_burst_14mhz_nv; the bleeds add 14 % of it). Lower RC needs more bleed, whose
+* noise then grows as fast: 2 x 40 kOhm with 12 uA bleeds gave the same density
+xrca oa m VSS sky130_fd_pr__res_high_po w=0.35 l=50
+xrcb ob m VSS sky130_fd_pr__res_high_po w=0.35 l=50
+* tail: one device for both sides, gm/ID 20, L 1, 57 uA at tt (VDSAT 0.069 V at tt, 0.085 V at ff_hot with 70 uA): at
 * gm/ID 18 the hot low-supply corners left no room between the tail's VDSAT and the pair's at a 400 mV burst
-xmta t qt VSS VSS sky130_fd_pr__nfet_01v8 w=162.4 l=1 ad={0.29*162.4} as={0.29*162.4} pd={2*162.4+0.58} ps={2*162.4+0.58}
-* tail master (1/6 of the tail, same gm/ID): 10.4 uA at tt, about 4 uA from RQ (tracks VDD/R, as the needed
-* 0.4.VDD/RL does), 2.6 uA from MPQ and 4 uA from the CM amplifier
+xmta t qt VSS VSS sky130_fd_pr__nfet_01v8 w=189.7 l=1 ad={0.29*189.7} as={0.29*189.7} pd={2*189.7+0.58} ps={2*189.7+0.58}
+* tail master (1/7 of the tail, same gm/ID; 1/6 before the bleeds, whose 1.4 uA of master current they pay for):
+* 8.7 uA at tt, about 2.7 uA from RQ (tracks VDD/R, as RL's 0.4.VDD/RL does), 2.2 uA from MPQ (tracks IBR, as the
+* bleeds do) and 3.9 uA from the CM amplifier
 xdt q q VSS VSS sky130_fd_pr__nfet_01v8 w=27.1 l=1 ad={0.29*27.1} as={0.29*27.1} pd={2*27.1+0.58} ps={2*27.1+0.58}
 * RC filter to the tail's gate (50 kOhm into 1 pF and the tail's 0.7 pF of gate: 1.8 MHz): keeps the master's
 * and mirrors' noise off the outputs at 14 MHz and is the CM loop's dominant pole
 xrf q qt VSS sky130_fd_pr__res_high_po w=0.35 l=50.4
 xcf qt VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xrq VDD q VSS sky130_fd_pr__res_high_po w=0.35 l=307.3
-xmpq q vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1.74 l=1 ad={0.29*1.74} as={0.29*1.74} pd={2*1.74+0.58} ps={2*1.74+0.58}
+xrq VDD q VSS sky130_fd_pr__res_high_po w=0.35 l=450
+xmpq q vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1.25 l=1 ad={0.29*1.25} as={0.29*1.25} pd={2*1.25+0.58} ps={2*1.25+0.58}
 
 * ---- common-mode loop ----------------------------------------------------------------------
 * VREF = 0.6.VDD (3 uA); the loop (ME1/ME2) sets the tail current so that M = VREF: 0.97 V at ss_cold, 1.08 V at tt,
@@ -125,5 +143,5 @@ cw_xr xr VSS 3f
 cw_ga ga VSS 3f
 cw_gb gb VSS 3f
 cw_m m VSS 3f
-* current from VDD 139.9 uA at tt, 112.6 at ss_cold, 174.9 at ff_hot (blk_rect, IBR from etv_bias; budget 150 uA)
+* current from VDD 136.4 uA at tt, 110.3 at ss_cold, 169.4 at ff_hot (blk_rect, IBR from etv_bias; budget 150 uA)
 .ends etv_rect

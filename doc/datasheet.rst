@@ -239,10 +239,24 @@ Tester procedure
 5. Reject the row if FLAG = 1: a search ended at code 0 or 31, so the offset may lie outside the trim's range (about
    +/-15.5 mV at the output). Also reject a kept code of 0 or 31.
 6. Check the offset after trim: with DONE high the channel holds the test frame at the kept code (TRIMEN high, PH1/PH2
-   at rest); sample V(VOP) - V(VON) with the column ADC. In the trim bench (extracted core, tt, 5 samples) it lay
-   within -0.67 to +0.12 mV. Reject the row beyond +/-3 mV (the specification's residual).
+   at rest); sample V(VOP) - V(VON) with the column ADC. This is the test mode's output, which carries the searches'
+   quarter step: add a quarter of a step (about 0.26 mV) to it; step 7's normal frame at the fused code reads the
+   residual itself. Reject the row beyond +/-3 mV (the specification's residual).
 7. Fuse the code into FUSE[4:0], set TEST = 0 (normal mode: T4..T0 = FUSE) and run a normal frame with the
    transmitter off: the held output is the offset after trim in the normal frame.
+
+**Why the test mode's output sits a quarter step low.** Each search ends on the highest code below its trip point,
+so the mean of the two (rounded half up, the specification's rule) would lean a quarter code low on average. In test
+mode a 5 fF half unit on SUMN moves to VTH with TRIMEN (a quarter of a step, since a code moves one 10 fF unit on
+each array), so the searches end a quarter step high and the kept code is centred on the best code: about an eighth
+of the rows keep a code one below the best and an eighth one above, the worst rounding 0.75 step (Records, the trim
+search over 200 seeded offsets). In normal mode the half unit rests at VTL and a matching half unit on SUMP keeps both
+summing nodes equal.
+
+**Noise beside the residual.** No transient shows noise: the test frame's own noise, frozen into the held output
+that the searches read (about 0.3 mV rms at the output at 27 C), and the comparator's noise at each decision (about
+0.26 mV rms, an estimate) move the kept code in silicon. The model-search record draws both and judges the residual
+at the kept code: sigma 0.48 mV and worst 1.26 mV over 200 rows, within the 3 mV row (model, Records).
 
 The code is found at the tester's temperature and supply (27 C and 1.8 V in the specification) and holds over supply
 and temperature because the trim step is a resistor ratio of a PTAT plus CTAT reference: the step stays within 0.85 to

@@ -435,3 +435,98 @@ Benches that run the channel as it runs (findings L3, L4, L16 to L19)
     0.2 V, the lowest level tried, decides at every corner) from the model bench's block runs.
 60. **The logic bench's cost rose from 65 to about 210 s** with the cases of finding L17 (four rows and three runs,
     each with the 18.3 us warm-up). Not cut.
+
+Bias flat over temperature, power, and the noise under bursts (findings L1, L5, L8, P5)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+61. **The bias lines were PTAT** (8.2 / 10.9 / 15.0 uA at ss_cold / tt / ff_hot): power at ff_hot 1.37 mW and the
+    rectifier's follower starved at ss_cold. Fix: each line is a CTAT current (VGS/R3: two stacked weak-inversion
+    nfet diodes, W 24 / L 1, copied onto R3 by a follower) plus a PTAT share of the core's current, about two parts
+    to one, through one pfet that all three lines copy: 10.81 / 10.94 / 11.09 uA at -20 / 27 / 85 C at tt, 9.53 to
+    9.71 uA at ss, 12.68 to 13.11 uA at ff (blk_bias at each temperature, schematic): within 3.4 % at each process.
+    Three tries failed first: a pfet diode in the string's current copy left its source device in triode (VTH - VTL
+    0.128 V at ss_cold); equal weights of a strong-inversion CTAT (w 12, l 2) stayed PTAT (+18 % over temperature at
+    tt, a VGS at a PTAT current is nearly flat); the CTAT follower into a plain pfet diode put the follower in triode
+    at ss_cold (+17 %). The level-shifted diode (RSH) gives the follower 0.14 V at ss_cold.
+62. **RECT's output impedance moved by 42 to 54 Ohm over the swing** with the flat lines and the follower's source at
+    W 39 (blk_rect's new rect_rout_swing_ohm: 41.6 / 53.7 / 43.0 Ohm at tt / ss_cold / ff_hot against R/500 =
+    42 Ohm): the shunt falls from 32 to 12 uA while RECT sources Ra's 21 uA. W 52 gave 17 to 20 Ohm but the max pair,
+    nearer moderate inversion, rounded its corner more (nonlinearity 2.76 % at ff_hot against 2.47 %, extracted
+    core). Fix: W 45: 26.0 / 28.7 / 27.8 Ohm, nonlinearity 2.59 % at ff_hot.
+63. **The noise row was taken at rest** (L1): 381 uV at ff_hot, where the max pair averages the gain stage's two
+    sides. The noise bench now takes .noise at six steered levels through a quarter cycle on each side (a noiseless
+    DC current between the pair's gates), weights each by the time the carrier spends there, assumes a full-scale
+    burst in every gate, and adds the OTA's input noise in the gates: on the committed circuit before the mends below
+    it read 458.5 uV at tt and 582.5 uV at ff_hot under bursts.
+64. **The OTA in the gates was first referred to RECT - REP**, which counted the OTA noise's direct feed-through to
+    the output (not held) and read 588 uV at ff_hot for that term alone. Fix: referred to the OTA's own input and
+    integrated through R like RECT - REP: 246 uV.
+65. **Two tails put their noise into one side each**: under a burst that side carries RECT, so the tails' current
+    noise into RL reached RECT - REP (steered density 61.5 nV/rtHz at 14 MHz, rectifier term 435 uV, ff_hot). Fix:
+    one tail shared by both sides at the midpoint of a split RS: its noise is common mode and REP's replica on M
+    cancels it: 47.1 nV/rtHz and 350 uV at ff_hot.
+66. **A capacitive common-mode sense** (2 x 500 kOhm with 2 x 40 fF) to cut the sense resistors' noise at M only
+    moved the steered density from 45.5 to 44.0 nV/rtHz at ff_hot and cut the gain stage's bandwidth to 60.3 /
+    43.8 MHz (ff_hot / ss_cold) against the row's 65 MHz. Not kept.
+
+Stretch rows (nonlinearity 1.5 %, residual 1.5 mV)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Attempts toward the stretch rows, which gate nothing; each with its figure (extracted core).
+
+67. **Nonlinearity**, before these mends 1.78 / 1.07 / 2.63 % (tt / ss_cold / ff_hot). The main term is the max
+    pair's rounded corner over about n.UT, divided by the gain ahead of it. Attempt 1, the follower's source at W 39
+    with the flat bias lines: 2.47 % at ff_hot. Attempt 2, W 52 (the max pair nearer moderate inversion): 2.76 %.
+    Attempt 3, W 45 with the shared tail (kept for rect_rout_swing): 1.84 / 1.25 / 2.59 %. Met at ss_cold only. A
+    larger gain ahead of the pair (g from 2.3 to about 3.5) would divide the corner further, at the gain stage's
+    headroom at ss_cold (+/-0.45 V a side at 400 mV today) and bandwidth; not tried.
+68. **Residual**, before these mends 1.24 / 0.60 / 1.92 mV worst over 10 samples (tt / ss_cold / ff_hot). Attempt 1,
+    the centred search (items 49 to 54): at ff_hot 0.20 to 1.76 mV over 10 samples, one above 1.5 mV (``signoff sim
+    signoff/etavel.toml residual --corner ff_hot``, the tree of 13:45 with the flat bias lines, before the noise
+    mends). The rest at ff_hot is the drift of the channel's offset from 27 C and 1.8 V (the nominal channel's
+    kept code holds 1.37 mV at ff_hot); the whole run's figures are in the README.
+
+The OTA's noise, and the noise bench's bias (findings L1, P5)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+69. **The OTA's first-stage loads carried 84 % of its input noise** (per-device .noise in the noise bench's
+    circuit, tt, 2 MHz: 24.1 nV/rtHz input-referred for each nfet load, thermal 20 and flicker 13.4, against 10.0 for
+    each pfet of the pair). Their drain noise current is set by their current, not their gm/ID or length (a 9/1 and
+    an 18/2 load at the same current gave the same thermal term); a larger area only cuts the flicker part. Fix: the
+    loads source-degenerated (0.1 V; gm R about 1.7), the second stage's common source degenerated by the same drop
+    so that the loads still set its current (differentially that node is a virtual ground, so gm2 stays), the tail
+    from 20 to 30 uA with the Miller capacitors from 0.65 to 0.97 pF and the nulling resistors to 4.5 kOhm (GBW 75 to
+    91 MHz, differential margin 70.7 / 76.1 / 74.8 deg at ss_cold / tt / ff_hot, common-mode 85 to 103 deg). The
+    OTA's current is unchanged (blk_ota 192.9 uA at tt with 0.15 V of degeneration). Attempts that failed on the
+    way: the tail x1.8 with 18/2 loads and a 75/2 second stage (margin 36 deg at tt: Rz had not followed Cc, and the
+    longer second stage loads the Miller node); 40/2 loads with a 150/2 second stage (40 deg, common mode 38.6 deg);
+    0.4 V of degeneration (x1 at 1.14 V, the output chopper nearly off: 37 deg); 0.2 V with a standard 5/0.15
+    chopper (36.2 deg at ss_cold: VT 0.91 V with body effect, 0.55 MOhm). A low-threshold chopper allowed 0.15 V
+    (about 13-fold less load noise power) but is not one of the specification's devices (nfet_01v8, pfet_01v8,
+    cap_mim_m3_1, res_high_po): the chopper stays nfet_01v8 at W 10 and the degeneration at 0.1 V.
+70. **The noise bench ran its two OTAs, and its two buffers, from one bias line each.** The hold circuit's and the
+    gate circuit's OTAs shared IBO1 (each got about half its current: a 10.7 uA tail where the channel has 20.7 uA),
+    so the OTA's terms were estimated at half bias. Fix: each of those circuits has its own etv_bias, as each channel
+    has; the unused lines end in noiseless resistors. On the same circuit the OTA-in-the-gates term fell from 169 to
+    89 uV and the total from 407 to 378 uV at ff_hot (noise bench, schematic).
+
+Power at every corner (finding L8)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+71. **Power at ff_hot was 1.243 mW with the flat lines** (power bench, schematic; 1.37 mW with the PTAT lines): the
+    1.98 V supply alone adds 10 %, the lines ran 20 % above tt (the res corner: at the ff process and 27 C they are
+    10.4 uA with typical res_high_po and 12.4 uA at the low corner; the fet corner alone gives -4 %), and the bias
+    block drew 81.5 uA at tt (104 uA at ff_hot) against the plan's 50 uA. Fix: the bias block's own current halved
+    (R1 124 um, IREF 2.6 uA, every mirror and the temperature-flat sum at half current with the densities kept) and
+    IBB half a line (5.5 uA) into the buffer's 1:4 sinks (22 uA a side at tt): 0.761 / 0.566 / 1.037 mW at tt /
+    ss_cold / ff_hot (power bench, schematic), the bias block 51.1 uA at tt with its lines. The lines stay flat within
+    1.6 / 0.9 / 2.3 % over -20 to 85 C at the tt / ss / ff process, VTH - VTL 0.2273 V at tt. The buffer then
+    settles a 0.5 V step into 2 pF to 0.5 mV in 71 ns at ss_cold (38 ns before), its gain unchanged (buf_gain 0.832
+    to 0.843). Three tries on the way: the buffer's sinks at 1:2 (the same current, 6.4 uA more at ff_hot than half a
+    line); R1 alone (IREF fell to 0.475 of its value, MN1 deeper in weak inversion: VREF -9 mV, the step -1.2 %,
+    VOCM +17 mV, VBC +20 mV); the sum's pfet at W 5 (the lines 17 % low: the width fell in another of the kit's model
+    bins; kept at W 10 with the copies doubled). The lines' spread over process was left: the rectifier's gain
+    follows 1/R and rect_gain keeps only about 2.7 % of room at ff_hot.
+72. **The warm-up at ss_cold grew to 19.3 us** (startup bench; row warmup 15 us) with the OTA's degeneration at
+    0.15 V and a low-threshold output chopper. With 0.1 V and the nfet_01v8 chopper (item 69) it is 11.9 us (startup
+    bench, ss_cold, with the halved bias).

@@ -152,3 +152,16 @@ def total(terms):
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise NoiseError(f"term {name} is not a noise figure: {value!r}")
     return math.sqrt(sum(v ** 2 for v in terms.values()))
+
+
+def check_steering(measured, wanted, peak, tol=0.02):
+    """The gates' differential voltage at a steered operating point (measured, V) against the one the burst puts there
+    at that phase (wanted, V): within tol of the peak, or NoiseError (a clamped or mis-scaled steering gives densities
+    at the wrong operating point). Returns measured."""
+    _positive(peak=peak, tol=tol)
+    for name, value in (("measured", measured), ("wanted", wanted)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise NoiseError(f"{name} must be a number, not {value!r}")
+    if abs(measured - wanted) > tol * peak:
+        raise NoiseError(f"steering missed: {measured:.4f} V at the gates for {wanted:.4f} V")
+    return measured

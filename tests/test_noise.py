@@ -123,3 +123,28 @@ def test_two_unequal_halves_in_both_orders():
 def test_garbled_weighting_input_fails(call):
     with pytest.raises(noise.NoiseError):
         call()
+
+
+# ---- the steering check of the noise bench (a clamped or mis-scaled steering must fail, not give a figure) ----
+
+def test_steering_on_target_passes_both_signs():
+    assert noise.check_steering(0.3712, 0.3700, 0.375) == 0.3712
+    assert noise.check_steering(-0.3712, -0.3700, 0.375) == -0.3712
+
+
+@pytest.mark.parametrize("measured, wanted", [
+    (0.3700 * 1.33, 0.3700),    # over-steered by a third (k_st read low: the gates clamped at 1 uA)
+    (0.3700, 0.3700 * 1.33),    # the same in the other order
+    (0.3700, -0.3700),          # swapped sign
+    (0.3700 / 2, 0.3700),       # half
+])
+def test_steering_off_target_fails(measured, wanted):
+    with pytest.raises(noise.NoiseError):
+        noise.check_steering(measured, wanted, 0.375)
+
+
+@pytest.mark.parametrize("args", [(float("nan"), 0.37, 0.375), (0.37, None, 0.375), (0.37, 0.37, 0.0),
+                                  ("0.37", 0.37, 0.375)])
+def test_garbled_steering_input_fails(args):
+    with pytest.raises(noise.NoiseError):
+        noise.check_steering(*args)

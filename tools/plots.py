@@ -141,7 +141,8 @@ def sweep(run):
     save(fig, "curve_trim.png", "signoff run signoff/etavel.toml, bench trim, tt, 5 samples; extracted core")
 
 
-NOISE_TERMS = [("resistors_uv", "input resistors"), ("rect_uv", "rectifier"), ("ktc_uv", "reset kT/C"),
+NOISE_TERMS = [("resistors_uv", "input resistors"), ("rect_rest_uv", "rectifier at rest"),
+               ("rect_burst_uv", "rectifier, bursts"), ("ota_gate_uv", "OTA in the gates"), ("ktc_uv", "reset kT/C"),
                ("trim_uv", "trim switches"), ("hold_uv", "OTA and buffer in hold")]
 
 
@@ -151,10 +152,10 @@ def noise(run):
     width = 0.25
     for k, corner in enumerate(CORNERS):
         found = log_of(folder(run, "noise", corner))
-        values = spice.need(found, *(name for name, _ in NOISE_TERMS), "vn_uv")
+        values = spice.need(found, *(name for name, _ in NOISE_TERMS), "vn_rest_uv", "vn_burst_uv")
         ax.bar([i + (k - 1) * width for i in range(len(values))], values, width, color=COLOURS[corner], label=corner)
-    ax.set_xticks(range(len(NOISE_TERMS) + 1), [label for _, label in NOISE_TERMS] + ["total"], fontsize=7,
-                  rotation=15)
+    ax.set_xticks(range(len(NOISE_TERMS) + 2), [label for _, label in NOISE_TERMS] + ["total, rest", "total, bursts"],
+                  fontsize=6, rotation=20)
     ax.axhline(400, color="tab:red", lw=0.6, ls="--")
     ax.set(ylabel="output noise, rms (uV)", title="Noise estimate by term (.noise and kT/C)")
     ax.legend(fontsize=7)
@@ -176,15 +177,22 @@ TABLE = [
     ("hold_kick", "Largest change between neighbouring 5 ns means in the hold", "PH1/PH2 at rest",
      "extracted core"),
     ("hold_cm_drift", "Outputs' common-mode drift over the hold", "PH1/PH2 at rest", "extracted core"),
-    ("noise", "Output noise, rms", "estimate: .noise and kT/C", "schematic"),
+    ("noise", "Output noise, rms", "estimate: .noise and kT/C, worse of rest and full-scale bursts", "schematic"),
     ("power", "Power over a frame", "clocks running", "extracted core"),
+    ("power_corners", "Power over a frame, every corner", "clocks running; the trim logic's clock not counted",
+     "extracted core"),
+    ("rect_rout_swing", "Change of RECT's output impedance over its swing", "RECT from REP to REP + 0.45 V",
+     "schematic"),
     ("stability", "Phase margin, differential loop", "worse of hold and integrate", "extracted Cf"),
     ("cm_stability", "Phase margin, common-mode loop", "", "extracted Cf"),
     ("startup", "Bias start-up", "1 us supply ramp from zero", "schematic"),
     ("warmup", "Outputs' common mode within 1 mV after power-up", "PH1/PH2 running, no seed", "extracted core"),
     ("sum_cap_match", "abs(C(SUMP) - C(SUMN))", "drawn core", "extracted core"),
     ("trim_search", "Distance of the kept code from the best code of a sweep", "logic in d_cosim, from power-up", "extracted core"),
+    ("trim_search_process", "The same at the ss and ff process", "27 C, 1.8 V, nominal", "extracted core"),
     ("model_gain", "Model's conversion gain against the transistors", "", "model and extracted core"),
+    ("model_subtraction", "Model's background subtraction against the transistors (1 = at a bound)",
+     "300 over 300 mV (0.5 mV), 300 over 200 mV (3 %)", "model and extracted core"),
 ]
 
 

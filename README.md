@@ -36,8 +36,11 @@ searches with the model, the crossed corners): [Records](doc/records.rst).
                                                               |
  CLK, RST_N, TEST, SEN, FUSE[4:0], column timing --[etv_trim_ctrl]-- RST GATE SGN TRIMEN PH1 PH2 TM SWAP CMPCLK
                                                                       T4..T0 to the channel; DONE FLAG SOUT
- [etv_bias]: beta-multiplier reference with start-up; IBR, IBO, IBB (10 uA each), VOCM = VDD - 0.5 V, VBC,
-             VTL/VTH = a resistor ratio of a PTAT plus CTAT reference (0.23 V apart, flat over supply and temperature)
+ [etv_bias]: beta-multiplier reference with start-up; IBR, IBO, IBB (about 11 uA each, a CTAT VGS/R plus a PTAT
+             share, flat over temperature), VOCM = VDD - 0.5 V, VBC, VTL/VTH = a resistor ratio of a PTAT plus CTAT
+             reference (0.23 V apart, flat over supply and temperature)
+ [etv_trim]: besides the arrays, a 5 fF half unit on each summing node; in test mode the SUMN one moves to VTH, so
+             the searches end a quarter step high and the kept code (their mean) is centred on the best code
  Drawn and extracted: etv_gate, etv_cf, etv_trim (the arrays; their decoder etv_trimsw stays schematic).
 ```
 
@@ -189,6 +192,8 @@ blk_buf, blk_bias); VDD is 1.62 to 1.98 V everywhere.
 | SUMN | inout | summing node | top plates of the SUMN array (31 units of 10 fF) |
 | BP4..BP0 | in | VTL or VTH | bottom plates of the SUMP array; bit k has 2^k units |
 | BN4..BN0 | in | VTL or VTH | bottom plates of the SUMN array; bit k has 2^k units |
+| BPH | in | VTL | bottom plate of the SUMP half unit (5 fF), kept at VTL: it balances BNH's capacitance on SUMN |
+| BNH | in | VTL or VTH | bottom plate of the SUMN half unit (5 fF): VTH in test mode, a quarter step down at the output |
 | VSS | ground | 0 V | no schematic device uses it |
 
 **etv_trimsw** (`cells/etv_trimsw.spice`)
@@ -197,10 +202,12 @@ blk_buf, blk_bias); VDD is 1.62 to 1.98 V everywhere.
 |---|---|---|---|
 | T4..T0 | in | 0 / VDD | trim code, T4 the most significant bit |
 | TRIMEN | in | 0 / VDD | low: every bottom plate at VTL; high: BPk to VTH where Tk is high, BNk to VTH where Tk is low |
+| TM | in | 0 / VDD | test mode: with TRIMEN high, BNH to VTH (the searches' quarter step) |
 | VTL | in | 0.30 V at tt | low trim level from etv_bias |
 | VTH | in | 0.53 V at tt (VTL + 0.23 V) | high trim level from etv_bias |
 | BP4..BP0 | out | VTL or VTH | to etv_trim's SUMP array |
 | BN4..BN0 | out | VTL or VTH | to etv_trim's SUMN array |
+| BPH, BNH | out | VTL or VTH | to etv_trim's half units: BPH always at VTL, BNH at VTH while TM and TRIMEN are high |
 | VDD | supply | 1.62 to 1.98 V | decoder logic only, no idle current |
 | VSS | ground | 0 V | |
 
@@ -220,7 +227,7 @@ blk_buf, blk_bias); VDD is 1.62 to 1.98 V everywhere.
 
 | Port | Dir | Level / range | Meaning |
 |---|---|---|---|
-| VOP | in | 0.3 to 1.1 V; test-mode common mode 0.35 V ss_cold, 0.55 V tt, 0.75 V ff_hot | buffer output |
+| VOP | in | decides at common modes of 0.2 to 1.1 V at tt, 0.2 to 0.7 V at ss_cold, 0.2 to 1.2 V at ff_hot (model bench's block runs, +/-0.5 mV through 1 kOhm and 2 pF; 0.2 V the lowest tried); test-mode common mode 0.35 V ss_cold, 0.55 V tt, 0.75 V ff_hot | buffer output |
 | VON | in | as VOP | buffer output |
 | SWAP | in | 0 / VDD | high crosses the inputs |
 | CMPCLK | in | 0 / VDD | decides on the rising edge; low resets the StrongARM; no static current when stopped low or high |
