@@ -16,14 +16,12 @@ xmb1 IBO IBO VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps
 xmb2 vbp IBO VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; mirror 1:0.5, 5 uA into the pfet diode (current budget)
 xmb3 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58   ; gm/ID 14, L 2: 0.083 uA/um at 5 uA, same density as the tail
 
-* tail: 30 uA, moderate inversion so that it saturates with 0.2 V at ss_cold, input at 0.4 V. 1.5 x the 20 uA of the
-* first cut for the input noise (findings L1, P5): the pair's gm and the loads' current both scale with it, so every
-* first-stage term of the input-referred noise power falls as 1/I; the second stage keeps its current (loads below),
-* so blk_ota's current is unchanged (192.9 uA tt, 157.9 ss_cold, 237.8 ff_hot). Stability bench, at REP + 0.102 V of
-* input common mode: tail 31.1 uA and 0.40 V across it at tt, 25.5 uA and 0.23 V at ss_cold (0.25 V with 20 uA);
-* at sf_cold_lv (slow pfet, -20 C, 1.62 V) the first cut kept 0.19 V at 0.4 V of input common mode and the
-* common-mode margin was down to 41 degrees at 0.45 V (design notes, items 9 and 46): not rerun at sf_cold_lv
-xmt tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=360 l=2 ad=104.4 as=104.4 pd=720.58 ps=720.58  ; gm/ID 14, L 2, 30 uA (6 x mb3's density): high ro, so the summing nodes' common mode barely moves the tail current
+* tail: 20 uA, moderate inversion so that it saturates with 0.2 V at ss_cold, input at 0.4 V. With the 240 um pair
+* it keeps 0.22 V at ss_cold and 0.19 V at sf_cold_lv (slow pfet, -20 C, 1.62 V) at 0.4 V of input common mode, and
+* 0.14 V at sf_cold_lv at 0.45 V, where the common-mode margin is down to 41 degrees (design notes, items 9 and 46).
+* 30 uA (W 360) cut the input noise further but moved the residual at ss_cold to 3.5 mV in one sample of ten
+* (design notes, item 77)
+xmt tail vbp VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; gm/ID 14, L 2, 20 uA: high ro, so the summing nodes' common mode barely moves the tail current
 
 * input chopper: SGN=1 SUMP->g1 SUMN->g2; SGN=0 crossed. nfets, the node is at 0.2-0.85 V. The pair's gates and the
 * first stage's outputs swap together, so the first stage's offset changes sign with SGN and the signal's does not [R1]
@@ -33,7 +31,7 @@ xc3 SUMP sgnb g2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xc4 SUMN sgnb g1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; matched to xc1
 
 * input pair, n-well tied to the common source (no body effect: |VGS| 1.00 V at ss_cold, 1.03 V at sf_cold_lv)
-xmp1 x1 g1 tail tail sky130_fd_pr__pfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; W 240, L 0.5, 120 um2: weak inversion, gm/ID 17.3 at 15.5 uA (gm 0.27 mS tt), VSG 0.91 V tt, 1.01 V ss_cold; offset sigma 0.83 mV
+xmp1 x1 g1 tail tail sky130_fd_pr__pfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; W 240, L 0.5, 120 um2: deeper weak inversion, VSG 34 mV lower for the tail's headroom (CM loop at sf_cold_lv); offset sigma 0.83 mV
 xmp2 x2 g2 tail tail sky130_fd_pr__pfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58  ; matched to xmp1
 
 * first-stage loads, source-degenerated; their gates at the common mode of x1, x2 (resistive sense): defines the
@@ -44,15 +42,15 @@ xmp2 x2 g2 tail tail sky130_fd_pr__pfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.
 * gave the same thermal term). The degeneration divides that current by (1 + gm R)^2, about 7 at 0.1 V (13 at 0.15 V),
 * and adds 4kT/R (gm R / (1 + gm R))^2. At 0.15 V the input-referred density was 18.4 nV/rtHz against 37.2 (tt, 2 MHz;
 * loads 6.9 each against 24.1, their resistors 6.4 each, pair 8.4 each); kept at 0.1 V for the output chopper's
-* headroom (below): the noise bench's OTA-in-the-gates term reads 65.5 / 49.3 / 88.6 uV at tt / ss_cold / ff_hot
-xmn1 x1 cm1 s1 VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58      ; gm/ID 17, L 1, 15.5 uA: 1 uA/um, the density ref. for mn3/mn4 (W ratio 5 at 5 x the current)
-xmn2 x2 cm1 s2 VSS sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58      ; matched to xmn1
-xrd1 s1 VSS VSS sky130_fd_pr__res_high_po w=1 l=19.5       ; about 6.5 k: 0.10 V at 15.5 uA, gm R 1.7; more drop lifts x1 past what a standard-VT output chopper passes at ss_cold
-xrd2 s2 VSS VSS sky130_fd_pr__res_high_po w=1 l=19.5       ; matched to xrd1
+* headroom (below): with the 20 uA tail the noise bench's OTA-in-the-gates term reads 79.5 / 105.8 uV at tt / ff_hot
+xmn1 x1 cm1 s1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58      ; gm/ID 16, L 1, 10 uA: 1 uA/um, the density ref. for mn3/mn4 (W ratio 7.5 at 7.5 x the current)
+xmn2 x2 cm1 s2 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58      ; matched to xmn1
+xrd1 s1 VSS VSS sky130_fd_pr__res_high_po w=1 l=29.3       ; about 9.7 k: 0.10 V at 10 uA, gm R 1.6; more drop lifts x1 past what a standard-VT output chopper passes at ss_cold
+xrd2 s2 VSS VSS sky130_fd_pr__res_high_po w=1 l=29.3       ; matched to xrd1
 * the second stage's common source: xrd3 carries 2 x 5 x the load current at 1/10 of xrd1, the same drop, so x1 sets
 * the second stage's current as the undegenerated pair did; differentially s3 is a virtual ground (gm2 kept), while
-* the second stage's common-mode gm falls (common-mode margin 85-103 deg over the three corners against 62 tt and 67 ss_cold undegenerated)
-xrd3 s3 VSS VSS sky130_fd_pr__res_high_po w=4 l=7.3         ; about 0.6 k: 0.1 V at the second stage's 2 x 78 uA (tt)
+* the second stage's common-mode gm falls (common-mode margin 92-106 deg over the three corners against 62 tt and 67 ss_cold undegenerated)
+xrd3 s3 VSS VSS sky130_fd_pr__res_high_po w=4 l=8.2         ; about 0.67 k: 0.1 V at the second stage's 2 x 75 uA
 xrc1 x1 cm1 VSS sky130_fd_pr__res_high_po_0p35 l=900      ; 1.0 MOhm: common-mode sense, costs little first-stage gain
 xrc2 x2 cm1 VSS sky130_fd_pr__res_high_po_0p35 l=900      ; matched to xrc1
 
@@ -61,24 +59,24 @@ xrs x1 RST x2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 
 * output chopper between the first stage and the second stage's gates. With 0.2 V of degeneration below the loads a
 * 5/0.15 nfet at x1 had VT 0.91 V at ss_cold (body effect) and 0.55 MOhm, which cut the differential margin to
-* 36 deg; with 0.1 V a 10/0.15 nfet keeps 70.7 / 76.1 / 74.8 deg at ss_cold / tt / ff_hot (stability bench)
+* 36 deg; with 0.1 V a 10/0.15 nfet keeps 66.8 / 71.6 / 66.4 deg at ss_cold / tt / ff_hot (stability bench)
 xo1 x1 SGN y1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58     ; W 10: Ron into the Miller node, its pole above the loop's unity gain at ss_cold
 xo2 x2 SGN y2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58     ; matched to xo1
 xo3 x1 sgnb y2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; matched to xo1
 xo4 x2 sgnb y1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58    ; matched to xo1
 
-* second stage: nfet common source at the loads' density (5 x 15 uA), pfet loads from the CMFB; the loads run at
+* second stage: nfet common source at the loads' density (7.5 x 10 uA), pfet loads from the CMFB; the loads run at
 * 1 uA/um, the density of the 10/1 pfet diode at 10 uA that makes VBC
-xmn3 OUTP y1 s3 VSS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58   ; gm/ID 17, L 1, 78 uA tt (64 ss_cold, 96 ff_hot): gm2 1.34 mS for the non-dominant pole; L 2 here and in the loads (150/2, 40/2) cut the margin to 40 deg
+xmn3 OUTP y1 s3 VSS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58   ; gm/ID 16, L 1, 75 uA: gm2 1.2 mS for the non-dominant pole; L 2 here and in the loads (150/2, 40/2) cut the margin to 40 deg
 xmn4 OUTN y2 s3 VSS sky130_fd_pr__nfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58   ; matched to xmn3
 xmp3 OUTP VCTL VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 ; gm/ID 11, L 1, Vdsat 0.17: 0.25 V left at the top of the swing
 xmp4 OUTN VCTL VDD VDD sky130_fd_pr__pfet_01v8 w=75 l=1 ad=21.75 as=21.75 pd=150.58 ps=150.58 ; matched to xmp3
 
 * Miller compensation with nulling resistors
-xcc1 y1 z1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22          ; 0.97 pF, 1.5 x for 1.5 x gm1: GBW 75-91 MHz (stability bench; need 40), loop's unity 54-63 MHz, PM 70.6-76 deg
-xcc2 y2 z2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22          ; matched to xcc1
-xrz1 z1 OUTP VSS sky130_fd_pr__res_high_po w=1 l=13        ; about 4.5 k: LHP zero near the output pole; l 12: PM 77.6 ss_cold, l 16: 42; l 13 trades 6 deg for a lower noise peak near 80 MHz
-xrz2 z2 OUTN VSS sky130_fd_pr__res_high_po w=1 l=13        ; matched to xrz1
+xcc1 y1 z1 sky130_fd_pr__cap_mim_m3_1 w=18 l=18          ; 0.65 pF: with the 240 um pair at 20 uA, PM 66-72 deg over corners with the degenerated loads (stability bench)
+xcc2 y2 z2 sky130_fd_pr__cap_mim_m3_1 w=18 l=18          ; matched to xcc1
+xrz1 z1 OUTP VSS sky130_fd_pr__res_high_po w=1 l=16        ; about 5.5 k: LHP zero near the output pole
+xrz2 z2 OUTN VSS sky130_fd_pr__res_high_po w=1 l=16        ; matched to xrz1
 
 * estimated wire loads
 cw_g1 g1 VSS 5f
@@ -89,8 +87,7 @@ cw_y1 y1 VSS 5f
 cw_y2 y2 VSS 5f
 cw_op OUTP VSS 10f
 cw_on OUTN VSS 10f
-* current at tt: IBO 10 + pfet bias diode 5 + tail 30 + second stage 2 x 75 = 195 uA (blk_ota, schematic: 192.9 uA
-* tt, 157.9 ss_cold, 237.8 ff_hot; the 20 uA tail and undegenerated loads gave 192.6 at tt)
+* current at tt: IBO 10.8 + pfet bias diode 5.4 + tail 21.6 + second stage 2 x 81 = about 200 uA
 .ends etv_ota_core
 
 * ---------------------------------------------------------------------------------------------
