@@ -42,7 +42,9 @@ Block diagram
                                                               |
    CLK, RST_N, TEST, SEN, FUSE[4:0], column timing --[etv_trim_ctrl]-- RST GATE SGN TRIMEN PH1 PH2 TM SWAP
                                                                         CMPCLK T4..T0 to the channel; DONE FLAG SOUT
- [etv_bias]: self-biased reference with start-up; bias lines, VOCM = VDD - 0.5 V, trim levels VTL/VTH (0.23 V apart)
+ [etv_bias]: self-biased reference with start-up; bias lines flat over temperature, VOCM = VDD - 0.5 V, trim levels
+             VTL/VTH (0.23 V apart); etv_trim also holds a 5 fF half unit on each summing node for test mode's
+             quarter step
 
 Pins
 ----
@@ -56,7 +58,7 @@ in test mode it sequences the test frame itself from CLK (it takes no strobe fro
 ========  =====  ===================================================  ============================================
 Pin       Dir    Level                                                Function
 ========  =====  ===================================================  ============================================
-VDD       sup    1.62 to 1.98 V                                       0.90 mW at tt over a frame
+VDD       sup    1.62 to 1.98 V                                       0.72 mW at tt over a frame
 VSS       gnd    0 V
 INP, INN  in     common mode 0.9 V; 40 to 400 mV peak differential    the echo burst, from the transducer through
                  at 14 MHz                                            5 kOhm; AC-coupled inside
@@ -134,12 +136,12 @@ Rules:
   A PH2 edge in the hold would move the held output by about 5 mV at tt and up to 16 mV over corners for 10 to
   15 ns (blk_ota; design review K1).
 - **The ADC samples in the hold**, from 100 ns after the last gate's close, at any time: the hold is free of clock
-  kicks (largest change between neighbouring 5 ns means: 0.006 mV, extracted core, ff_hot) and droops at most
-  0.060 mV over 5 us.
+  kicks (largest change between neighbouring 5 ns means: 0.005 mV, extracted core, ff_hot) and droops at most
+  0.013 mV over 5 us.
 - **SGN** changes only while GATE is low and stays high from the sixth cycle to the end of the hold.
 - **Warm-up after power-up** (design review K5): the switched-capacitor CMFB has no DC path; give the channel at least
   15 us of PH1/PH2 clocks after the supply is up before its first frame (the outputs' common mode is within 1 mV
-  after 9.9 to 10.7 us, extracted core). The trim logic does this itself in test mode (18.3 us).
+  after 9.9 to 11.6 us, extracted core). The trim logic does this itself in test mode (18.3 us).
 
 **Test mode** (sequenced by the trim logic; clock counts from the CLK edge where TM rises, at 56 MHz; the
 tester holds the \*_C pins low; each output changes on a rising CLK edge):
@@ -207,8 +209,10 @@ Trim and residual
 -----------------
 
 The trim bench (``signoff run signoff/etavel.toml``, bench trim, tt, 5 samples, extracted core): the logic runs in
-ngspice's d_cosim from power-up, keeps its code, and a tester model then sweeps codes 0 to 31 in the same hold. The
-kept code equals the best code in four samples and lies one below it in one (the search's half-step bias).
+ngspice's d_cosim from power-up, keeps its code, and a tester model then drops TM (the quarter step returns) and
+sweeps codes 0 to 31 in the same hold, so the best code is the normal mode's. The kept code equals the best code in
+four samples and lies one below it in one; at the ss and ff process (27 C, 1.8 V, nominal) it lies one below in both,
+where the nominal channel's zero sits a quarter code from a boundary (design notes, item 52).
 
 .. image:: curve_trim.png
 
@@ -224,7 +228,13 @@ Noise
 
 The noise is an estimate: ngspice has no periodic noise analysis and its devices are silent in a transient, so the
 terms come from .noise densities at the frame's operating points, weighted by the gates, plus sampled kT/C
-(schematic).
+(schematic). The figure is the worse of the channel at rest and under full-scale bursts: under a burst one side of
+the rectifier's gain stage carries RECT, so its own noise reaches RECT - REP, while at rest the max pair averages the
+two sides. The bench takes .noise at six steered levels through a quarter of a carrier cycle on each side (the gain
+stage steered by a noiseless DC current, each point checked against the burst's level), weights each by the time the
+carrier spends there, assumes a full-scale burst in every gate, and adds the OTA's own input noise integrated
+through R in the gates. The rectifier's term lies mostly between 0.2 and 5 MHz, where the frame's signed 71 ns gates
+weigh it most.
 
 Tester procedure
 ----------------
@@ -274,10 +284,11 @@ Layout of the drawn core
 Open points
 -----------
 
-Listed in the design notes: the stretch rows missed (nonlinearity at tt and ff_hot; residual at ff_hot, where the
-search's half-step bias adds to the normal frame's own shift, item 34), the rectifier's bandwidth (74 to 90 MHz
-against the plan's 100 MHz), the comparator at a 1.1 V common mode, power at ff_hot (about 1.4 mW; the specification
-states power at tt), the extraction of the MIM capacitors (item 33). The block benches were also run once at ten
-crossed corners outside the locked three (Records, the crossed corners): the rectifier's headroom at 85 C and 1.62 V
-and the integrator's common-mode margin at the slow pfet, -20 C and 1.62 V failed there at first and are mended
-(items 45 and 46).
+Listed in the design notes: the stretch rows missed (nonlinearity at tt and ff_hot, 1.81 and 2.52 %; residual at
+ss_cold, one sample of ten at 1.98 mV, the drift of the offset found at 27 C and 1.8 V, items 68 and 77; noise_margin
+at ff_hot, 392 uV against 320), the rectifier's bandwidth (66.5 to 83.4 MHz against the plan's 100 MHz), the
+comparator's common-mode window (0.2 to 0.7 V at ss_cold, 1.1 V at tt), the trim logic's clock power (0.35 mW while
+its 56 MHz clock runs, outside the power rows; its clock may stop in normal mode), the extraction of the MIM
+capacitors (item 33). The block benches were also run once at ten crossed corners outside the locked three (Records,
+the crossed corners), before the mends of the signed-off channel's review; that record was not rerun on the final
+circuits.

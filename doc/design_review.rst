@@ -1,10 +1,13 @@
 Design review
 =============
 
-The project's own table of the faults found in the plan before any design work, and of the cases of the second
-reading of the plan, and of the review of the first channel. Each row gives the failing case as it was worked by hand, its severity, the fix that the plan
-or the circuit took (or the reason for none), and the bench, row or test that covers it now. Every part named here
-is built; none stands on signoff/pending.
+The project's own table of the faults found in the plan before any design work, of the cases of the second
+reading of the plan, of the review of the first channel, of the review of the signed-off channel and of the review of
+the plan beyond the specification. Each row gives the failing case as it was worked by hand, its severity, the fix
+that the plan or the circuit took (or the reason for none), and the bench, row or test that covers it now. The
+findings that belong to the row drawn at the 58 um pitch (L9 to L15, P3) and to the column (P1, P6, P7) are not built
+yet; their rows say which part they wait for. They lie beyond the specification, so signoff/pending does not list
+them.
 
 First review of the plan
 ------------------------
@@ -229,3 +232,213 @@ arrays drawn and extracted; the other blocks schematic) unless said otherwise.
        two arrays' weights are equal. abs(C(SUMP) - C(SUMN)) on the whole drawn core is 2.1 fF [R10].
      - etv_trim's rows trim_weight_err and trim_cross; core_caps prints each strap's capacitance to every
        bottom-plate net; project row sum_cap_match (at most 10 fF); the K2 rows on the extracted core
+
+Review of the signed-off channel
+--------------------------------
+
+Cases L1 to L19 of the review held once every row of the specification was met, numbered as the review numbers
+them. Figures are from the whole sign-off run named in the README's results (``signoff run signoff/etavel.toml``
+inside ``.ci/run`` in a fresh clone) unless said otherwise. L9 to L15 belong to the row drawn at the 58 um pitch and
+are not built yet; they wait for that drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 28 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - serious
+     - The noise row's 381 uV (ff_hot) was taken at rest, where the max pair averages the gain stage's two sides;
+       under a full-scale burst one side's noise reaches RECT - REP (about 460 uV estimated), and the OTA's input
+       noise in the gates was left out.
+     - The noise bench takes .noise at six steered levels through a quarter cycle on each side, weighted by the time
+       the carrier spends there, with a full-scale burst in every gate, and adds the OTA's input noise integrated
+       through R in the gates; vn_uv is the worse of rest and bursts. The circuit then: one tail shared by both sides
+       (its noise common mode), PMOS bleeds so that the sense resistors are shorter, the gain pair's gate bias at
+       2 MOhm with 1.5 pF coupling (the term lies between 0.2 and 5 MHz), and the OTA's first-stage loads
+       source-degenerated: under bursts 309 / 257 / 392 uV at tt / ss_cold / ff_hot (noise bench, schematic estimate; at rest 269 / 230 / 332 uV).
+     - row noise (noise.vn_uv, the worse of rest and bursts, every corner); stretch row noise_margin (320 uV);
+       tests/test_noise.py
+   * - L2
+     - serious
+     - The search keeps the highest code below its trip point, so the kept code leans half a step low; the test
+       frame's frozen noise and the comparator's noise move the kept code in silicon and no transient shows them.
+     - A quarter step in test mode: a pair of 5 fF half units in the trim arrays, one on each summing node (equal
+       capacitance, R10); etv_trimsw moves the SUMN one to VTH while TM and TRIMEN are high, so the searches end a
+       quarter step high and the mean rounded half up (the specification's rule, unchanged) has a zero mean. The
+       trim bench's sweep runs with TM low (the normal mode's output); the model-search record draws the test
+       frame's frozen noise (0.30 mV) and the comparator's noise (0.26 mV a decision) and judges the residual at the
+       kept code: mean +0.005 mV, sigma 0.476 mV, worst 1.259 mV over 200 rows (was -0.235 mV mean with no noise).
+     - rows trim_search, trim_search_process, residual; ``make model-search`` record (Records)
+   * - L3
+     - serious
+     - The stability and OTA benches biased the OTA from an ideal 10 uA and REP from a formula.
+     - The stability, blk_ota and blk_buf benches take IBO, IBB, VBC and VOCM from an etv_bias and REP from an
+       etv_rect at rest, with the summing nodes at REP + 0.102 V (the highest rise over a frame of six 400 mV gates).
+     - rows stability, cm_stability; blk_ota
+   * - L4
+     - serious
+     - The residual bench found the comparator's trip points through 1 Ohm (no buffer impedance, no kickback), and
+       the transistor search ran at tt only.
+     - The residual bench runs both searches on the transistors in the test frame's hold: the comparator decides
+       on the channel's own buffer outputs into their 2 pF, one decision at a time, and the rule picks the next
+       trial. The trim bench runs at the ss and ff processes at 27 C and 1.8 V besides tt.
+     - row residual; project row trim_search_process
+   * - L5
+     - medium
+     - RECT's output impedance moved by 159 Ohm over its swing at ss_cold against the plan's R/500 = 42 Ohm: the
+       follower's PMOS source fell with the PTAT bias.
+     - Bias lines flat over temperature and the follower's PMOS source at W 45: RECT's output impedance changes by
+       25.6 / 25.4 / 28.4 Ohm at tt / ss_cold / ff_hot over its swing (blk_rect, the gain stage steered while RECT sources Ra's current).
+     - project row rect_rout_swing (blk_rect, every corner)
+   * - L6
+     - medium
+     - Comments contradicted sizes and measured figures (RS, the sense resistors, block currents, the bias lines,
+       the comparator's range).
+     - Comments beside the devices and the README's pin tables carry the measured figures of the runs named there.
+     - read once more after the change (files named in the commit)
+   * - L7
+     - medium
+     - CI took 168 CPU-minutes against a budget of 120 and a README range of 96 to 120.
+     - A budget of 180 CPU-minutes and 30 minutes on 8 cores; the residual bench cut from 73 to about 50
+       CPU-seconds a run (both searches in one test frame's hold, the step from the normal frame's hold); a line of
+       CPU a bench in the design notes: the last whole CI took 149.2 CPU-minutes and about 27 minutes on 8 cores, the residual bench 37.5 CPU-minutes.
+     - .ci/run prints its CPU time; design notes, bench cost
+   * - L8
+     - medium
+     - Power was 1.37 mW at ff_hot (PTAT bias lines 50 % above design), and the trim logic's clock was in no power
+       figure.
+     - Bias lines flat over temperature (a CTAT VGS/R plus a PTAT share, within 2.3 % over -20 to 85 C at each
+       process), the bias block's own current halved and IBB half a line: 0.722 / 0.534 / 0.983 mW at tt / ss_cold / ff_hot (power bench, extracted core). The trim logic draws
+       0.35 mW while its 56 MHz clock runs (flow bench's logic_power_uw, typical Liberty, data at rest); in normal
+       mode its pins pass the column timing through gates, so its clock may stop.
+     - project row power_corners; flow bench prints logic_power_uw
+   * - L9
+     - serious
+     - The kit's extraction counts metal4 over metal3 inside each MIM in parallel with the device: Cf reads about
+       4 % high.
+     - Not built yet: the MIM straps are redrawn with the row at the 58 um pitch (plan: Row strip).
+     - waits for the drawn row; design notes item 33
+   * - L10
+     - serious
+     - The drawn core does not tile at the 58 um row pitch.
+     - Not built yet: every row block drawn into a strip 58 um tall (plan: Row strip).
+     - waits for the drawn row
+   * - L11
+     - serious
+     - No check sees the layout's matching: LVS merges parallel units and the mismatch models have no gradient.
+     - Not built yet: a gradient bench over the drawn blocks.
+     - waits for the drawn row
+   * - L12
+     - medium
+     - The trim arrays are drawn side by side, with bit 0 in a corner.
+     - Not built yet: interleaved columns with bit 0 at the centre, with the row's redrawing.
+     - waits for the drawn row
+   * - L13
+     - minor
+     - The gate's two branches differ by 2.8 fF to VSS; summing-node balance measured at SGN = 1 only.
+     - Not built yet: mirrored risers and shields, core_caps at both SGN levels, with the row's redrawing.
+     - waits for the drawn row
+   * - L14
+     - minor
+     - The commutator pair that carries RECT's current is drawn at the two ends of its row with no dummies.
+     - Not built yet: MC4 MC1 MC2 MC3 with end dummies, with the row's redrawing.
+     - waits for the drawn row
+   * - L15
+     - minor
+     - Cf's straps couple OUTP to SUMP (11.8 fF) and SUMP to SUMN (49.5 fF).
+     - Not built yet: straps over their own buses, apart, with the row's redrawing.
+     - waits for the drawn row
+   * - L16
+     - medium
+     - The model's background subtraction was compared with nothing.
+     - Two short frames on model and transistors at every corner: equal 300 mV background and echo (within
+       0.5 mV), and a 300 mV echo over a 200 mV background (within 3 %); a model test that a background subtracts.
+     - project row model_subtraction; tests/test_rnm.py
+   * - L17
+     - medium
+     - The logic bench lacked a stuck comparator, search B alone at a rail, TEST dropped mid-frame and a reset in
+       search B.
+     - The logic bench gains offsets (12, 4) and (-12, -4) mV (search B alone at a rail), a comparator stuck at
+       +40 and -40 mV, TEST dropped after the third gate, a reset in search B and a reset after the result: 24 rows.
+     - row logic_bench; logic fault logic_mean_rounds_down
+   * - L18
+     - medium
+     - The trim bench read only d_cosim's time reversals; dropped-event warnings and the code and SWAP on the pins
+       during the searches went unchecked.
+     - The trim bench fails on d_cosim's dropped-event warnings, prints the "behind vtime" count beside the
+       reversals, and checks each trial code and SWAP on the pins at each CMPCLK against the decisions read on
+       CMPOUT, and the kept code and flag against those decisions.
+     - row trim_search, trim_search_process; tests/test_cosim.py
+   * - L19
+     - low
+     - Model constants came from no block run (VOH 1.7 V above a 1.62 V supply, VOL, KCMFB, the comparator's window);
+       the model fault's record predated the rectifier's mend.
+     - The model bench measures VOH (= VDD) and VOL, KCMFB (a VOCM step over two refreshes) and the
+       comparator's common-mode window (decisions at +/-0.5 mV through 1 kOhm and 2 pF) and the model takes them;
+       the fault's record was rerun on the final rectifier (model bench at tt on a patched copy: GR 1.011 -> 0.982,
+       model_gain 0.42 %, while rect_gain catches it at every corner: signoff's fault run).
+     - model bench prints them; design notes
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+Cases P1 to P7 of the review of the plan for the column, numbered as the review numbers them. P2, P4 and P5 are
+built here; P1, P6 and P7 wait for the column, P3 for the drawn row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 28 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - Shared VTL and VTH were budgeted for the TRIMEN edge only; in test mode each search step of all 56 rows moves
+       1.0 to 3.1 pC 107 ns before CMPCLK, and VOCM's 5.6 pC a PH1 edge in the warm-up needs about 16 us to recover.
+     - Not built yet: etv_colbias with driven reference lines, VTH - VTL back within 3 mV 100 ns after a 3.1 pC
+       step, VOCM within 1 mV between refreshes (plan: Column).
+     - waits for the column
+   * - P2
+     - serious
+     - A half-step shift does not centre the search; it moves the lean from -1 to +1.
+     - The quarter step in test mode (see L2): 12.0 % of the model's rows keep a code one below the best and
+       11.5 % one above, none further.
+     - rows trim_search, trim_search_process, residual; ``make model-search``
+   * - P3
+     - medium
+     - T4..T0 running 355 um past the summing nodes from a row logic at the strip's end would couple up to 0.8 code.
+     - Not built yet: the row logic beside etv_trimsw, each code line at most 0.13 fF to either summing node.
+     - waits for the drawn row
+   * - P4
+     - serious
+     - CPU: new rows would bring CI to about 225 CPU-minutes against 180.
+     - The residual bench cut first (see L7); new rows at one corner or on block benches (trim_search_process at
+       two, model_subtraction inside the model bench's process); the last whole CI took 149.2 CPU-minutes and about 27 minutes on 8 cores, the residual bench 37.5 CPU-minutes.
+     - .ci/run's CPU time; design notes, bench cost
+   * - P5
+     - serious
+     - The noise budget did not add up (332 uV over its own 320) and a 2.5-fold cut at fixed topology costs about
+       180 uA.
+     - The figure is the worse of rest and bursts and includes the OTA in the gates; the rectifier's term under
+       bursts is 271 uV at ff_hot (budget 280), the OTA's in the gates and in the hold fell by more than half at
+       unchanged current (degenerated loads): under bursts 309 / 257 / 392 uV at tt / ss_cold / ff_hot (noise bench, schematic estimate; at rest 269 / 230 / 332 uV).
+     - row noise under bursts; stretch row noise_margin
+   * - P6
+     - serious
+     - Standby stopped only the bias lines; etv_rect draws about 36 uA a row through resistor-set currents.
+     - Not built yet: standby a pin of every row block with a resistor-set current (plan: Standby).
+     - waits for the column
+   * - P7
+     - minor
+     - At ff_hot the logic alone leaks about 7 uA.
+     - Not built yet: the 5 uA standby limit at tt, ff_hot stated.
+     - waits for the column
+

@@ -178,53 +178,50 @@ The residual bench takes the five bit weights from one test frame whose code ste
 frame stepped 0 to 31 at once: two frames where there were eight. The circuit's planted fault aims at the trim DAC's
 block bench (row trim_dac_dnl) and the layout's at LVS of the trim array, never at a sampled channel row.
 
-Simulation seconds of each bench in a whole run (``signoff run signoff/etavel.toml`` inside ``.ci/run`` in a fresh
-clone, 2026-12-20, with the mends of items 45 and 46; extracted core; the sum of its runs' wall times, one ngspice
-thread each on 8 shared cores, read from the run folders' file times): residual 2561 (31 runs), linearity 998 (3),
-trim 988 (5 samples at tt, about 200 s each: 18.3 us of warm-up, the test frame, both searches and a 32-code sweep,
-from power-up), model 439 (3), function 290 (3), blk_trim 276 (3), startup 238 (3), droop 180 (1), flow 145 (1,
-the stock flow on two threads), settling 141 (1), blk_rect 96 (3), power 73 (1), logic 65 (1), noise 17 (3), blk_buf 9
-(3), loops 5 (3), stability 3 (3), core_caps 2 (3): about 109 minutes, and the three planted faults' reruns 135 s.
-That whole ``.ci/run`` took 118 CPU-minutes and 18 minutes on 8 cores. Two cuts followed: the trim bench's run ends
-at 28 us (the sweep ends at 27.6 us; it ran to 31 us), and blk_trim's largest time step is 0.25 ns (it was its 50 ps
-print step; 18 s alone at tt, figures within 0.05 %). The same run's figures vary by about 20 % from one rehearsal to
-the next on this machine (96 to 120 CPU-minutes over the rehearsals of 2026-12-20, against the plan's 120
-CPU-minutes and 30 minutes).
+Seconds of each bench in the last whole run (``signoff run signoff/etavel.toml`` inside ``.ci/run`` in a fresh clone
+with an empty HOME, 2026-12-20, commit e149327; extracted core; the sum of its runs' wall times, one ngspice thread
+each on 8 shared cores, read from the run folders' file times; the residual and model benches print their own CPU
+seconds): residual 2430 s wall, 2249 CPU-seconds (31 runs: 37.5 CPU-minutes against the plan's 40; 73 CPU-seconds a
+run at tt before the in-hold search), linearity 1454 (3), trim 1331 (7: 5 samples at tt and one at the ss and ff
+process, about 190 s each), model 977 (3; 939 CPU-seconds), function 398 (3), startup 374 (3), logic 261 (1, 24 rows),
+flow 233 (1, the stock flow on two threads), blk_rect 230 (3), power 216 (3), blk_trim 135 (3), droop 131 (1),
+settling 116 (1), noise 94 (3), blk_buf 29 (3), stability 11 (3), loops 7 (3), core_caps 2 (3): about 136 minutes of
+wall time, and the three planted faults' reruns 251 s. That whole ``.ci/run`` took 149.2 CPU-minutes and about 27
+minutes on 8 cores (the run before it, with the OTA's 30 uA tail, 134.7 CPU-minutes and about 23 minutes; rehearsals
+of the same CI vary by about 20 % on this machine, 96 to 168 CPU-minutes over the rehearsals so far).
 
 Rows by corner
 --------------
 
-The whole sign-off run (``signoff run signoff/etavel.toml`` inside ``.ci/run`` in a fresh clone, 2026-12-20, verdict
-SIGNOFF PASS, with the mends of items 45 and 46; extracted core: gate block, Cf and trim arrays from their extracted
-layouts, the other blocks schematic; the noise row a schematic estimate) met every row at every corner it names:
-function (125.4 mV worst, ss_cold), nonlinearity (2.63 %, ff_hot), residual (1.92 mV, ff_hot, 30 samples), settling
-(0.021 mV, ss_cold), droop (0.060 mV, ff_hot), noise estimate (381 uV, ff_hot, schematic), trim_search (code_err 0,
-0, 1, 0, 0 over 5 samples at tt, the logic in d_cosim), power (0.90 mW, tt), stability (70.8 deg, ss_cold),
-cm_stability (62.7 deg, tt), startup (1.57 us, ss_cold), model_gain (0.60 / 0.03 / 1.09 %), logic_bench (0
-failures), logic_reset (0), the flow's slack (setup 3.962 / 5.259 ns, hold 0.255 / 0.089 ns, slow / fast) and
-flow_route (0), and the project rows trim_step_tt (0.996 mV), trim_step (0.938 to 1.062 mV over 30 samples), warmup
-(10.7 us, ss_cold), hold_kick (0.006 mV), hold_cm_drift (2.2 mV), sum_cap_match (2.11 fF), trim_dac_dnl (0.015 LSB),
-rect_pair_headroom (0.136 V, ss_cold), rect_tail_headroom (0.084 V, ss_cold), rect_follower_headroom (0.506 V,
-ff_hot), rect_gain (0.563 to 0.573), rect_bandwidth (74.3 to 90.3 MHz), buf_gain (0.826 to 0.847) and
-loops_stability (59.9 degrees, tt); in the drawn blocks' configurations input_resistance (18.79 to 23.42 kOhm) and
-feedback_cap (3.68 to 4.67 pF). Stretch rows missed: nonlinearity at tt (1.78 %) and ff_hot (2.63 %); residual at
-ff_hot (three of ten samples above 1.5 mV).
+The whole sign-off run (``signoff run signoff/etavel.toml`` inside ``.ci/run`` in a fresh clone with an empty HOME,
+2026-12-20, commit e149327, verdict SIGNOFF PASS, with the mends of items 49 to 77; extracted core: gate block, Cf and
+trim arrays from their extracted layouts, the other blocks schematic; the noise row a schematic estimate) met every
+row at every corner it names: function (123.2 mV worst, ss_cold), nonlinearity (2.52 %, ff_hot), residual (1.98 mV,
+ss_cold, 30 samples), settling (0.030 mV, ss_cold), droop (0.013 mV, ff_hot), noise estimate under bursts (392 uV,
+ff_hot, schematic), trim_search (code_err 0, 0, 0, 0, 1 over 5 samples at tt, the logic in d_cosim), power (0.722 mW,
+tt), stability (66.4 deg, ff_hot), cm_stability (91.6 deg, ff_hot), startup (1.65 us, ss_cold), model_gain (0.02 /
+0.45 / 0.38 %), logic_bench (0 failures over 24 rows), logic_reset (0), the flow's slack (setup 3.962 / 5.259 ns,
+hold 0.255 / 0.089 ns, slow / fast) and flow_route (0), and the project rows power_corners (0.722 / 0.534 /
+0.983 mW), rect_rout_swing (28.4 Ohm, ff_hot), trim_search_process (1 and 1 code), model_subtraction (0.56, ff_hot),
+trim_step_tt (0.997 mV), trim_step (0.939 to 1.077 mV over 30 samples), warmup (11.6 us, ss_cold), hold_kick
+(0.005 mV), hold_cm_drift (0.53 mV), sum_cap_match (2.11 fF), trim_dac_dnl (0.016 LSB), rect_pair_headroom (0.081 V,
+ss_cold), rect_tail_headroom (0.070 V, ss_cold), rect_follower_headroom (0.479 V, ff_hot), rect_gain (0.567 to
+0.574), rect_bandwidth (66.5 to 83.4 MHz), buf_gain (0.832 to 0.843) and loops_stability (61.1 degrees, tt); in the
+drawn blocks' configurations their rows as the README gives them. Stretch rows missed: nonlinearity at tt (1.81 %)
+and ff_hot (2.52 %); residual at ss_cold (one of ten samples, 1.98 mV); noise_margin at ff_hot (392 uV).
 
 Rows that the specification states at one corner, run at the others with ``signoff sim signoff/etavel.toml BENCH
---corner C --samples 0`` on the same circuit (extracted core, with the mends of items 45 and 46), for the record:
+--corner C --samples 0`` during this change (extracted core; the tree named, not the final one unless said):
 
-- settling (worse of the gate at 750 and 870 ns): tt 0.015 mV, ff_hot 0.044 mV (the row's ss_cold: 0.021 mV).
-- droop (whole hold, 5 ns means): tt 0.024 mV, ss_cold 0.044 mV (the row's ff_hot: 0.060 mV); kick_mv tt 0.008,
-  ss_cold 0.010 mV; common-mode drift tt 1.1, ss_cold 1.5 mV.
-- power: ss_cold 0.59 mW, ff_hot 1.37 mW (the row's tt: 0.90 mW). At ff_hot the supply is 1.98 V and the PTAT bias
-  lines run about 50 % above their 10 uA (15.0 uA), so the channel would exceed 1.1 mW there; the specification states power at
-  the typical corner only.
+- settling: ss_cold 0.044 mV with the OTA's 30 uA tail (the row's ss_cold on the final circuits: 0.030 mV).
+- droop: ff_hot 0.018 mV, kick 0.0065 mV, common-mode drift 0.52 mV with the 30 uA tail (final: 0.013, 0.005,
+  0.53 mV).
+- power: every corner is the project row power_corners (above).
 
-Lowest margins seen: the rectifier's tails at ss_cold (VDS - VDSAT 0.084 V at 400 mV, IBR from etv_bias; 0.071 V
-at ff_hot_lv, item 45), the flow's fast hold slack (0.089 ns), the noise estimate at ff_hot (381 of 400 uV), the
-function row at ss_cold (125 mV against a 100 mV floor: the extracted Cf is about 4 %
-larger than the schematic's, item 33) and the common-mode phase margin (62.7 degrees against 45 at tt; about 52 degrees at the slow pfet, -20 C and
-1.62 V at the channel's highest summing-node level, item 46).
+Lowest margins seen: the noise estimate at ff_hot (392 of 400 uV), the rectifier's bandwidth at ss_cold (66.5 MHz
+against the K6 bound of 65), the trim search at the ss and ff process (code_err 1, item 52), the flow's fast hold
+slack (0.089 ns), the rectifier's tail at ss_cold (VDS - VDSAT 0.070 V at 400 mV), the function row at ss_cold
+(123 mV against a 100 mV floor: the extracted Cf is about 4 % larger than the schematic's, item 33).
 
 Clock kicks in the hold (third review, K1)
 ------------------------------------------
@@ -429,7 +426,8 @@ Benches that run the channel as it runs (findings L3, L4, L16 to L19)
 58. **The model bench's new block runs cost 296 s at tt** inside the integrator's circuit. Fix: a separate small
     circuit (OTA, Cf, bias, buffer and the comparator copies, benches/inc/model_lim.inc): the block runs 148 -> 64 s.
 59. **The model's VOH (1.7 V) lay above a 1.62 V supply** (L19). Measured with the outputs driven apart at DC, VOH
-    equals VDD at every corner (the pfet loads pull the high output to the rail) and VOL is 0.054 / 0.055 / 0.070 V;
+    equals VDD at every corner (the pfet loads pull the high output to the rail) and VOL is 0.054 / 0.055 / 0.070 V
+    (0.341 / 0.359 / 0.334 V with the OTA's degenerated second stage of item 69, model bench in the whole run);
     the model now takes VOH = VDD and VOL, KCMFB and the comparator's window (decisions at +/-0.5 mV through 1 kOhm
     and 2 pF at common modes 0.2 to 1.2 V: 0.2 to 1.1 V at tt, 0.2 to 0.7 V at ss_cold, 0.2 to 1.2 V at ff_hot;
     0.2 V, the lowest level tried, decides at every corner) from the model bench's block runs.
@@ -437,7 +435,7 @@ Benches that run the channel as it runs (findings L3, L4, L16 to L19)
     each with the 18.3 us warm-up). Not cut.
 
 Bias flat over temperature, power, and the noise under bursts (findings L1, L5, L8, P5)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 61. **The bias lines were PTAT** (8.2 / 10.9 / 15.0 uA at ss_cold / tt / ff_hot): power at ff_hot 1.37 mW and the
     rectifier's follower starved at ss_cold. Fix: each line is a CTAT current (VGS/R3: two stacked weak-inversion
@@ -484,7 +482,10 @@ Attempts toward the stretch rows, which gate nothing; each with its figure (extr
     the centred search (items 49 to 54): at ff_hot 0.20 to 1.76 mV over 10 samples, one above 1.5 mV (``signoff sim
     signoff/etavel.toml residual --corner ff_hot``, the tree of 13:45 with the flat bias lines, before the noise
     mends). The rest at ff_hot is the drift of the channel's offset from 27 C and 1.8 V (the nominal channel's
-    kept code holds 1.37 mV at ff_hot); the whole run's figures are in the README.
+    kept code holds 1.37 mV at ff_hot). Attempt 2 was the OTA's 30 uA tail (item 77): 3.47 mV at ss_cold, the
+    specification's row missed, not kept. On the final circuits (the whole run, 30 samples): 0.01 to 1.10 mV at tt,
+    0.06 to 1.98 mV at ss_cold (one sample above 1.5 mV), 0.46 to 1.47 mV at ff_hot. The rest is the drift of the
+    offset found at 27 C and 1.8 V to the corner, which the OTA's first stage sets (item 77); not attempted further.
 
 The OTA's noise, and the noise bench's bias (findings L1, P5)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -493,17 +494,19 @@ The OTA's noise, and the noise bench's bias (findings L1, P5)
     circuit, tt, 2 MHz: 24.1 nV/rtHz input-referred for each nfet load, thermal 20 and flicker 13.4, against 10.0 for
     each pfet of the pair). Their drain noise current is set by their current, not their gm/ID or length (a 9/1 and
     an 18/2 load at the same current gave the same thermal term); a larger area only cuts the flicker part. Fix: the
-    loads source-degenerated (0.1 V; gm R about 1.7), the second stage's common source degenerated by the same drop
-    so that the loads still set its current (differentially that node is a virtual ground, so gm2 stays), the tail
-    from 20 to 30 uA with the Miller capacitors from 0.65 to 0.97 pF and the nulling resistors to 4.5 kOhm (GBW 75 to
-    91 MHz, differential margin 70.7 / 76.1 / 74.8 deg at ss_cold / tt / ff_hot, common-mode 85 to 103 deg). The
-    OTA's current is unchanged (blk_ota 192.9 uA at tt with 0.15 V of degeneration). Attempts that failed on the
-    way: the tail x1.8 with 18/2 loads and a 75/2 second stage (margin 36 deg at tt: Rz had not followed Cc, and the
-    longer second stage loads the Miller node); 40/2 loads with a 150/2 second stage (40 deg, common mode 38.6 deg);
-    0.4 V of degeneration (x1 at 1.14 V, the output chopper nearly off: 37 deg); 0.2 V with a standard 5/0.15
-    chopper (36.2 deg at ss_cold: VT 0.91 V with body effect, 0.55 MOhm). A low-threshold chopper allowed 0.15 V
-    (about 13-fold less load noise power) but is not one of the specification's devices (nfet_01v8, pfet_01v8,
-    cap_mim_m3_1, res_high_po): the chopper stays nfet_01v8 at W 10 and the degeneration at 0.1 V.
+    loads source-degenerated by 0.1 V (9.7 kOhm at 10 uA, gm R about 1.6), and the second stage's common source by
+    the same drop, so that the loads still set its current (differentially that node is a virtual ground, so gm2
+    stays); the tail, the Miller capacitors and the nulling resistors as before. The differential margin is 66.8 /
+    71.6 / 66.4 deg at ss_cold / tt / ff_hot, the common-mode margin 92 to 106 deg (stability bench, schematic), and
+    the OTA's terms at ff_hot 105.8 uV in the gates and 201 uV in the hold (noise bench). Attempts that failed on
+    the way: the tail x1.8 with 18/2 loads and a 75/2 second stage (margin 36 deg at tt: Rz had not followed Cc, and
+    the longer second stage loads the Miller node); 40/2 loads with a 150/2 second stage (40 deg, common mode
+    38.6 deg); 0.4 V of degeneration (x1 at 1.14 V, the output chopper nearly off: 37 deg); 0.2 V with a standard
+    5/0.15 chopper (36.2 deg at ss_cold: VT 0.91 V with body effect, 0.55 MOhm). A low-threshold output chopper
+    allowed 0.15 V (about 13-fold less load noise power) but is not one of the specification's devices (nfet_01v8,
+    pfet_01v8, cap_mim_m3_1, res_high_po), and with it the warm-up at ss_cold took 19.3 us (row warmup, 15 us): the
+    chopper stays nfet_01v8 at W 10 and the degeneration at 0.1 V. A 30 uA tail (Miller capacitors 0.97 pF, nulling
+    resistors 4.5 kOhm) cut the OTA's terms to 89 and 180 uV at ff_hot but failed the residual at ss_cold (item 77).
 70. **The noise bench ran its two OTAs, and its two buffers, from one bias line each.** The hold circuit's and the
     gate circuit's OTAs shared IBO1 (each got about half its current: a 10.7 uA tail where the channel has 20.7 uA),
     so the OTA's terms were estimated at half bias. Fix: each of those circuits has its own etv_bias, as each channel
@@ -529,4 +532,46 @@ Power at every corner (finding L8)
     follows 1/R and rect_gain keeps only about 2.7 % of room at ff_hot.
 72. **The warm-up at ss_cold grew to 19.3 us** (startup bench; row warmup 15 us) with the OTA's degeneration at
     0.15 V and a low-threshold output chopper. With 0.1 V and the nfet_01v8 chopper (item 69) it is 11.9 us (startup
-    bench, ss_cold, with the halved bias).
+    bench, ss_cold, with the halved bias and the 30 uA tail), and 11.6 us on the final circuits (the whole run).
+
+The rectifier's noise under bursts (findings L1, P5)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+73. **The rectifier's term is set between 0.2 and 5 MHz, not at 14 MHz.** The frame's signed 71 ns gates weigh RECT -
+    REP most there: split into bands, the term at ff_hot (350 uV with the shared tail) was 37 uV below 0.2 MHz, 203
+    from 0.2 to 1 MHz, 214 from 1 to 5 MHz and 167 above (noise bench's spectra). Below 3 MHz the largest term was
+    the gain pair's gate bias resistors RB (200 kOhm with 1 pF of coupling: a 0.8 MHz corner); above it RB's noise at
+    the gate falls as 1/(RB.Cc^2). Fix: RB 2.0 MOhm and Cc 1.5 pF (RS halves 4.5 um to bring the gain back to the
+    middle of its window: rect_gain 0.582 at tt with 4.4 um).
+74. **Lowering the sense resistors' noise needs current.** Each side's current must cover its swing current,
+    0.435 V/(RL || RC), so at a fixed 0.4.VDD drop RC >= 3.RL, and the sense resistors' noise falls only as the gain
+    stage's current rises: a 33 uA tail with 2 x 40 kOhm sense resistors gave 48.1 nV/rtHz and cut RECT - REP at the
+    top from 332 to 273 mV. Fix: PMOS bleeds (W 9.24, L 1, about 9.3 uA a side at tt, gates filtered through
+    1.07 MOhm and 1 pF: unfiltered, the bias line's noise on them did not cancel once the pair was steered, 335 uV)
+    carry part of each side's DC, so RL is 37.1 kOhm and RC 2 x 50.7 kOhm with RL || RC about 21.4 kOhm as before.
+    The rectifier's term under bursts is 199 / 150 / 271 uV at tt / ss_cold / ff_hot (plan budget 280 uV), its
+    current 136.4 / 110.3 / 169.4 uA (139.9 / 112.6 / 174.9 before), the 14 MHz steered density 39.9 nV/rtHz at
+    ff_hot (noise bench, blk_rect, schematic). Tried and not kept: a capacitive copy of M for the replica's gates
+    (2 x 20 fF: 42.4 nV/rtHz, of which its own 2 MOhm bias 16.7; bandwidth 56.4 MHz at ss_cold; at 2 x 10 fF the
+    tail's common-mode noise stopped cancelling, 54.7 nV/rtHz); REP's gates filtered from M (72.6 nV/rtHz, the tail and
+    RF stop cancelling, as in item 5); a larger level-shift bypass (1 pF) or 3.5 pF on the tail node (under 1 %).
+75. **The noise bench over-steered the gain stage** once RB was 1 to 2 MOhm: its 1 uA probe of the steering gain put
+    2 to 4 V on the gates, the test-mode switch's junctions clamped them, and the gain read low, so RECT - REP at the
+    top reached 375 and 494 mV instead of about 339 (those runs' 313 and 250 uV were wrong). Fix: the probe at 10 nA
+    and each steered point checked against the gate voltage the burst would put there
+    (``etavel.noise.check_steering``, with known-answer tests); on the cell before the change the mended bench reads
+    351.1 uV (350.3 before).
+76. **blk_rect's bandwidth sweep started above the gain stage's high-pass corner** once Cc and RB grew (53 kHz):
+    it now starts at 10 kHz.
+
+77. **The residual at ss_cold reached 3.47 mV in one sample of ten** (row residual, 3 mV; ``signoff run
+    signoff/etavel.toml`` inside ``.ci/run``, 2026-12-20, with the OTA's tail at 30 uA and 0.1 V of load
+    degeneration; six of ten samples above 1.5 mV, 0.60 mV worst before these mends). The kept code was the best code
+    found at 27 C and 1.8 V; the normal frame at -20 C and 1.62 V had moved by about three codes. The same ten
+    samples with one block at a time put back to its state before these mends (``signoff sim ... residual --corner
+    ss_cold``): the earlier OTA 0.87 mV worst, the earlier bias and buffer 3.12 mV, the earlier rectifier 3.03 mV: the
+    OTA. With the tail back at 20 uA, the first cut's Miller capacitors and nulling resistors and the degeneration
+    kept, the worst sample is 1.98 mV; with the 30 uA tail and no degeneration it was 1.31 mV in the six samples run.
+    Cause, as far as these runs show: at ss_cold the 30 uA tail leaves the pair's tail 0.23 V, and the degeneration
+    lowers the output chopper's drive, so the offset found at 27 C and 1.8 V drifts with mismatch. Kept: the 20 uA
+    tail with the degeneration (noise 391.8 uV at ff_hot, the row's 400 uV met with 2 % left).

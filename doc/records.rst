@@ -55,28 +55,43 @@ core (gain, intercept_mv, nl_pct).
 The model against the transistors at each corner (row model_gain)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model bench inside the whole sign-off run (``.ci/run`` in a fresh clone, 2026-12-20, with the mends of the
-crossed corners; the same bench as ``signoff sim signoff/etavel.toml model --corner C --samples 0``: block runs, the
-model and the channel on the extracted core, all at corner C): two frames with echoes of 100 and 400 mV, no background, gate at
-750 ns, code 16; the gain is the slope between them, the intercept where that line crosses zero.
+The model bench inside the whole sign-off run (``.ci/run`` in a fresh clone with an empty HOME, 2026-12-20, commit
+e149327; the same bench as ``signoff sim signoff/etavel.toml model --corner C --samples 0``: block runs, the model and
+the channel on the extracted core, all at corner C): two frames with echoes of 100 and 400 mV, no background, gate at
+750 ns, code 16; the gain is the slope between them, the intercept where that line crosses zero. Then two short frames
+with a background (one background gate, one echo gate): equal 300 mV bursts, and a 300 mV echo over a 200 mV
+background (row model_subtraction: within 0.5 mV on the first, 3 % on the second; 1 is at a bound).
 
 ========= ============ ============ ============= ================ ================ ==========
 corner    gain_model   gain_tran    gain_err_pct  intercept model  intercept trans  CPU
 ========= ============ ============ ============= ================ ================ ==========
-tt        1.0741       1.0805       0.60 %        38.17 mV         37.82 mV         217 s
-ss_cold   0.8422       0.8425       0.03 %        32.99 mV         32.49 mV         222 s
-ff_hot    1.3611       1.3761       1.09 %        44.13 mV         43.95 mV         233 s
+tt        1.0771       1.0773       0.02 %        38.51 mV         38.32 mV         331 s
+ss_cold   0.8474       0.8436       0.45 %        34.37 mV         34.05 mV         306 s
+ff_hot    1.3681       1.3733       0.38 %        43.37 mV         43.35 mV         302 s
 ========= ============ ============ ============= ================ ================ ==========
 
-(Limit: 3 % at every corner. CPU: the bench's own count of its ngspice and Icarus processes, eight runs sharing the
-machine; the bench's rectifier copies now share one reference through current copies, which took 147 s at tt
-alone with the same figures.)
+========= ============================ ============================== =================
+corner    300 over 300 mV, model; tran  300 over 200 mV, model; tran   model_subtraction
+========= ============================ ============================== =================
+tt        0.52; 0.40 mV                36.99; 36.91 mV                0.24
+ss_cold   0.55; 0.59 mV                29.20; 29.22 mV                0.09
+ff_hot    0.50; 0.23 mV                46.99; 46.86 mV                0.56
+========= ============================ ============================== =================
 
-With the planted fault rect_degeneration_digits applied to a copy of the tree (RS of the rectifier 12.10 um for
-10.12 um), the same bench at tt, run before the rectifier's mend of the crossed corners, reads GR 0.898 (1.016 without it), gain_model 0.957 and gain_tran 0.964 (1.077 and
-1.083 without it): both fall by 11 %, and gain_err_pct is 0.73 % (0.63 % without it), so model_gain cannot catch
-the slip; the row rect_gain on blk_rect does (0.496 to 0.507 against at least 0.545 at the three corners, signoff's
-fault run inside ``make check``).
+The model's constants from the bench's block runs (finding L19): VOH = VDD (1.80 / 1.62 / 1.98 V), VOL 0.341 / 0.359 /
+0.334 V, KCMFB 0.221 / 0.220 / 0.209, the comparator's common-mode window 0.2 to 1.1 / 0.7 / 1.2 V (tt / ss_cold /
+ff_hot).
+
+(Limit: 3 % at every corner. CPU: the bench's own count of its ngspice and Icarus processes, eight runs sharing the
+machine.)
+
+With the planted fault rect_degeneration_digits applied to a copy of the tree (one half of the rectifier's split
+degeneration resistor, RSA, typed l=5.5 for l=4.5), the same bench at tt on the final rectifier reads GR 0.982 (1.011
+without it), gain_model 0.985 and gain_tran 0.980 (1.077 and 1.077 without it): both fall by about 9 %, and
+gain_err_pct is 0.42 % (0.02 % without it), so model_gain cannot catch the slip; the row rect_gain on blk_rect does
+(0.510 to 0.519 against at least 0.545 at the three corners, signoff's fault run inside ``make check``, 2026-12-20,
+commit e149327). The first record of this fault, on the rectifier before the mends of the crossed corners (RS typed
+12.10 um for 10.12 um), read GR 0.898 (1.016 without it) and gain_err_pct 0.73 %.
 
 Trim search over 200 seeded offsets (model)
 -------------------------------------------

@@ -18,6 +18,12 @@ its parameters from block runs at each corner and matches the transistors' conve
 the transfer and its intercept, the tester procedure, curves). Records too long for CI (the model's transfer, 200
 searches with the model, the crossed corners): [Records](doc/records.rst).
 
+The review of the signed-off channel made its margins true: the noise row is the worse of the channel at rest and
+under full-scale bursts (with the OTA's own noise in the gates), the trim search is centred by a quarter step in test
+mode, the bias lines are flat over temperature and power is held at every corner, the stability and OTA benches take
+their bias from etv_bias and REP from etv_rect, the residual bench's comparator decides through the channel's own
+buffers, and the model's background subtraction is compared with the transistors (design review, L1 to L19).
+
 ## Block diagram
 
 ```
@@ -50,7 +56,7 @@ Channel pins: VDD VSS INP INN RST GATE SGN TRIMEN PH1 PH2 TM SWAP CMPCLK T4..T0 
 ## Results
 
 Made by the whole sign-off run `signoff run signoff/etavel.toml` (inside the README's test command, `make check`,
-run by `.ci/run` in a fresh clone, 2026-12-20; verdict SIGNOFF PASS) at the corners named: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res/cap high), ff_hot (ff, 1.98 V,
+run by `.ci/run` in a fresh clone with an empty HOME, 2026-12-20, on the commit e149327; verdict SIGNOFF PASS) at the corners named: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, res/cap high), ff_hot (ff, 1.98 V,
 85 C, res/cap low). "Extracted core" means the gate block, Cf and the trim arrays simulated from their extracted
 layouts (capacitance only) with the other blocks from their schematics; "schematic" means every block from its
 schematic; signoff's own table (build/signoff/etavel/spec/table.md) says "on the schematic" for a row while any block
@@ -61,46 +67,52 @@ samples" means the kit's mismatch models with signoff's fixed seeds at each corn
 
 | Row (limit) | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|
-| function: held output, 200 mV echo at 750 ns beside 100 mV at 870 ns (100..400 mV) | 153.2 mV | 125.4 mV | 184.4 mV | extracted core | function |
-| the same frame with the gate at 870 ns (printed) | 51.0 mV | 43.7 mV | 57.5 mV | extracted core | function |
-| nonlinearity, 8 points 40..400 mV (3 %; stretch 1.5 %) | 1.78 % (stretch missed) | 1.07 % | 2.63 % (stretch missed) | extracted core | linearity |
-| full scale, three 400 mV echoes; slope; zero crossing, input-referred (printed) | 391 mV; 1.06; 33.3 mV | 310 mV; 0.84; 28.9 mV | 490 mV; 1.35; 38.3 mV | extracted core | linearity |
-| residual after trim, 10 samples (3 mV; stretch 1.5 mV) | 1.24 mV | 0.60 mV | 1.92 mV (stretch missed) | extracted core | residual |
-| trim step at V(VOP) - V(VON), 10 samples (0.95..1.05 mV at tt; 0.85..1.15 mV) | 0.986..1.007 mV | 1.043..1.062 mV | 0.938..0.958 mV | extracted core | residual |
-| trim range, codes 0 to 31, 10 samples (printed) | 30.6..31.2 mV | 32.3..32.9 mV | 29.1..29.7 mV | extracted core | residual |
-| offset before trim, 10 samples (printed) | -1.95..+3.13 mV | -1.99..+3.21 mV | -1.79..+2.89 mV | extracted core | residual |
-| comparator offset, 10 samples (printed) | -1.75..+3.75 mV | -1.75..+3.25 mV | -2.0..+3.75 mV | extracted core | residual |
-| kept code against the best code by the linear model (printed) | within 1 code | within 1 code | within 1 code | extracted core | residual |
-| settling 100 ns after the last gate, gate at 750 and 870 ns (0.5 mV; stated at ss_cold) | | 0.021 mV | | extracted core | settling |
-| droop over the whole 5 us hold, 5 ns means (1 mV; stated at ff_hot) | | | 0.060 mV | extracted core | droop |
-| clock kicks in the hold: largest change between neighbouring 5 ns means (project row, 0.1 mV) | | | 0.006 mV | extracted core | droop |
-| outputs' common-mode drift over the hold, CMFB clocks at rest (project row, 20 mV) | | | 2.2 mV | extracted core | droop |
-| output noise, an estimate from .noise and kT/C (400 uV) | 309 uV | 255 uV | 381 uV | schematic | noise |
-| power over a frame (1.1 mW; stated at tt) | 0.90 mW | | | extracted core | power |
-| differential phase margin, worse of hold and integrate (60 deg) | 77.1 deg | 70.8 deg | 71.9 deg | extracted Cf | stability |
-| common-mode phase margin (45 deg) | 62.7 deg | 66.4 deg | 65.3 deg | extracted Cf | stability |
-| OTA DC gain over the output swing (printed; the plan's 70 dB) | 73.9 dB | 75.1 dB | 73.3 dB | extracted Cf | stability |
-| loops inside blocks, phase margin estimated from a step's overshoot (project row, 45 deg) | 59.9 deg | 67.6 deg | 62.3 deg | schematic | loops |
-| bias start-up from a 1 us supply ramp (5 us) | 1.18 us | 1.57 us | 0.98 us | schematic | startup |
-| output common mode within 1 mV after power-up, no seed (project row, 15 us) | 9.9 us | 10.7 us | 9.9 us | extracted core | startup |
+| function: held output, 200 mV echo at 750 ns beside 100 mV at 870 ns (100..400 mV) | 151.5 mV | 123.2 mV | 184.6 mV | extracted core | function |
+| the same frame with the gate at 870 ns (printed) | 50.7 mV | 42.7 mV | 58.7 mV | extracted core | function |
+| nonlinearity, 8 points 40..400 mV (3 %; stretch 1.5 %) | 1.81 % (stretch missed) | 1.24 % | 2.52 % (stretch missed) | extracted core | linearity |
+| full scale, three 400 mV echoes; slope; zero crossing, input-referred (printed) | 390 mV; 1.04; 34.2 mV | 309 mV; 0.82; 30.6 mV | 490 mV; 1.32; 38.4 mV | extracted core | linearity |
+| residual after trim, 10 samples (3 mV; stretch 1.5 mV) | 0.01..1.10 mV | 0.06..1.98 mV (stretch missed) | 0.46..1.47 mV | extracted core | residual |
+| trim step at V(VOP) - V(VON), 10 samples (0.95..1.05 mV at tt, nominal; 0.85..1.15 mV) | 0.989..1.018 mV | 1.047..1.077 mV | 0.939..0.966 mV | extracted core | residual |
+| trim range, codes 0 to 31, 10 samples (printed) | 30.7..31.6 mV | 32.5..33.4 mV | 29.1..29.9 mV | extracted core | residual |
+| offset before trim, 10 samples (printed) | -2.88..0.92 mV | -2.83..0.88 mV | -2.91..0.88 mV | extracted core | residual |
+| comparator offset, half-step estimate from the searches, 10 samples (printed) | -3.50..4.05 mV | -2.70..3.28 mV | -3.27..3.78 mV | extracted core | residual |
+| kept code against the best code of the normal frame, 10 samples (printed) | 9 of 10 at the best, the rest within 1 | 9 of 10 at the best, the rest within 1 | 8 of 10 at the best, the rest within 1 | extracted core | residual |
+| settling 100 ns after the last gate, gate at 750 and 870 ns (0.5 mV; stated at ss_cold) |  | 0.030 mV |  | extracted core | settling |
+| droop over the whole 5 us hold, 5 ns means (1 mV; stated at ff_hot) |  |  | 0.013 mV | extracted core | droop |
+| clock kicks in the hold: largest change between neighbouring 5 ns means (project row, 0.1 mV) |  |  | 0.0051 mV | extracted core | droop |
+| outputs' common-mode drift over the hold, CMFB clocks at rest (project row, 20 mV) |  |  | 0.53 mV | extracted core | droop |
+| output noise, an estimate from .noise and kT/C, the worse of rest and full-scale bursts (400 uV; stretch noise_margin 320 uV) | 309 uV | 257 uV | 392 uV (stretch missed) | schematic | noise |
+| noise at rest; under bursts (printed) | 269; 309 uV | 230; 257 uV | 332; 392 uV | schematic | noise |
+| noise terms: rectifier under bursts; OTA in the gates; OTA and buffer in the hold; input resistors (printed) | 199; 79; 182; 122 uV | 150; 60; 174; 93 uV | 271; 106; 201; 162 uV | schematic | noise |
+| power over a frame (1.1 mW; stated at tt; project row power_corners at every corner) | 0.722 mW | 0.534 mW | 0.983 mW | extracted core | power |
+| differential phase margin, worse of hold and integrate (60 deg) | 71.6 deg | 66.8 deg | 66.4 deg | extracted Cf | stability |
+| common-mode phase margin (45 deg) | 94.4 deg | 106.4 deg | 91.6 deg | extracted Cf | stability |
+| OTA DC gain over the output swing (printed; the plan's 70 dB) | 75.5 dB | 73.1 dB | 76.6 dB | extracted Cf | stability |
+| loops inside blocks, phase margin estimated from a step's overshoot (project row, 45 deg) | 61.1 deg | 65.1 deg | 64.3 deg | schematic | loops |
+| bias start-up from a 1 us supply ramp (5 us) | 1.28 us | 1.65 us | 1.06 us | schematic | startup |
+| output common mode within 1 mV after power-up, no seed (project row, 15 us) | 10.2 us | 11.6 us | 9.9 us | extracted core | startup |
 | \|C(SUMP) - C(SUMN)\| on the drawn core, hold (project row, 10 fF) | 2.11 fF | 2.11 fF | 2.10 fF | extracted core | core_caps |
-| trim DAC's step from code 15 to 16 less one step (project row, +/-0.5 LSB) | 0.012 LSB | 0.010 LSB | 0.015 LSB | extracted core | blk_trim |
-| rectifier input pair's VDS - VDSAT at 400 mV, IBR from etv_bias (project row, 0 V) | 0.137 V | 0.136 V | 0.141 V | schematic | blk_rect |
-| rectifier tails' VDS - VDSAT on the falling side at 400 mV (project row, 0 V) | 0.113 V | 0.084 V | 0.143 V | schematic | blk_rect |
-| flipped followers' headroom above RECT at 400 mV (project row, 0.1 V) | 0.580 V | 0.640 V | 0.506 V | schematic | blk_rect |
-| rectifier's gain: slope of mean(RECT - REP) against the burst's amplitude (project row, K6: 0.545..0.585) | 0.573 | 0.567 | 0.563 | schematic | blk_rect |
-| rectifier's gain stage, upper -3 dB frequency (project row, K6: 65..100 MHz) | 81.2 MHz | 74.3 MHz | 90.3 MHz | schematic | blk_rect |
-| buffer's gain over a 0.5 V step (project row, K6: 0.81..0.86) | 0.838 | 0.826 | 0.847 | schematic | blk_buf |
-| trim search: distance of the kept code from the best code of a sweep, logic in d_cosim from power-up, 5 samples (1 code) | 0, 0, 1, 0, 0 (kept less best: 0, 0, -1, 0, 0) | | | extracted core and logic | trim |
-| offset before trim; held output at the kept code, 5 samples (printed) | -1.96..+1.27 mV; -0.67..+0.12 mV | | | extracted core and logic | trim |
-| model's conversion gain against the transistors, frames of 100 and 400 mV (3 %) | 0.60 % | 0.03 % | 1.09 % | model against extracted core | model |
-| conversion gain, model; transistors (printed) | 1.074; 1.081 | 0.842; 0.843 | 1.361; 1.376 | model; extracted core | model |
-| input-referred intercept, model; transistors (printed) | 38.2; 37.8 mV | 33.0; 32.5 mV | 44.1; 44.0 mV | model; extracted core | model |
-| logic bench: failed checks, 20 rows of offsets around the model (0) | 0 | | | logic and model, Icarus | logic |
-| logic outputs unknown after reset, Icarus (0) | 0 | | | logic, Icarus | logic |
+| trim DAC's step from code 15 to 16 less one step (project row, +/-0.5 LSB) | 0.013 LSB | 0.011 LSB | 0.016 LSB | extracted core | blk_trim |
+| rectifier input pair's VDS - VDSAT at 400 mV, IBR from etv_bias (project row, 0 V) | 0.097 V | 0.081 V | 0.113 V | schematic | blk_rect |
+| rectifier tail's VDS - VDSAT on the falling side at 400 mV (project row, 0 V) | 0.097 V | 0.070 V | 0.120 V | schematic | blk_rect |
+| flipped followers' headroom above RECT at 400 mV (project row, 0.1 V) | 0.605 V | 0.718 V | 0.479 V | schematic | blk_rect |
+| RECT's output impedance change over its swing (project row, R/500 = 42 Ohm) | 25.6 Ohm | 25.4 Ohm | 28.4 Ohm | schematic | blk_rect |
+| rectifier's gain: slope of mean(RECT - REP) against the burst's amplitude (project row, K6: 0.545..0.585) | 0.574 | 0.567 | 0.569 | schematic | blk_rect |
+| rectifier's gain stage, upper -3 dB frequency (project row, K6: 65..100 MHz) | 73.9 MHz | 66.5 MHz | 83.4 MHz | schematic | blk_rect |
+| buffer's gain over a 0.5 V step (project row, K6: 0.81..0.86) | 0.839 | 0.832 | 0.843 | schematic | blk_buf |
+| trim search: distance of the kept code from the best code of a sweep (normal mode), logic in d_cosim from power-up, 5 samples (1 code) | 0, 0, 0, 0, 1 | | | extracted core and logic | trim |
+| the same at the ss and ff process, 27 C and 1.8 V, nominal (project row, 1 code) |  | 1 | 1 | extracted core and logic | trim |
+| offset before trim; held output at the kept code in normal mode; test mode's quarter step, 5 samples (printed) | -0.79..+0.91 mV; -0.60..-0.11 mV; 0.248..0.276 step | | | extracted core and logic | trim |
+| model's conversion gain against the transistors, frames of 100 and 400 mV (3 %) | 0.02 % | 0.45 % | 0.38 % | model against extracted core | model |
+| conversion gain, model; transistors (printed) | 1.077; 1.077 | 0.847; 0.844 | 1.368; 1.373 | model; extracted core | model |
+| input-referred intercept, model; transistors (printed) | 38.5; 38.3 mV | 34.4; 34.1 mV | 43.4; 43.3 mV | model; extracted core | model |
+| model's background subtraction against the transistors: 300 over 300 mV within 0.5 mV, 300 over 200 mV within 3 % (project row, 1 = at a bound) | 0.24 | 0.09 | 0.56 | model against extracted core | model |
+| logic bench: failed checks, 24 rows of offsets around the model (0) | 0 |  |  | logic and model, Icarus | logic |
+| logic outputs unknown after reset, Icarus (0) | 0 |  |  | logic, Icarus | logic |
 | routed logic: setup slack slow / fast, 5 % derate (0 ns) | 3.962 / 5.259 ns | | | sky130hd, routed | flow |
 | routed logic: hold slack slow / fast, 5 % derate (0 ns) | 0.255 / 0.089 ns | | | sky130hd, routed | flow |
 | routed logic: detailed-routing violations (0) | 0 | | | sky130hd, routed | flow |
+| trim logic's power with its 56 MHz clock running, data at rest, typical Liberty (printed; not in the power rows) | 0.353 mW | | | sky130hd, routed | flow |
 
 The drawn blocks, each signed off alone on its extracted layout (`signoff run signoff/CELL.toml`, SIGNOFF PASS):
 
@@ -108,18 +120,23 @@ The drawn blocks, each signed off alone on its extracted layout (`signoff run si
 |---|---|---|---|
 | etv_gate (`signoff/etv_gate.toml`) | commutator Ron (210 Ohm = R/100): 155 / 103 / 96 Ohm; switch Ron change over RECT 0.3..0.9 V (42 Ohm): 20 / 33 / 14 Ohm; R, RECT to SUMP (K6: 18.0..24.5 kOhm): 21.14 / 23.42 / 18.79 kOhm | 4308 um2 | `doc/layout_etv_gate.png` |
 | etv_cf (`signoff/etv_cf.toml`) | Cf mismatch (0.5 %): 0.003 / 0.003 / 0.003 %; with 10 samples at tt: 0.032 %; Cf (K6: 3.55..4.80 pF): 4.16 / 4.67 / 3.68 pF | 19164 um2 | `doc/layout_etv_cf.png` |
-| etv_trim (`signoff/etv_trim.toml`) | bit-weight error (1 %): 0.14 / 0.11 / 0.16 %; strap to the other array (0.05 fF): 0.007 fF | 2824 um2 | `doc/layout_etv_trim.png` |
+| etv_trim (`signoff/etv_trim.toml`) | bit-weight error (1 %): 0.13 / 0.11 / 0.15 %; strap to the other array (0.05 fF): 0.008 fF; with the two 5 fF half units of test mode's quarter step | 2824 um2 | `doc/layout_etv_trim.png` |
 
 The trim logic (`rtl/etv_trim_ctrl.sv`), routed by the kit's stock OpenROAD flow on sky130hd (`make flow`): 127 x 127
 um, 71 registers, 32 % utilisation; picture `doc/layout_etv_trim_ctrl.png`.
 
 Rows that the specification states at one corner leave the other cells empty; the design notes give those rows'
 figures at the other corners from `signoff sim` runs. Every configuration ends SIGNOFF PASS and `signoff/pending`
-holds no row. Stretch rows missed (printed, gating nothing): nonlinearity at tt and ff_hot, residual at ff_hot (three
-of ten samples above 1.5 mV; the search's half-step bias, design notes item 34). The crossed corners, run outside CI,
-first missed two rows at crossings that the locked corners do not cover: the project's rect_pair_headroom at 85 C and
-1.62 V, and the specification's cm_stability (43.9 degrees against 45) at the slow pfet, -20 C and 1.62 V. Both are
-mended (design notes, items 45 and 46) and the crossings' block benches rerun (Records, the crossed corners).
+holds no row. Stretch rows missed (printed, gating nothing): nonlinearity at tt and ff_hot (1.81 and 2.52 %),
+residual at ss_cold (one of ten samples at 1.98 mV; design notes, items 68 and 77), noise_margin at ff_hot (392 uV
+against 320). Thinnest margins: noise at ff_hot (392 of 400 uV, a schematic estimate), the rectifier's bandwidth at
+ss_cold (66.5 MHz against the K6 bound of 65), the trim search at the ss and ff process (code_err 1, its limit: the
+nominal channel's zero sits a quarter code from a boundary, design notes item 52), model_subtraction at ff_hot (0.56).
+The crossed corners, run outside CI before these mends, first missed two rows at crossings that the locked corners
+do not cover: the project's rect_pair_headroom at 85 C and 1.62 V, and the specification's cm_stability (43.9
+degrees against 45) at the slow pfet, -20 C and 1.62 V. Both were mended (design notes, items 45 and 46) and the
+crossings' block benches rerun then (Records, the crossed corners); the record was not rerun on the circuits of this
+change.
 
 ## Pins
 
@@ -134,10 +151,10 @@ blk_buf, blk_bias); VDD is 1.62 to 1.98 V everywhere.
 | INP | in | common mode 0.9 V; 40 to 400 mV peak differential at 14 MHz | burst input, AC-coupled inside (1 pF MIM a side) |
 | INN | in | as INP | the other side of the burst |
 | TM | in | 0 / VDD | test mode: high shorts INP to INN and the gain pair's gates |
-| RECT | out | rests at REP; RECT - REP about g.b.\|V(INP) - V(INN)\|/2 (g about 2.3, b about 0.8), up to about 0.45 V | rectified signal (max of the gain stage's outputs less a VGS), from a flipped follower; sources up to 20 uA into Ra |
-| REP | out | 0.30 V ss_cold, 0.39 V tt, 0.48 V ff_hot (blk_rect, IBR from etv_bias) | replica of RECT's rest level: Rb's source and the summing nodes' reset level |
-| IBR | in | 10 uA sourced into the block | bias line from etv_bias |
-| VDD | supply | 1.62 to 1.98 V | 127 uA at tt |
+| RECT | out | rests at REP; RECT - REP about g.b.\|V(INP) - V(INN)\|/2 (g 2.30 at 14 MHz, b about 0.8), up to 0.47 V at tt (0.41 V ss_cold, 0.51 V ff_hot) | rectified signal (max of the gain stage's outputs less a VGS), from a flipped follower; sources up to 21 uA into Ra; its output impedance moves by 25 to 28 Ohm over the swing |
+| REP | out | 0.28 V ss_cold, 0.39 V tt, 0.51 V ff_hot (blk_rect, IBR from etv_bias) | replica of RECT's rest level: Rb's source and the summing nodes' reset level |
+| IBR | in | 10.8 uA at tt (9.6 ss_cold, 12.6 ff_hot) sourced into the block | bias line from etv_bias |
+| VDD | supply | 1.62 to 1.98 V | 136.4 uA at tt (110.3 ss_cold, 169.4 ff_hot; blk_rect) |
 | VSS | ground | 0 V | |
 
 **etv_gate** (`cells/etv_gate.spice`)
@@ -166,9 +183,9 @@ blk_buf, blk_bias); VDD is 1.62 to 1.98 V everywhere.
 | PH1 | in | 0 / VDD, 3.5 MHz | CMFB clock: refresh caps to VOCM and VBC |
 | PH2 | in | 0 / VDD, non-overlapping with PH1 (10 ns gaps) | CMFB clock: refresh caps onto the sense node |
 | VOCM | in | VDD - 0.5 V | output common-mode reference |
-| VBC | in | gate of a pfet diode W = 10 um, L = 1 um at 10 uA from VDD (0.62 V at tt) | CMFB reference, at the density of the second stage's pfet loads (75/1 at 75 uA) |
-| IBO | in | 10 uA sourced into the block | bias line, ends in the block's nfet diode |
-| VDD | supply | 1.62 to 1.98 V | 185 uA at tt |
+| VBC | in | gate of a pfet diode from VDD at the density of the second stage's pfet loads (0.628 V at tt) | CMFB reference, at the density of the second stage's pfet loads (75/1 at about 78 uA) |
+| IBO | in | 10.8 uA at tt (9.6 ss_cold, 12.6 ff_hot) sourced into the block | bias line, ends in the block's nfet diode |
+| VDD | supply | 1.62 to 1.98 V | 193 uA at tt (158 ss_cold, 235 ff_hot; power bench's block currents) |
 | VSS | ground | 0 V | |
 
 **etv_cf** (`cells/etv_cf.spice`)
@@ -219,8 +236,8 @@ blk_buf, blk_bias); VDD is 1.62 to 1.98 V everywhere.
 | OUTN | in | VOCM +/- 0.25 V | OTA output, follower gate |
 | VOP | out | OUTP less one nfet VGS: 0.33 to 0.75 V at tt, 0.3 to 1.1 V over corners | drives the column bus and ADC sample capacitor (2 pF) and etv_cmp; gain about 0.84 |
 | VON | out | as VOP | the other output |
-| IBB | in | 10 uA sourced into the block | mirrored 1:4 into each sink (40 uA a side) |
-| VDD | supply | 1.62 to 1.98 V | 80 uA at tt |
+| IBB | in | 5.5 uA at tt sourced into the block (half a line) | mirrored 1:4 into each sink (22 uA a side at tt, 19 ss_cold, 26 ff_hot) |
+| VDD | supply | 1.62 to 1.98 V | 44 uA at tt |
 | VSS | ground | 0 V | |
 
 **etv_cmp** (`cells/etv_cmp.spice`)
@@ -239,21 +256,21 @@ blk_buf, blk_bias); VDD is 1.62 to 1.98 V everywhere.
 
 | Port | Dir | Level / range | Meaning |
 |---|---|---|---|
-| VDD | supply | 1.62 to 1.98 V | 85 uA at tt |
+| VDD | supply | 1.62 to 1.98 V | 51 uA at tt with its lines (24 uA its own) |
 | VSS | ground | 0 V | |
-| IBR | out | 10 uA sourced (PTAT) | bias line of etv_rect |
-| IBO | out | 10 uA sourced (PTAT) | bias line of etv_ota |
-| IBB | out | 10 uA sourced (PTAT) | bias line of etv_buf |
+| IBR | out | 10.81 uA sourced at tt (9.57 ss, 12.61 ff process), within 2.3 % over -20 to 85 C at each process | bias line of etv_rect |
+| IBO | out | as IBR | bias line of etv_ota |
+| IBB | out | half of IBR: 5.50 uA at tt | bias line of etv_buf |
 | VOCM | out | VDD - 0.5 V (0.42 to 0.61 V below VDD over corners) | OTA output common-mode reference, held by 0.8 pF |
-| VBC | out | pfet diode 10/1 at 10 uA (0.62 V at tt) | CMFB reference of etv_ota |
-| VTL | out | 0.30 V at tt | low trim level, held by 0.8 pF |
-| VTH | out | 0.53 V at tt | high trim level, held by 0.8 pF; VTH - VTL is a resistor ratio of a PTAT plus CTAT reference, flat over supply and temperature [R8] |
+| VBC | out | pfet diode at the second stage's loads' density (0.628 V at tt, 0.401 V ss_cold, 0.859 V ff_hot) | CMFB reference of etv_ota |
+| VTL | out | 0.298 V at tt | low trim level, held by 0.8 pF |
+| VTH | out | 0.525 V at tt (VTH - VTL 0.2273 V; 0.2255 to 0.2288 V over 1.62 to 1.98 V) | high trim level, held by 0.8 pF; VTH - VTL is a resistor ratio of a PTAT plus CTAT reference, flat over supply and temperature [R8] |
 
 **Channel** (`cells/etv_chan.spice`)
 
 | Port | Dir | Level / range | Meaning |
 |---|---|---|---|
-| VDD | supply | 1.62 to 1.98 V | 0.90 mW at tt, 1.8 V |
+| VDD | supply | 1.62 to 1.98 V | 0.72 mW at tt, 1.8 V (0.53 ss_cold, 0.98 ff_hot) |
 | VSS | ground | 0 V | |
 | INP | in | common mode 0.9 V; 40 to 400 mV peak differential at 14 MHz, from the transducer through 5 kOhm | echo burst |
 | INN | in | as INP | the other side of the burst |
@@ -295,11 +312,12 @@ alone: DRC in KLayout and Magic, LVS, extraction, and its rows on the extracted 
 `signoff/etavel.toml` (every row of the specification at every corner and with mismatch, on the extracted core,
 the model bench, the trim logic's bench, reset test and flow, the trim bench with the logic in d_cosim, held to the
 locked limits in `signoff/etavel.limits.toml`, and the planted faults of `tests/faults/`: a trim-decoder slip and a
-rectifier resistor typed with its digits swapped in circuits, a trim unit on the wrong bit in the layout, a mean that
-rounds down in the logic). The last line of each run is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF
+rectifier's degeneration resistor typed one digit off in circuits, a trim unit on the wrong bit in the layout, a mean
+that rounds down in the logic). The last line of each run is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF
 OPEN means that everything that failed stands on `signoff/pending`. `.ci/run` prints the CPU time of the whole test
-command: in a fresh clone with an empty HOME, rehearsals of 2026-12-20 took 15 to 21 minutes on 8 cores and 96 to
-120 CPU-minutes (the same runs vary by about 20 % on this machine).
+command. Rehearsals in a fresh clone with an empty HOME have taken 96 to 168 CPU-minutes and 15 to 25 minutes on 8
+cores (the same runs vary by about 20 % on this machine); the last two whole runs (2026-12-20, the second on the final circuits) took 134.7
+and 149.2 CPU-minutes and about 23 and 27 minutes, against a budget of 180 CPU-minutes and 30 minutes.
 
 ## Set-up
 
