@@ -71,6 +71,10 @@ GATE      in     0 / VDD                                              high 71.4 
 SGN       in     0 / VDD                                              0 background cycle, 1 echo cycle; changes only
                                                                       while GATE is low, at least 10 ns from its
                                                                       edges; high from the sixth cycle to the end
+                                                                      of the hold; low while RST is high: it falls
+                                                                      when RST rises, as in the test frame. With
+                                                                      SGN high through the reset, the residual at
+                                                                      ss_cold exceeds the specification's 3 mV
 PH1, PH2  in     0 / VDD, 3.5 MHz, non-overlapping (10 ns gaps)       CMFB clocks; see the frame rules
 TM        in     0 / VDD                                              test mode: shorts INP to INN
 SWAP      in     0 / VDD                                              crosses the comparator's inputs
@@ -122,7 +126,7 @@ Frames and timing rules
 =========================================  ====================================================================
 Time                                       Event
 =========================================  ====================================================================
-0 to 200 ns                                RST high
+0 to 200 ns                                RST high, SGN low (SGN falls when RST rises)
 250 ns                                     TRIMEN rises (once a frame)
 300 ns + (k - 1) x 1 us, k = 1 .. 6        cycle k starts: odd k background (SGN = 0), even k echo (SGN = 1)
 cycle start + td -/+ 35.7 ns               GATE high (td = 750 ns or 870 ns: the echo delay)
@@ -138,7 +142,10 @@ Rules:
 - **The ADC samples in the hold**, from 100 ns after the last gate's close, at any time: the hold is free of clock
   kicks (largest change between neighbouring 5 ns means: 0.005 mV, extracted core, ff_hot) and droops at most
   0.013 mV over 5 us.
-- **SGN** changes only while GATE is low and stays high from the sixth cycle to the end of the hold.
+- **SGN** changes only while GATE is low and stays high from the sixth cycle to the end of the hold. It falls when
+  RST rises and stays low while RST is high, as in the test frame: the kept code cancels the offset of a reset
+  taken with SGN low. With SGN high through the reset (lowered only at the start of cycle 1), the residual at
+  ss_cold exceeds the specification's 3 mV.
 - **Warm-up after power-up** (design review K5): the switched-capacitor CMFB has no DC path; give the channel at least
   15 us of PH1/PH2 clocks after the supply is up before its first frame (the outputs' common mode is within 1 mV
   after 9.9 to 11.6 us, extracted core). The trim logic does this itself in test mode (18.3 us).
@@ -239,7 +246,9 @@ weigh it most.
 Tester procedure
 ----------------
 
-1. Power up: VDD 1.62 to 1.98 V, CLK running at 56 MHz; hold RST_N low until the supply is up, then release it.
+1. Power up: VDD 1.8 V and 27 C for the whole test, CLK running at 56 MHz; hold RST_N low until the supply is up,
+   then release it. The offset that the reset leaves moves with the supply, and so does the code found: a code
+   found at 1.98 V fails the specification's residual row (3 mV) at ss_cold.
 2. Enter test mode: TEST = 1, the \*_C pins low, the PMUT transmitter off. The logic gives the channel 1024 clocks
    (18.3 us) of PH1/PH2 (the warm-up, K5), runs one test frame with the inputs shorted (TM), and runs both searches
    in that frame's hold.
@@ -268,9 +277,9 @@ that the searches read (about 0.3 mV rms at the output at 27 C), and the compara
 0.26 mV rms, an estimate) move the kept code in silicon. The model-search record draws both and judges the residual
 at the kept code: sigma 0.48 mV and worst 1.26 mV over 200 rows, within the 3 mV row (model, Records).
 
-The code is found at the tester's temperature and supply (27 C and 1.8 V in the specification) and holds over supply
-and temperature because the trim step is a resistor ratio of a PTAT plus CTAT reference: the step stays within 0.85 to
-1.15 mV over corners and samples (extracted core), and the residual after trim within the 3 mV row at every corner.
+The code is found at 27 C and 1.8 V (step 1) and holds over supply and temperature because the trim step is a resistor
+ratio of a PTAT plus CTAT reference: the step stays within 0.85 to 1.15 mV over corners and samples (extracted core),
+and the residual after trim within the 3 mV row at every corner.
 
 Layout of the drawn core
 ------------------------

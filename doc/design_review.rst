@@ -1,13 +1,13 @@
 Design review
 =============
 
-The project's own table of the faults found in the plan before any design work, of the cases of the second
-reading of the plan, of the review of the first channel, of the review of the signed-off channel and of the review of
-the plan beyond the specification. Each row gives the failing case as it was worked by hand, its severity, the fix
-that the plan or the circuit took (or the reason for none), and the bench, row or test that covers it now. The
-findings that belong to the row drawn at the 58 um pitch (L9 to L15, P3) and to the column (P1, P6, P7) are not built
-yet; their rows say which part they wait for. They lie beyond the specification, so signoff/pending does not list
-them.
+The project's own table of the faults found in the plan before any design work, of the cases of the second reading of
+the plan, of the review of the first channel, of the review of the signed-off channel, of the review of the plan
+beyond the specification and of the rules of use found after sign-off. Each row gives the failing case as it was
+worked by hand (U1's in simulation runs), its severity, the fix that the plan or the circuit took (or the reason for
+none), and the bench, row or test that covers it now. The findings that belong to the row drawn at the 58 um pitch (L9
+to L15, P3) and to the column (P1, P6, P7) are not built yet; their rows say which part they wait for. They lie beyond
+the specification, so signoff/pending does not list them.
 
 First review of the plan
 ------------------------
@@ -442,3 +442,20 @@ built here; P1, P6 and P7 wait for the column, P3 for the drawn row.
      - Not built yet: the 5 uA standby limit at tt, ff_hot stated.
      - waits for the column
 
+Rules of use found after sign-off
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 36 28 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - serious
+     - SGN high through the reset, or a code found at 1.98 V: residual above 3 mV at ss_cold.
+     - SGN low while RST is high; test at 1.8 V, 27 C.
+     - datasheet rules; no bench (design notes 78, 79)

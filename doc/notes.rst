@@ -575,3 +575,33 @@ The rectifier's noise under bursts (findings L1, P5)
     Cause, as far as these runs show: at ss_cold the 30 uA tail leaves the pair's tail 0.23 V, and the degeneration
     lowers the output chopper's drive, so the offset found at 27 C and 1.8 V drifts with mismatch. Kept: the 20 uA
     tail with the degeneration (noise 391.8 uV at ff_hot, the row's 400 uV met with 2 % left).
+
+Rules of use: SGN through the reset, and the tester's supply
+------------------------------------------------------------
+
+Figures in items 78 and 79 come from runs outside the committed benches, on the signed-off circuits (extracted core)
+and not rerun for these notes: the datasheet's normal frame repeated back to back (RST 0 to 200 ns, TRIMEN at 250 ns,
+1 us from the hold's start to the next frame), 300 mV background and echo in every frame from the specification's
+transducer model (14 MHz, Q 4, 5 kOhm), every control pin driven through a sky130_fd_sc_hd__buf_2, 2 pF on VOP and
+VON; one mismatch sample of ten, its code found by the trim logic in test mode.
+
+78. **The residual at ss_cold reached 4.69 mV with SGN high through the reset.** The frame rules as they stood (SGN
+    changes only while GATE is low, stays high from the sixth cycle to the end of the hold; cycle 1, SGN = 0, starts
+    at 300 ns) allow a column timing that lowers SGN at the start of cycle 1, so SGN stays high through the next
+    frame's reset. At ss_cold, with code 15 (found at 27 C and 1.8 V), the first frame after a reset with SGN low
+    held -2.28 mV, the second and third +4.59 and +4.69 mV, and a frame after a quiet frame and 5 us of hold
+    4.42 mV; at tt the same sample held 1.80 mV. With SGN lowered at each RST's rise the same frames held -2.20 mV;
+    ten samples at ss_cold stayed within 2.20 mV, three at tt within 0.90 mV and three at ff_hot within 0.40 mV.
+    Cause: at ss_cold the reset does not remove the OTA's first-stage offset, so the residue that Cf keeps at RST's
+    fall follows SGN through the output chopper: V(OUTP) - V(OUTN) at RST's fall was -3.5 mV with SGN low and
+    +3.6 mV with SGN high (about 0.1 mV at tt and ff_hot). The test frame resets with SGN low, so the kept code
+    cancels only that residue; the residual and trim benches start every frame from an operating point with RST
+    high and SGN low, so none of them resets a normal frame with SGN high. Fix, a rule of use with no change to the
+    circuit: SGN falls when RST rises and stays low while RST is high (datasheet: frame rules and the SGN pin; README:
+    the channel's SGN row). The plan's column timing (etv_col_ctrl, plan: Column) must follow it.
+79. **A code found at 1.98 V missed the residual row at ss_cold.** At the ss process and 27 C the trim logic kept
+    code 14 at 1.98 V, 15 at 1.8 V and 16 at 1.62 V for the sample of item 78. Held at ss_cold in a normal frame
+    (the first after a reset with SGN low), code 14 gave 3.36 mV against the row's 3 mV; code 16 gave 1.29 mV at
+    ss_cold and 1.69 mV at ss, 1.98 V, 85 C. Cause: the reset residue of item 78 moves with the supply, so the code
+    depends on the supply of the test; the residual bench finds every code at 1.8 V. Fix, a rule of use: the tester
+    procedure's step 1 runs the whole test at 1.8 V and 27 C (datasheet: tester procedure).

@@ -276,7 +276,7 @@ blk_buf, blk_bias); VDD is 1.62 to 1.98 V everywhere.
 | INN | in | as INP | the other side of the burst |
 | RST | in | 0 / VDD | high 0 to 200 ns of each frame: Cf reset, OTA first stage shorted, trim bottom plates at VTL |
 | GATE | in | 0 / VDD | high for 71.4 ns centred on the gate delay (750 or 870 ns after each cycle's start), six gates a frame |
-| SGN | in | 0 / VDD | 0 in background cycles (1, 3, 5), 1 in echo cycles (2, 4, 6); changes only while GATE is low, at least 10 ns from its edges; stays high from the sixth cycle through the hold and any comparison |
+| SGN | in | 0 / VDD | 0 in background cycles (1, 3, 5), 1 in echo cycles (2, 4, 6); changes only while GATE is low, at least 10 ns from its edges; stays high from the sixth cycle through the hold and any comparison; falls when RST rises and stays low while RST is high, as in the test frame (with SGN high through the reset the residual at ss_cold exceeds the specification's 3 mV) |
 | TRIMEN | in | 0 / VDD | rises at 250 ns, once a frame: the trim charge goes onto Cf |
 | PH1 | in | 0 / VDD, 3.5 MHz | CMFB clock (see PH2) |
 | PH2 | in | 0 / VDD, non-overlapping with PH1, 10 ns gaps | PH1/PH2 run through reset and the gates and rest (PH1 high, PH2 low) from the last gate's close through the hold and any comparison [K1]; after power-up the channel needs 15 us of PH1/PH2 clocks before its first frame [K5] |
