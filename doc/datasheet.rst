@@ -126,7 +126,7 @@ Frames and timing rules
 =========================================  ====================================================================
 Time                                       Event
 =========================================  ====================================================================
-0 to 200 ns                                RST high, SGN low (SGN falls when RST rises)
+0 to 200 ns                                RST high, SGN low (frame rules)
 250 ns                                     TRIMEN rises (once a frame)
 300 ns + (k - 1) x 1 us, k = 1 .. 6        cycle k starts: odd k background (SGN = 0), even k echo (SGN = 1)
 cycle start + td -/+ 35.7 ns               GATE high (td = 750 ns or 870 ns: the echo delay)

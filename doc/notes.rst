@@ -583,7 +583,8 @@ Figures in items 78 and 79 come from runs outside the committed benches, on the 
 and not rerun for these notes: the datasheet's normal frame repeated back to back (RST 0 to 200 ns, TRIMEN at 250 ns,
 1 us from the hold's start to the next frame), 300 mV background and echo in every frame from the specification's
 transducer model (14 MHz, Q 4, 5 kOhm), every control pin driven through a sky130_fd_sc_hd__buf_2, 2 pF on VOP and
-VON; one mismatch sample of ten, its code found by the trim logic in test mode.
+VON; one mismatch sample, at the code that the trim logic found for it in test mode, except where an item names more
+samples.
 
 78. **The residual at ss_cold reached 4.69 mV with SGN high through the reset.** The frame rules as they stood (SGN
     changes only while GATE is low, stays high from the sixth cycle to the end of the hold; cycle 1, SGN = 0, starts
